@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and arithmetic on the kit's model
+files, and changed for every finding. A second reading of the plan against the specification
+added cases R1 to R3. The table keeps each case that held, its fix, and the test or run that now
+covers it. A cover marked *later* comes with a part that is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The pulse-injection noise run and the faults, as first planned, put CI past 120 minutes on
+       two cores.
+     - serious
+     - MOSFET varactors, model split into a short frequency bench and a noise bench, phase read
+       against the run's own free-running phase, tune runs started from a wave, faults aimed at
+       the short main bench.
+     - ``doc/runtime.md``: one whole-circuit transient timed and one whole ``signoff run`` timed,
+       with the CI sum redone from the measured rate.
+   * - 2
+     - 260 fF of fine varactor tunes 18 to 24 % with a slope over 370 MHz/V, so control-path noise
+       breaks the phase-noise row.
+     - serious
+     - About 120 fF of fine varactor at 0.9 V, at most 1.5 kohm in the control path.
+     - ``tune`` prints the slope at 0.9 V at every corner; ``varactor_q`` prints the slice
+       resistance. The noise term is *later* (noise bench).
+   * - 3
+     - A coarse unit has four to five times its high-control capacitance with the control low, so a
+       bank built to the step is too small and code 4 lands near 2.65 GHz.
+     - serious
+     - Coarse bank budgeted from the measured unit, about 146 fF at code 4.
+     - ``varactor_q`` prints both unit values; ``tune`` prints the step; ``main`` at tt holds
+       frequency_typical.
+   * - 4
+     - Stacks sized for 9.5 mA have a small-signal loop gain near 1 at ss_cold.
+     - serious
+     - 40 ohm a conductor, lvt stacks with the trigger pair twice the precharge width, forward
+       gain at least 1.5 of the loss at ss_cold.
+     - ``cell_gain`` at four corners; ``main.idd_ma`` at tt; ``startup.t_start_ns`` at ss_cold.
+   * - 5
+     - A reverse gain of 0.93 of the loss lets a reverse wave live 42 ns and reversal take 62 ns.
+     - serious
+     - Reverse in-phase current at most 0.8 of the loss at every amplitude and corner.
+     - ``cell_gain`` prints the reverse ratio against amplitude; ``reversal`` at four corners.
+   * - 6
+     - Varactor loss was left out, so the tank Q would fall to about 5.
+     - serious
+     - Varactor units chosen for Q of at least 15, tank budgeted at a loaded Q near 8.5.
+     - ``varactor_q`` prints Q at vtune 0.2, 0.9 and 1.6 V at each corner. The model's loss term
+       is *later*.
+   * - 7
+     - The kit's ss and ff files move MOS varactors by about 6 %, so a narrow fine range misses
+       the band at ss.
+     - serious
+     - Fine range of at least 10 % at tt and 8.5 % at every corner, coarse step 1.5 to 2 %.
+     - ``tune`` at four corners prints the code, both band edges and the fine range.
+   * - 8
+     - A tap rule taken modulo 32 feeds cell 0 its own conductor, so it damps.
+     - serious
+     - Rule stated on the 64-node loop and applied by ``rtwo/line.py``.
+     - ``tests/test_line.py``; ``main`` prints the amplitude at the eight positions.
+   * - 9
+     - The frequency model sees neither the extracted core nor the ring's own DC level.
+     - serious
+     - Block runs on ``rtwo_core`` as simulated, DC solved for zero average cell current.
+     - *later* (model bench).
+   * - 10
+     - Exchanging trigger and precharge inputs leaves a forward wave, so that fault is not caught.
+     - serious
+     - The planted fault counts the tap map downstream instead.
+     - fault ``tap_downstream`` fails ``main.forward`` at every corner.
+   * - 11
+     - An imposed reverse wave decays below a fixed detector floor within a period, and under
+       ``uic`` the supply and inner nodes start at 0 V, so ``imposed`` reads 0.
+     - serious
+     - Every node starts at its operating point and only the line carries the wave; ``imposed`` is
+       read in the first period against the imposed amplitude.
+     - ``reversal`` prints ``imposed`` and ``imposed_amp``; reader tests in
+       ``tests/test_waves.py``.
+   * - 12
+     - Short tune runs read a ring-down or a growing swing 1 % low.
+     - serious
+     - Each run starts from a wave and is read only when the last two 1 ns windows agree within
+       0.1 % in frequency and 1 % in amplitude; otherwise a failing value is printed.
+     - reader tests (ring-down and chirp fail); ``tune`` prints the worst drift.
+   * - 13
+     - Eight equal slices cannot match a schematic whose slice 0 carries the buffer input.
+     - serious
+     - ``tap_stage`` on slice 0 and ``line_load`` on the seven others, same devices.
+     - *later* (drawn core, LVS and the 0.5 fF node match).
+   * - 14
+     - Pulses 3 ns apart overlap their amplitude relaxation.
+     - minor
+     - Five relaxation times between pulses.
+     - *later* (noise bench).
+   * - 15
+     - 15 ns tune runs are shorter than the start-up.
+     - minor
+     - As 12.
+     - As 12.
+   * - R1
+     - At code 7 with 1.6 V the node capacitance falls to about 508 fF and the tank loss to about
+       0.89 mS, so a reverse gain set against the nominal loss could sustain a reverse wave.
+     - serious
+     - Reversal and start-up rows repeated at code 0 with 0.2 V and at code 7 with 1.6 V.
+     - rows ``reversal_time_extremes`` and ``no_reverse_start_extremes``; ``cell_gain`` prints
+       ``reverse_max_code7`` and ``forward_small_code0``.
+   * - R2
+     - A start-up that runs backwards and then turns over within 40 ns reads as forward.
+     - serious
+     - ``startup.forward`` is 0 when any window above 0.25 V differential reads reverse.
+     - reader test of a reverse start that turns forward (``tests/test_waves.py``).
+   * - R3
+     - ``model.f_error_pct`` with a sign lets a model 5 % low pass the 1 % row.
+     - serious
+     - The figure is the magnitude of the error.
+     - *later* (model bench, with tests of a model above and below the transistors).

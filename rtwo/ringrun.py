@@ -1,0 +1,198 @@
+"""Whole-ring runs that start from an imposed traveling wave.
+
+The ring is solved at its operating point first, then every node starts at that value except the
+line, whose nodes and inductor currents carry the wave. Used by the reversal and tune benches.
+"""
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from rtwo import line, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/rtwo_line.spice", "spice/rtwo_core.spice", "spice/divider.spice", "spice/rtwo.spice"]
+POSITION_NODES = [n for k in range(line.CELLS) for n in (line.SPACING * k, line.SPACING * k + line.NODES // 2)]
+
+# loaded line at code 4 and 0.9 V: 625 fF a position spread over its four nodes
+C_POSITION_F = 625e-15
+Z_LINE_OHM = math.sqrt(line.L_SEGMENT_H * line.SPACING / C_POSITION_F)
+
+# varactor_q at tt: coarse step per code, and the fine varactor against vtune
+C_CODE_STEP_F = 22.2e-15
+C_FINE_F = [(0.2, 268.5e-15), (0.9, 126.0e-15), (1.6, 114.2e-15)]
+
+
+EXTREMES = {-1: (0, 0.2), 0: (4, 0.9), 1: (7, 1.6)}
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Settings:
+    code: int = 4
+    tune_volts: float = 0.9
+
+    @classmethod
+    def from_environment(cls):
+        """Nominal settings, or the extreme that SIGNOFF_SETTING names (-1 is code 0 at 0.2 V, 1 is code 7 at 1.6 V)."""
+        text = os.environ.get("SIGNOFF_SETTING", "0")
+        try:
+            setting = round(float(text))
+        except ValueError:
+            raise RunError(f"SIGNOFF_SETTING is not a number: {text!r}") from None
+        if setting not in EXTREMES:
+            raise RunError(f"SIGNOFF_SETTING must be -1, 0 or 1, not {text!r}")
+        return cls(*EXTREMES[setting])
+
+    def position_capacitance(self):
+        """Estimated loaded capacitance of one position and conductor at these settings."""
+        fine = interpolate(C_FINE_F, self.tune_volts) - interpolate(C_FINE_F, 0.9)
+        return C_POSITION_F + (4 - self.code) * C_CODE_STEP_F + fine
+
+    def line_impedance(self):
+        return math.sqrt(line.L_SEGMENT_H * line.SPACING / self.position_capacitance())
+
+    def params(self):
+        bits = " ".join(f"bit{b}={(self.code >> b) & 1}" for b in range(3))
+        return f".param tune_volts={self.tune_volts} {bits}"
+
+
+def interpolate(points, x):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise RunError(f"{x} lies outside {points[0][0]} to {points[-1][0]}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def fixture_body():
+    text = (ROOT / "benches" / "fixture.sp").read_text()
+    return "\n".join(row for row in text.splitlines() if not row.lower().startswith(".include"))
+
+
+def deck_head(title, settings):
+    includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")]
+    includes += [str(ROOT / level) for level in LEVELS]
+    rows = [title] + [f".include {path}" for path in includes]
+    rows += [settings.params(), fixture_body()]
+    return "\n".join(rows)
+
+
+def run_ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"ngspice failed on {path}; see {log}")
+    return text
+
+
+def operating_point(settings, folder, name):
+    deck = deck_head(f"{name}: operating point", settings) + f"""
+.control
+option numdgt=9
+op
+set filetype=ascii
+write {name}.raw all
+.endc
+.end
+"""
+    run_ngspice(deck, folder, name)
+    return read_ascii_raw(Path(folder) / f"{name}.raw")
+
+
+def read_ascii_raw(path):
+    text = Path(path).read_text()
+    names = []
+    values = []
+    section = None
+    for row in text.splitlines():
+        if row.startswith("Variables:"):
+            section = "variables"
+            continue
+        if row.startswith("Values:"):
+            section = "values"
+            continue
+        if section == "variables" and row.strip():
+            fields = row.split()
+            names.append(fields[1])
+        elif section == "values" and row.strip():
+            fields = row.split()
+            values.append(float(fields[-1]))
+    if not names or len(names) != len(values):
+        raise RunError(f"{path}: {len(names)} variables and {len(values)} values")
+    return dict(zip(names, values))
+
+
+def wave_state(op, amplitude, direction, impedance=Z_LINE_OHM):
+    """Line node voltages and segment currents of a traveling wave around the operating point.
+
+    direction +1 runs in rising node order, -1 in falling order; node n is at phase
+    -direction * pi * n / 32 at t = 0.
+    """
+    nodes = {}
+    for n in range(line.NODES):
+        dc = op.get(f"v(xdut.l{n})", op.get(f"xdut.l{n}"))
+        if dc is None:
+            raise RunError(f"operating point has no line node {n}")
+        nodes[n] = dc + amplitude * math.cos(math.pi * n / (line.NODES // 2))
+    currents = {}
+    for n in range(line.NODES):
+        middle = amplitude * math.cos(math.pi * (n + 0.5) / (line.NODES // 2))
+        currents[n] = direction * middle / impedance
+    return nodes, currents
+
+
+def initial_conditions(op, nodes):
+    rows = []
+    for name, value in op.items():
+        match = re.fullmatch(r"v\((.*)\)", name)
+        node = match.group(1) if match else name
+        if "#" in node or node.startswith("i(") or node == "0":
+            continue
+        rows.append(f".ic v({node})={value:.9g}")
+    for n, value in nodes.items():
+        rows.append(f".ic v(xdut.l{n})={value:.9g}")
+    return rows
+
+
+def wave_run(settings, folder, name, amplitude, direction, stop_ns, step_ps=1, ceiling_ps=2):
+    """Run the ring from an imposed wave and return the table of the sixteen position nodes."""
+    op = operating_point(settings, folder, f"{name}_op")
+    nodes, currents = wave_state(op, amplitude, direction, settings.line_impedance())
+
+    # the last .ic of a node wins, so the wave overrides the operating point on the line
+    conditions = initial_conditions(op, nodes)
+    alters = [f"alter @l.xdut.xring.xline.ll{n}[ic]={value:.9g}" for n, value in currents.items()]
+    saves = " ".join(f"v(xdut.l{n})" for n in POSITION_NODES)
+    lets = "\n".join(f"let l{n} = v(xdut.l{n})" for n in POSITION_NODES)
+    names = " ".join(f"l{n}" for n in POSITION_NODES)
+    deck = deck_head(f"{name}: ring from an imposed wave", settings) + "\n" + "\n".join(conditions) + f"""
+.control
+{chr(10).join(alters)}
+save {saves}
+tran {step_ps}p {stop_ns}n 0 {ceiling_ps}p uic
+{lets}
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {name}.txt {names}
+.endc
+.end
+"""
+    run_ngspice(deck, folder, name)
+    return waves.load_table(Path(folder) / f"{name}.txt")
