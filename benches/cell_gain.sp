@@ -1,6 +1,6 @@
 cell_gain: one phased_cell driven by forward and reverse traveling waves
 * tap offsets as in rtwo/line.py; out_a is line node 0, trigger and precharge taps upstream on conductor B
-.param t=6 p=10 amp=0.1 dir=1 vdc=0.9 f0=2.5g
+.param t=7 p=11 amp=0.1 dir=1 vdc=0.9 f0=2.5g
 .param ph_outb={-dir*180} ph_trga={-dir*180*(32-t)/32} ph_trgb={-dir*180*(64-t)/32}
 .param ph_prea={-dir*180*(32-t-p)/32} ph_preb={-dir*180*(64-t-p)/32}
 

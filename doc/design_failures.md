@@ -18,13 +18,21 @@ Cause: in small signal the stack's output current is the sum of the trigger and 
 
 Fix: the trigger pair is twice as wide as the precharge pair, so the precharge gate sets the current and the trigger pair mostly gates it, and the taps were moved to t = 6 and p = 10. The sweep is kept as the cell_gain bench.
 
+## Reverse gain above the loss at code 7
+
+With t = 6 and p = 10 the small-signal reverse current was 0.86 of the nominal loss at ff_cold. Against the loss at code 7 with vtune 1.6 V (0.89 mS instead of 1.18 mS) that is 1.14, so a reverse wave could grow from a small start at that setting. The ring still started forward in every seed, because the forward gain was three times larger.
+
+Cause: one segment more of trigger offset costs the forward gain less than the reverse gain, and the first choice of t had been made for forward gain alone.
+
+Fix: t = 7 and p = 11, with every stack device 1.27 times wider to hold the forward gain at ss_cold (trigger pair 28 and 56 um, precharge pair 14 and 28 um). The reverse current is now at most 0.38 of the nominal loss and 0.50 of the code-7 loss at every corner, for 2.7 mA more supply current at tt. The line's own capacitance went from 160 to 150 fF a position to hold the frequency.
+
 ## Fine range lies below 0.9 V
 
 The fine varactor's capacitance falls steeply between 0.2 and about 0.8 V and hardly moves above 0.9 V. At the code whose 0.9 V frequency is nearest 2.5 GHz, the fine range reached only 2.524 GHz at tt, so tuning_high was missed.
 
 Cause: the varactor's channel sits on vtune with its body on vss. The body effect raises its threshold with vtune, so above about 0.9 V the line's swing no longer inverts the channel.
 
-Fix: the trim search chooses the code from the fine range measured at code 4 and the measured coarse step, so that both edges of the specification's band are covered with the most even margin, and the line's own capacitance was lowered from 185 to 160 fF a position to move the whole range up by about 1.5 %. A body tied to the fine node (in a deep n-well) was tried at block level and rejected, because the capacitance then rises again above 1 V as the gate accumulates.
+Fix: the trim search chooses the code from the fine range measured at code 4 and the measured coarse step, so that both edges of the specification's band are covered with the most even margin, and the line's own capacitance was lowered from 185 to 160 fF a position to move the whole range up by about 1.5 % (150 fF after the stack was widened). A body tied to the fine node (in a deep n-well) was tried at block level and rejected, because the capacitance then rises again above 1 V as the gate accumulates.
 
 ## Coarse unit ratio of 2.8 instead of 5
 
