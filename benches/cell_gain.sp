@@ -1,8 +1,9 @@
 cell_gain: one phased_cell driven by forward and reverse traveling waves
 * tap offsets as in rtwo/line.py; out_a is line node 0, trigger and precharge taps upstream on conductor B
-.param t=7 p=11 amp=0.1 dir=1 vdc=0.9 f0=2.5g
-.param ph_outb={-dir*180} ph_trga={-dir*180*(32-t)/32} ph_trgb={-dir*180*(64-t)/32}
-.param ph_prea={-dir*180*(32-t-p)/32} ph_preb={-dir*180*(64-t-p)/32}
+* mode 1 is the differential wave (half a turn in 32 segments), mode 2 the common-mode wave (a whole turn)
+.param t=6 p=10 amp=0.1 dir=1 mode=1 vdc=0.9 f0=2.5g
+.param ph_outb={-dir*180*mode} ph_trga={-dir*180*mode*(32-t)/32} ph_trgb={-dir*180*mode*(64-t)/32}
+.param ph_prea={-dir*180*mode*(32-t-p)/32} ph_preb={-dir*180*mode*(64-t-p)/32}
 
 vsupply vdd 0 {vdd}
 vouta source_outa 0 sin({vdc} {amp} {f0} 0 0 90)
@@ -65,5 +66,28 @@ echo "forward_min = $&worst_forward"
 echo "reverse_max = $&worst_reverse"
 echo "forward_small_code0 = $&forward_code0"
 echo "reverse_max_code7 = $&reverse_code7"
+
+* common-mode wave, near 4.2 GHz at code 0 and 5 GHz at code 4, small signal
+let worst_common = -1e9
+alterparam mode=2
+alterparam amp=0.05
+foreach frequency 4200 5000
+  foreach direction 1 -1
+    let hertz = $frequency*1e6
+    alterparam f0=$&hertz
+    alterparam dir=$direction
+    reset
+    tran 0.5p 1.6n 0.8n
+    linearize v(out_a) vouta#branch
+    let swing = v(out_a) - mean(v(out_a))
+    let ratio = mean(vouta#branch*swing)/mean(swing*swing)/loss
+    if ratio > worst_common
+      let worst_common = ratio
+    end
+    setplot tran1
+    destroy all
+  end
+end
+echo "common_max = $&worst_common"
 .endc
 .end

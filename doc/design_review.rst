@@ -118,6 +118,15 @@ covers it. A cover marked *later* comes with a part that is not built yet and st
      - serious
      - ``startup.forward`` is 0 when any window above 0.25 V differential reads reverse.
      - reader test of a reverse start that turns forward (``tests/test_waves.py``).
+   * - S1
+     - Found in simulation, not in review: a tap on the other conductor inverts the differential
+       wave but not the common mode, so the precharge path near t + p = 16 to 18 segments gives
+       common-mode feedback. A cell 1.27 times wider oscillated near 4.2 GHz at code 0.
+     - serious
+     - The wider cell was withdrawn. No fix yet for the present cell's common-mode gain of 1.29 of
+       the loss at ff_cold.
+     - ``cell_gain`` prints ``common_max``; ``no_reverse_start_extremes`` catches a common-mode
+       start; listed in ``signoff/pending``.
    * - R3
      - ``model.f_error_pct`` with a sign lets a model 5 % low pass the 1 % row.
      - serious

@@ -11,14 +11,14 @@ CELLS = 8
 SPACING = NODES // (2 * CELLS)
 
 # phasing of the amplifiers, in line segments (from the cell_gain sweep)
-TRIGGER_OFFSET = 7
-PRECHARGE_OFFSET = 11
+TRIGGER_OFFSET = 6
+PRECHARGE_OFFSET = 10
 
 # line element values
 FREQUENCY_HZ = 2.5e9
 Q_LINE = 10.0
 L_SEGMENT_H = 250e-12
-C_LINE_POSITION_F = 150e-15
+C_LINE_POSITION_F = 160e-15
 R_SEGMENT_OHM = 2 * math.pi * FREQUENCY_HZ * L_SEGMENT_H / Q_LINE
 C_NODE_F = C_LINE_POSITION_F / SPACING
 

@@ -13,7 +13,7 @@ C {devices/ipin.sym} -200 -400 0 0 {name=p6 lab=trg_b}
 C {devices/ipin.sym} -200 -360 0 0 {name=p7 lab=pre_a}
 C {devices/ipin.sym} -200 -320 0 0 {name=p8 lab=pre_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=MPA1
-W=28
+W=22
 L=0.35
 nf=4
 mult=1
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 80 -400 0 0 {name=l3 lab=pre_a}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdd}
 T {precharge: lvt for overdrive at ss_cold, L 0.35 is the lvt pfet minimum} 160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MPA2
-W=56
+W=44
 L=0.35
 nf=8
 mult=1
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 80 -300 0 0 {name=l7 lab=trg_a}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdd}
 T {trigger: twice the precharge width so the precharge gate sets the current} 160 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -160 0 0 {name=MNA2
-W=28
+W=22
 L=0.15
 nf=4
 mult=1
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 80 -160 0 0 {name=l11 lab=trg_a}
 C {devices/lab_pin.sym} 120 -160 0 0 {name=l12 lab=vss}
 T {trigger: twice the precharge width, same reason} 160 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -60 0 0 {name=MNA1
-W=14
+W=11
 L=0.15
 nf=2
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 80 -60 0 0 {name=l15 lab=pre_a}
 C {devices/lab_pin.sym} 120 -60 0 0 {name=l16 lab=vss}
 T {precharge: lvt, sized with the pfet for zero average line current} 160 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MPB1
-W=28
+W=22
 L=0.35
 nf=4
 mult=1
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l19 lab=pre_b}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l20 lab=vdd}
 T {precharge: lvt for overdrive at ss_cold, L 0.35 is the lvt pfet minimum} 660 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MPB2
-W=56
+W=44
 L=0.35
 nf=8
 mult=1
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l23 lab=trg_b}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l24 lab=vdd}
 T {trigger: twice the precharge width so the precharge gate sets the current} 660 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=MNB2
-W=28
+W=22
 L=0.15
 nf=4
 mult=1
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 580 -160 0 0 {name=l27 lab=trg_b}
 C {devices/lab_pin.sym} 620 -160 0 0 {name=l28 lab=vss}
 T {trigger: twice the precharge width, same reason} 660 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 0 0 {name=MNB1
-W=14
+W=11
 L=0.15
 nf=2
 mult=1

@@ -18,13 +18,13 @@ Cause: in small signal the stack's output current is the sum of the trigger and 
 
 Fix: the trigger pair is twice as wide as the precharge pair, so the precharge gate sets the current and the trigger pair mostly gates it, and the taps were moved to t = 6 and p = 10. The sweep is kept as the cell_gain bench.
 
-## Reverse gain above the loss at code 7
+## Wider stacks oscillated in the common mode
 
-With t = 6 and p = 10 the small-signal reverse current was 0.86 of the nominal loss at ff_cold. Against the loss at code 7 with vtune 1.6 V (0.89 mS instead of 1.18 mS) that is 1.14, so a reverse wave could grow from a small start at that setting. The ring still started forward in every seed, because the forward gain was three times larger.
+With t = 6 and p = 10 the small-signal reverse current is 0.86 of the nominal loss at ff_cold, and 1.14 against the loss at code 7 with vtune 1.6 V (0.89 mS instead of 1.18 mS). A cell with t = 7, p = 11 and every stack device 1.27 times wider brought the reverse current down to 0.50 of the code-7 loss at every corner in cell_gain, and was run through the whole sign-off. At code 0 with vtune 0.2 V it failed start-up in four of eight seeds (tt, ss_cold and ff_cold): the forward wave grew to 0.45 V and then died while a common-mode oscillation near 4.2 GHz grew to 0.7 V on every node. The imposed reverse wave at ff_cold also decayed below the reader's threshold within the first period, so reversal.imposed read 0 there.
 
-Cause: one segment more of trigger offset costs the forward gain less than the reverse gain, and the first choice of t had been made for forward gain alone.
+Cause: a tap on the other conductor inverts the differential wave but not the common mode. For the common mode, whose phase runs twice as fast along the line, the precharge tap at t + p = 18 segments lies near 200 degrees, so the precharge path of the inverting stack gives positive feedback, and the wider precharge pair raised that gain above the common-mode loss at the highest capacitance setting.
 
-Fix: t = 7 and p = 11, with every stack device 1.27 times wider to hold the forward gain at ss_cold (trigger pair 28 and 56 um, precharge pair 14 and 28 um). The reverse current is now at most 0.38 of the nominal loss and 0.50 of the code-7 loss at every corner, for 2.7 mA more supply current at tt. The line's own capacitance went from 160 to 150 fF a position to hold the frequency.
+Fix: the change was withdrawn, and the cell stays at t = 6, p = 10 with its first widths, which started forward in every seed at both extreme settings. The reverse current above 0.8 of the code-7 loss stays listed in signoff/pending. A cell that lowers the reverse gain must also keep the common-mode gain below its loss. cell_gain now prints that gain (common_max), and the present cell reads 1.29 of the nominal loss at ff_cold, so the common mode is listed in signoff/pending too.
 
 ## Fine range lies below 0.9 V
 
@@ -32,7 +32,7 @@ The fine varactor's capacitance falls steeply between 0.2 and about 0.8 V and ha
 
 Cause: the varactor's channel sits on vtune with its body on vss. The body effect raises its threshold with vtune, so above about 0.9 V the line's swing no longer inverts the channel.
 
-Fix: the trim search chooses the code from the fine range measured at code 4 and the measured coarse step, so that both edges of the specification's band are covered with the most even margin, and the line's own capacitance was lowered from 185 to 160 fF a position to move the whole range up by about 1.5 % (150 fF after the stack was widened). A body tied to the fine node (in a deep n-well) was tried at block level and rejected, because the capacitance then rises again above 1 V as the gate accumulates.
+Fix: the trim search chooses the code from the fine range measured at code 4 and the measured coarse step, so that both edges of the specification's band are covered with the most even margin, and the line's own capacitance was lowered from 185 to 160 fF a position to move the whole range up by about 1.5 %. A body tied to the fine node (in a deep n-well) was tried at block level and rejected, because the capacitance then rises again above 1 V as the gate accumulates.
 
 ## Coarse unit ratio of 2.8 instead of 5
 
