@@ -77,7 +77,9 @@ foreach frequency 4200 5000
     alterparam f0=$&hertz
     alterparam dir=$direction
     reset
-    tran 0.5p 1.6n 0.8n
+    * read over five whole periods, so the quadrature current does not leak in
+    let stop = 0.8e-9 + 5/hertz
+    tran 0.5p $&stop 0.8n
     linearize v(out_a) vouta#branch
     let swing = v(out_a) - mean(v(out_a))
     let ratio = mean(vouta#branch*swing)/mean(swing*swing)/loss

@@ -123,7 +123,7 @@ covers it. A cover marked *later* comes with a part that is not built yet and st
        wave but not the common mode, so the precharge path near t + p = 16 to 18 segments gives
        common-mode feedback. A cell 1.27 times wider oscillated near 4.2 GHz at code 0.
      - serious
-     - The wider cell was withdrawn. No fix yet for the present cell's common-mode gain of 1.29 of
+     - The wider cell was withdrawn. No fix yet for the present cell's common-mode gain of 1.31 of
        the loss at ff_cold.
      - ``cell_gain`` prints ``common_max``; ``no_reverse_start_extremes`` catches a common-mode
        start; listed in ``signoff/pending``.

@@ -71,7 +71,7 @@ because no row uses them.
 | forward current over loss, 850 mV | 0.94 | 0.74 | 0.81 | 1.12 | | cell_gain |
 | largest reverse current over loss | 0.69 | 0.51 | 0.60 | 0.86 | at most 0.8 | cell_gain |
 | largest reverse current over the code-7 loss | 0.92 | 0.67 | 0.80 | 1.14 | at most 0.8 | cell_gain |
-| common-mode current over loss, 50 mV | 0.79 | 0.38 | 0.67 | 1.29 | under 1 | cell_gain |
+| common-mode current over loss, 50 mV | 0.81 | 0.38 | 0.64 | 1.31 | under 1 | cell_gain |
 | fine varactor at vtune 0.2 / 0.9 / 1.6 V (fF) | 268 / 126 / 114 | 271 / 127 / 112 | 260 / 122 / 113 | 270 / 127 / 116 | 120 at 0.9 V | varactor_q |
 | fine varactor Q at vtune 0.9 V | 67 | 71 | 65 | 66 | at least 15 | varactor_q |
 | lowest coarse varactor Q | 79 | 94 | 71 | 73 | at least 15 | varactor_q |

@@ -24,7 +24,7 @@ With t = 6 and p = 10 the small-signal reverse current is 0.86 of the nominal lo
 
 Cause: a tap on the other conductor inverts the differential wave but not the common mode. For the common mode, whose phase runs twice as fast along the line, the precharge tap at t + p = 18 segments lies near 200 degrees, so the precharge path of the inverting stack gives positive feedback, and the wider precharge pair raised that gain above the common-mode loss at the highest capacitance setting.
 
-Fix: the change was withdrawn, and the cell stays at t = 6, p = 10 with its first widths, which started forward in every seed at both extreme settings. The reverse current above 0.8 of the code-7 loss stays listed in signoff/pending. A cell that lowers the reverse gain must also keep the common-mode gain below its loss. cell_gain now prints that gain (common_max), and the present cell reads 1.29 of the nominal loss at ff_cold, so the common mode is listed in signoff/pending too.
+Fix: the change was withdrawn, and the cell stays at t = 6, p = 10 with its first widths, which started forward in every seed at both extreme settings. The reverse current above 0.8 of the code-7 loss stays listed in signoff/pending. A cell that lowers the reverse gain must also keep the common-mode gain below its loss. cell_gain now prints that gain (common_max), and the present cell reads 1.31 of the nominal loss at ff_cold, so the common mode is listed in signoff/pending too.
 
 ## Fine range lies below 0.9 V
 
