@@ -37,6 +37,6 @@ The two faults took 118 s of wall time together.
 | faults, main at 4 corners for each of two faults | 200 |
 | total | 3196 |
 
-At the solo rate of 2.2 core-s a ns this is 7000 core-s, and about 104 deck loads and 44 operating points add some 700 s, so about 130 core-minutes in all. On two cores, where two runs at a time should keep near the solo rate, that is about 65 minutes, under the 100 minutes that would call for a change. On eight cores the runs slow each other to about twice the solo rate, which gives the 28 to 34 minutes measured (the earlier runs include a withdrawn variant of the cell). The start-up bench is 60 % of the total, because the specification asks for 40 ns runs with eight seeds a corner.
+At the solo rate of 2.2 core-s a ns this is 7000 core-s, and about 104 deck loads and 44 operating points add some 700 s, so about 130 core-minutes in all. On two cores, where two runs at a time should keep near the solo rate, that is about 65 minutes, under the 100 minutes that would call for a change. On eight cores the runs slow each other to about twice the solo rate, which gives the 28 to 34 minutes measured (the first run shared the machine with other jobs). The start-up bench is 60 % of the total, because the specification asks for 40 ns runs with eight seeds a corner.
 
 A whole run on two cores (`taskset -c 0,1`) was not timed, so the two-core figure above is an estimate from the solo rate.
