@@ -24,7 +24,8 @@ xcell vdd 0 out_a out_b trg_a trg_b pre_a pre_b phased_cell
 
 .control
 * tank loss at one position and conductor: line 0.98 mS, varactors 0.2 mS
-* the loss follows the node capacitance, about 508 fF at code 7 with 1.6 V and 855 fF at code 0 with 0.2 V
+* the loss follows the node capacitance, about 855 fF at code 0 with 0.2 V; code 7 with 1.6 V is taken
+* at 508 fF, below the 547 fF that rtwo/ringrun.py estimates, so the code-7 reverse figure errs high
 let loss = 1.18e-3
 let loss_code7 = 0.89e-3
 let loss_code0 = 1.37e-3

@@ -10,7 +10,7 @@ LOSS = 1.18e-3
 
 # stand-in cells with a known in-phase current at out_a, for the bench's arithmetic
 CELLS = {
-    "gain_two": "bgain out_a vss i = -{2 * LOSS} * (v(out_a) - 0.9)",
+    "gain_two": f"bgain out_a vss i = -{2 * LOSS} * (v(out_a) - 0.9)",
     "load_one": f"rload out_a vss {1 / LOSS}",
     "capacitor": "cload out_a vss 200f",
 }
@@ -31,7 +31,7 @@ def run_bench(tmp_path, body):
 
 
 def test_negative_conductance_of_twice_the_loss(tmp_path):
-    figures = run_bench(tmp_path, CELLS["gain_two"].replace("{2 * LOSS}", f"{2 * LOSS}"))
+    figures = run_bench(tmp_path, CELLS["gain_two"])
     for name in ("forward_mv50", "forward_mv850", "reverse_mv50", "reverse_max", "common_max"):
         assert figures[name] == pytest.approx(2.0, rel=0.02), name
     assert figures["reverse_max_code7"] == pytest.approx(2.0 * 1.18 / 0.89, rel=0.02)
@@ -48,3 +48,18 @@ def test_a_capacitor_has_no_in_phase_current(tmp_path):
     figures = run_bench(tmp_path, CELLS["capacitor"])
     assert abs(figures["forward_small"]) < 0.02
     assert abs(figures["common_max"]) < 0.02
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_of_unequal_amplitudes_in_both_orders(tmp_path, sign):
+    # gain falling with swing (sign 1) or rising with it (sign -1), so the worst lies at either end
+    cell = f"bgain out_a vss i = -{LOSS} * (v(out_a) - 0.9) * (1.5 - {sign} * 1.2 * (v(out_a) - 0.9)^2)"
+    figures = run_bench(tmp_path, cell)
+    forward = [figures[f"forward_mv{level}"] for level in (50, 300, 600, 850)]
+    reverse = [figures[f"reverse_mv{level}"] for level in (50, 300, 600, 850)]
+    assert len(set(round(value, 3) for value in forward)) == 4
+    assert figures["forward_min"] == pytest.approx(min(forward), rel=1e-3)
+    assert figures["reverse_max"] == pytest.approx(max(reverse), rel=1e-3)
+    assert figures["forward_small"] == pytest.approx(forward[0], rel=1e-3)
+    smallest = forward[-1] if sign == 1 else forward[0]
+    assert figures["forward_min"] == pytest.approx(smallest, rel=1e-3)
