@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all netlists line sim test deps startups clean
+.PHONY: all netlists line sim test deps startups clean crossings
 
 all: netlists line
 
@@ -36,6 +36,10 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# benches at the crossed corners, outside CI
+crossings: deps all
+	$(PYTHON) -m rtwo.crossings run --jobs 8 signoff/crossed/rtwo_crossed.toml build/crossings
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
-cell_gain: one phased_cell driven by forward and reverse traveling waves
-* tap offsets as in rtwo/line.py; out_a is line node 0, trigger and precharge taps upstream on conductor B
+cell_gain: one phased_cell driven by forward and reverse traveling waves through its tap wires
+* tap offsets and wires as in rtwo/line.py; out_a is line node 0, trigger and precharge taps upstream on conductor B
 * mode 1 is the differential wave (half a turn in 32 segments), mode 2 the common-mode wave (a whole turn)
-.param t=6 p=10 amp=0.1 dir=1 mode=1 vdc=0.9 f0=2.5g
+.include ../spice/rtwo_line.spice
+.param t=1 p=6 amp=0.1 dir=1 mode=1 vdc=0.9 f0=2.5g
 .param ph_outb={-dir*180*mode} ph_trga={-dir*180*mode*(32-t)/32} ph_trgb={-dir*180*mode*(64-t)/32}
 .param ph_prea={-dir*180*mode*(32-t-p)/32} ph_preb={-dir*180*mode*(64-t-p)/32}
 
@@ -13,25 +14,31 @@ vtrgb source_trgb 0 sin({vdc} {amp} {f0} 0 0 {ph_trgb+90})
 vprea source_prea 0 sin({vdc} {amp} {f0} 0 0 {ph_prea+90})
 vpreb source_preb 0 sin({vdc} {amp} {f0} 0 0 {ph_preb+90})
 
-* 1 ohm sources stand for the 40 ohm line, which the cell loads by under 5 %
+* 1 ohm sources stand for the line, which the cell loads by a few %
 routa source_outa out_a 1
 routb source_outb out_b 1
-rtrga source_trga trg_a 1
-rtrgb source_trgb trg_b 1
-rprea source_prea pre_a 1
-rpreb source_preb pre_b 1
+rtrga source_trga tap_trga 1
+rtrgb source_trgb tap_trgb 1
+rprea source_prea tap_prea 1
+rpreb source_preb tap_preb 1
+xwtrga tap_trga trg_a 0 tap_wire_trigger
+xwtrgb tap_trgb trg_b 0 tap_wire_trigger
+xwprea tap_prea pre_a 0 tap_wire_precharge
+xwpreb tap_preb pre_b 0 tap_wire_precharge
 xcell vdd 0 out_a out_b trg_a trg_b pre_a pre_b phased_cell
 
 .control
-* tank loss at one position and conductor: line 0.98 mS, varactors 0.2 mS
-* the loss follows the node capacitance, about 855 fF at code 0 with 0.2 V; code 7 with 1.6 V is taken
-* at 508 fF, below the 547 fF that rtwo/ringrun.py estimates, so the code-7 reverse figure errs high
-let loss = 1.18e-3
-let loss_code7 = 0.89e-3
-let loss_code0 = 1.37e-3
+* tank loss at one position and conductor without the wires: line at Q of 10 and varactors 0.2 mS
+* the line's share follows the position's capacitance: 1157 fF nominal, 1365 fF at code 0 with 0.2 V,
+* 896 fF at code 7 with 1.6 V (rtwo/ringrun.py estimates)
+let loss_tank = 1.817e-3 + 0.2e-3
+let loss_tank_code7 = 1.407e-3 + 0.2e-3
+let loss_tank_code0 = 2.144e-3 + 0.2e-3
 let worst_forward = 1e9
 let worst_reverse = -1e9
+let worst_reverse_code7 = -1e9
 let worst_small = 0
+let wires_small = 0
 foreach direction 1 -1
   foreach level 50 300 600 850
     let volts = $level/1000
@@ -39,13 +46,21 @@ foreach direction 1 -1
     alterparam dir=$direction
     reset
     tran 1p 2.4n 0.8n
-    linearize v(out_a) vouta#branch
+    linearize v(out_a) v(tap_trga) v(tap_prea) vouta#branch vtrga#branch vprea#branch
     let swing = v(out_a) - mean(v(out_a))
-    let ratio = mean(vouta#branch*swing)/mean(swing*swing)/loss
+    let trigger = v(tap_trga) - mean(v(tap_trga))
+    let precharge = v(tap_prea) - mean(v(tap_prea))
+
+    * the wires and the gates behind them, seen at their tap nodes
+    let wires = -mean(vtrga#branch*trigger)/mean(trigger*trigger) - mean(vprea#branch*precharge)/mean(precharge*precharge)
+    let current = mean(vouta#branch*swing)/mean(swing*swing)
+    let ratio = current/(loss_tank + wires)
+    let ratio_code7 = current/(loss_tank_code7 + wires)
     if $direction > 0
       echo "forward_mv$level = $&ratio"
       if $level = 50
         let worst_small = ratio
+        let wires_small = wires
       end
       if ratio < worst_forward
         let worst_forward = ratio
@@ -55,18 +70,22 @@ foreach direction 1 -1
       if ratio > worst_reverse
         let worst_reverse = ratio
       end
+      if ratio_code7 > worst_reverse_code7
+        let worst_reverse_code7 = ratio_code7
+      end
     end
     setplot tran1
     destroy all
   end
 end
-let forward_code0 = worst_small*loss/loss_code0
-let reverse_code7 = worst_reverse*loss/loss_code7
+let forward_code0 = worst_small*(loss_tank + wires_small)/(loss_tank_code0 + wires_small)
+let wires_ms = wires_small*1000
 echo "forward_small = $&worst_small"
 echo "forward_min = $&worst_forward"
 echo "reverse_max = $&worst_reverse"
 echo "forward_small_code0 = $&forward_code0"
-echo "reverse_max_code7 = $&reverse_code7"
+echo "reverse_max_code7 = $&worst_reverse_code7"
+echo "wires_ms = $&wires_ms"
 
 * common-mode wave, near 4.2 GHz at code 0 and 5 GHz at code 4, small signal
 let worst_common = -1e9
@@ -81,9 +100,12 @@ foreach frequency 4200 5000
     * read over five whole periods, so the quadrature current does not leak in
     let stop = 0.8e-9 + 5/hertz
     tran 0.5p $&stop 0.8n
-    linearize v(out_a) vouta#branch
+    linearize v(out_a) v(tap_trga) v(tap_prea) vouta#branch vtrga#branch vprea#branch
     let swing = v(out_a) - mean(v(out_a))
-    let ratio = mean(vouta#branch*swing)/mean(swing*swing)/loss
+    let trigger = v(tap_trga) - mean(v(tap_trga))
+    let precharge = v(tap_prea) - mean(v(tap_prea))
+    let wires = -mean(vtrga#branch*trigger)/mean(trigger*trigger) - mean(vprea#branch*precharge)/mean(precharge*precharge)
+    let ratio = mean(vouta#branch*swing)/mean(swing*swing)/(loss_tank + wires)
     if ratio > worst_common
       let worst_common = ratio
     end

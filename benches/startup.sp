@@ -1,7 +1,7 @@
 startup: whole rtwo from a seeded random kick, with mismatch
 .param setting=0
-* setting -1 is code 0 at 0.2 V, 0 is code 4 at 0.9 V, 1 is code 7 at 1.6 V
-.param tune_volts={0.9+0.7*setting} bit0={setting>0?1:0} bit1={setting>0?1:0} bit2={setting>=0?1:0}
+* setting -1 is code 0 at 0.2 V, 0 is the nominal code 4 at 0.45 V, 1 is code 7 at 1.6 V
+.param tune_volts={setting<0 ? 0.2 : (setting>0 ? 1.6 : 0.45)} bit0={setting>0?1:0} bit1={setting>0?1:0} bit2={setting>=0?1:0}
 .include fixture.sp
 
 * kick: 50 ps pulses of seeded gaussian height into all sixteen drive nodes
@@ -40,7 +40,7 @@ ikick60 0 xdut.l60 pulse(0 {0.3m*kick60} 0.2n 20p 20p 50p 1)
 
 .control
 save v(xdut.l0) v(xdut.l32) v(xdut.l4) v(xdut.l36) v(xdut.l8) v(xdut.l40) v(xdut.l12) v(xdut.l44) v(xdut.l16) v(xdut.l48) v(xdut.l20) v(xdut.l52) v(xdut.l24) v(xdut.l56) v(xdut.l28) v(xdut.l60)
-tran 1p 40n 0 2p
+tran 1p 40n 0 3p
 let l0 = v(xdut.l0)
 let l32 = v(xdut.l32)
 let l4 = v(xdut.l4)

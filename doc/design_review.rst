@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and arithmetic on the kit's model
 files, and changed for every finding. A second reading of the plan against the specification
-added cases R1 to R3. The table keeps each case that held, its fix, and the test or run that now
-covers it. A cover marked *later* comes with a part that is not built yet and stands in
-``signoff/pending``.
+added cases R1 to R3. The first whole circuit was then reviewed from its netlists, benches and a
+clean-clone run, and the changed plan once more, which added cases 16 to 30. The table keeps each
+case that held, its fix, and the test or run that now covers it. A cover marked *later* comes
+with a part that is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +124,103 @@ covers it. A cover marked *later* comes with a part that is not built yet and st
        wave but not the common mode, so the precharge path near t + p = 16 to 18 segments gives
        common-mode feedback. A cell 1.27 times wider oscillated near 4.2 GHz at code 0.
      - serious
-     - The wider cell was withdrawn. No fix yet for the present cell's common-mode gain of 1.31 of
-       the loss at ff_cold.
-     - ``cell_gain`` prints ``common_max``; ``no_reverse_start_extremes`` catches a common-mode
-       start; listed in ``signoff/pending``.
+     - The wider cell was withdrawn. The short taps of case 16 put the precharge tap at 7
+       segments, where the inverting stack gives the common mode negative feedback.
+     - ``cell_gain`` prints ``common_max`` at four corners; case 20.
    * - R3
      - ``model.f_error_pct`` with a sign lets a model 5 % low pass the 1 % row.
      - serious
      - The figure is the magnitude of the error.
      - *later* (model bench, with tests of a model above and below the transistors).
+   * - 16
+     - The first cut left the tap wires out. On a ring of 470 um segments the trigger wire of
+       t = 6 holds about 255 fF and the precharge wire of t + p = 16 about 680 fF, and each loses
+       several mS through its gate load, so the ring would run near 1.8 GHz with too little gain.
+     - serious
+     - Ring geometry stated in ``rtwo/line.py``; every tap wire is an RLC ladder in
+       ``rtwo_line``; short taps (t = 1, p = 6) chosen with the wires in place; segment length,
+       cell widths and varactors chosen again (``doc/ring.md``, ``doc/design_failures.md``).
+     - ``tests/test_line.py`` (lengths against the geometry, wires of a kind equal, one ladder
+       section a segment); ``cell_gain`` and every ring bench run with the wires.
+   * - 17
+     - The trim fell on code 7 at tt, so layout had no coarse headroom.
+     - serious
+     - Nominal settings code 4 at 0.45 V, the middle of the fine range; coarse step near 1.5 %.
+     - ``tune`` prints ``spare_below`` and ``spare_above`` at every corner, rows
+       ``codes_spare_below`` and ``codes_spare_above`` (at least 2); crossings (case 30).
+   * - 18
+     - Noise, model, wires and extraction would push CI past its limit on two cores.
+     - serious
+     - trap with reltol 1e-3 and a 3 ps ceiling, chosen by measurement; reversal runs 52 ns; each
+       bench budgeted in core-seconds.
+     - ``doc/runtime.md``: the settings measurement, the budget and the timed runs.
+   * - 19
+     - The sign-off tool's own extraction writes one device a finger and would run about 100 times
+       slower.
+     - serious
+     - The project's own extracted netlist with fingers joined, through the ``extracted`` key.
+     - *later* (drawn core).
+   * - 20
+     - The common mode had loop gain above one at ff_cold and no ring bench read it.
+     - serious
+     - Short precharge taps give the common mode negative feedback; the ring benches read the
+       common mode that is not locked to the ring's harmonics.
+     - ``cell_gain`` prints ``common_max`` (negative at the four corners); rows
+       ``common_mode_main``, ``common_mode_startup``, ``common_mode_reversal`` and their
+       extremes (at most 50 mV); reader tests with a 4.2 GHz tone beside a forward wave.
+   * - 21
+     - The tuning slope was read at 0.9 V, where the trimmed ring never ran.
+     - minor
+     - ``tune`` sweeps vtune at the trimmed code and reads the slope where 2.5 GHz falls and the
+       largest slope of the sweep.
+     - ``tune`` prints ``slope_target_mhz_per_v`` and ``slope_max_mhz_per_v``; the plan's
+       300 MHz/V is missed and listed in ``signoff/pending``.
+   * - 22
+     - The reversal reader counted a mixed forward and reverse wave as turned.
+     - minor
+     - Every counted window and the end of the run must meet the 20 % amplitude spread.
+     - reader test of a 0.6 V forward and 0.2 V reverse wave (``tests/test_waves.py``).
+   * - 23
+     - At 40 ohm with long taps the position budget cannot close within 14 mA.
+     - serious
+     - Short taps, the impedance the position's capacitance implies (about 22 ohm), swing floor
+       of 0.55 V a conductor.
+     - ``main.idd_ma`` at tt; ``main`` prints the amplitude at every position.
+   * - 24
+     - Wire loss and wire noise were missing from the loss and the noise sum.
+     - serious
+     - ``cell_gain`` takes every ratio against line, varactor and wire loss; the wires' resistors
+       are the kit's, which make noise.
+     - ``cell_gain`` prints ``wires_ms`` (tested against the generator's own ladder); the noise
+       term is *later* (noise bench).
+   * - 25
+     - The wires followed no corner or temperature.
+     - serious
+     - Kit metal4 resistors and capacitors scaled by ``wire_cap_scale``.
+     - ``python3 -m rtwo.line --wires`` at four corners; ``tests/test_line.py``; ``tune`` at
+       four corners.
+   * - 26
+     - The model's block runs would skip the wire delay.
+     - serious
+     - Block runs drive each tap pin through its ladder.
+     - *later* (model bench).
+   * - 27
+     - Unequal wires break the ring's symmetry.
+     - serious
+     - Cells 2 and 6 segments from each corner; one length for every wire of a kind.
+     - ``tests/test_line.py``; ``tests/test_drawing.py`` checks each drawn route's length.
+   * - 28
+     - Geometry figures mixed two placements.
+     - minor
+     - One placement and route, printed by the generator.
+     - ``python3 -m rtwo.line --wires``; ``doc/ring.md``.
+   * - 29
+     - An imposed wave on the line alone leaves the wire nodes at their DC level.
+     - minor
+     - Wire nodes take their tap node's swing and wire inductors their charging current.
+     - ``tests/test_ringrun.py`` (wire nodes and currents, a missing wire node fails).
+   * - 30
+     - Codes to spare at the crossings cannot be shown before the core is drawn.
+     - minor
+     - ``make crossings`` runs the block benches, main and tune at eight crossings.
+     - ``doc/crossed_corners.md`` on the schematic; on the extracted core *later*.

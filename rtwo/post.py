@@ -6,6 +6,9 @@ from rtwo import waves
 
 TAIL = 10e-9
 
+# printed when the ring gives no frequency to lock to, so that the figure fails its limit
+UNREAD_COMMON_MV = 1e6
+
 
 def _environment(name, default=None):
     value = os.environ.get(name, default)
@@ -22,14 +25,32 @@ def _volts(name, default=None):
         raise waves.WaveError(f"{name} is not a number: {text!r}") from None
 
 
-def main_figures(table, vdd):
-    t = waves.column(table, "time")
-    positions = waves.differentials(table)
-    clock = waves.column(table, "clk_div4")
+def tail(t):
+    """The last TAIL seconds of the run."""
     stop = t[-1]
     start = stop - TAIL
     if start < t[0]:
         raise waves.WaveError(f"run of {(stop - t[0]) * 1e9:g} ns is shorter than {TAIL * 1e9:g} ns")
+    return start, stop
+
+
+def common_mv(table):
+    """Common mode not locked to the ring over the tail, in mV (waves.unlocked_common_mode)."""
+    t = waves.column(table, "time")
+    positions = waves.differentials(table)
+    commons = waves.commons(table)
+    start, stop = tail(t)
+    try:
+        return 1e3 * waves.unlocked_common_mode(t, positions[0], commons, start, stop)
+    except waves.NoOscillation:
+        return UNREAD_COMMON_MV
+
+
+def main_figures(table, vdd):
+    t = waves.column(table, "time")
+    positions = waves.differentials(table)
+    clock = waves.column(table, "clk_div4")
+    start, stop = tail(t)
 
     amplitudes = [waves.amplitude(t, d, start, stop) for d in positions]
     forward = waves.forward_reading(t, positions, start, stop)
@@ -54,6 +75,7 @@ def main_figures(table, vdd):
         ("amp_spread_pct", 100 * waves.amplitude_spread(amplitudes)),
         ("div_ratio", ratio),
         ("div_duty_pct", duty),
+        ("common_mv", common_mv(table)),
     ]
     return figures
 
@@ -64,6 +86,7 @@ def startup_figures(table):
         ("forward", reading.forward),
         ("t_start_ns", reading.t_start * 1e9),
         ("rev_amp_max", reading.reverse_amplitude),
+        ("common_mv", common_mv(table)),
     ]
 
 
@@ -73,6 +96,7 @@ def reversal_figures(table, imposed_amplitude):
         ("imposed", reading.imposed),
         ("t_forward_ns", reading.t_forward * 1e9),
         ("imposed_amp", reading.imposed_amplitude),
+        ("common_mv", common_mv(table)),
     ]
 
 

@@ -1,27 +1,27 @@
 """Reversal bench: the ring starts from a reverse wave and must turn forward.
 
-`python3 -m rtwo.reversal` in a signoff command bench; prints imposed, t_forward_ns, imposed_amp.
+`python3 -m rtwo.reversal` in a signoff command bench; prints the figures of
+`rtwo.post.reversal_figures` (imposed, t_forward_ns, imposed_amp, common_mv).
 """
 import sys
 
-from rtwo import ringrun, waves
+from rtwo import post, ringrun, waves
 
 # per conductor, near the swing at tt
 AMPLITUDE = 0.6
-RUN_NS = 60
+RUN_NS = 52
 
 
 def main():
     folder = ringrun.environment("SIGNOFF_DIR")
     try:
         table = ringrun.wave_run(ringrun.Settings.from_environment(), folder, "reversal", AMPLITUDE, -1, RUN_NS)
-        reading = waves.reversal_reading(waves.column(table, "time"), waves.differentials(table), 2 * AMPLITUDE)
+        figures = post.reversal_figures(table, 2 * AMPLITUDE)
     except (ringrun.RunError, waves.WaveError) as error:
         print(f"reversal: {error}", file=sys.stderr)
         return 1
-    print(f"imposed = {reading.imposed}")
-    print(f"t_forward_ns = {reading.t_forward * 1e9:.4g}")
-    print(f"imposed_amp = {reading.imposed_amplitude:.4g}")
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -16,16 +16,20 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rtwo_line.spice", "spice/rtwo_core.spice", "spice/divider.spice", "spice/rtwo.spice"]
 POSITION_NODES = [n for k in range(line.CELLS) for n in (line.SPACING * k, line.SPACING * k + line.NODES // 2)]
 
-# loaded line at code 4 and 0.9 V: 625 fF a position spread over its four nodes
-C_POSITION_F = 625e-15
-Z_LINE_OHM = math.sqrt(line.L_SEGMENT_H * line.SPACING / C_POSITION_F)
+# loaded line at the nominal settings: the capacitance a position that gives a 200 ps lap
+L_POSITION_H = line.L_SEGMENT_H * line.SPACING
+C_POSITION_F = (1 / (2 * line.CELLS * line.FREQUENCY_HZ)) ** 2 / L_POSITION_H
+Z_LINE_OHM = math.sqrt(L_POSITION_H / C_POSITION_F)
 
 # varactor_q at tt: coarse step per code, and the fine varactor against vtune
-C_CODE_STEP_F = 22.2e-15
-C_FINE_F = [(0.2, 268.5e-15), (0.9, 126.0e-15), (1.6, 114.2e-15)]
+C_CODE_STEP_F = 31.8e-15
+C_FINE_F = [(0.2, 432.4e-15), (0.9, 204.5e-15), (1.6, 185.4e-15)]
 
 
-EXTREMES = {-1: (0, 0.2), 0: (4, 0.9), 1: (7, 1.6)}
+# nominal settings: code 4 and the middle of the fine range
+NOMINAL_CODE = 4
+NOMINAL_VOLTS = 0.45
+EXTREMES = {-1: (0, 0.2), 0: (NOMINAL_CODE, NOMINAL_VOLTS), 1: (7, 1.6)}
 
 
 class RunError(RuntimeError):
@@ -34,8 +38,8 @@ class RunError(RuntimeError):
 
 @dataclass
 class Settings:
-    code: int = 4
-    tune_volts: float = 0.9
+    code: int = NOMINAL_CODE
+    tune_volts: float = NOMINAL_VOLTS
 
     @classmethod
     def from_environment(cls):
@@ -51,11 +55,11 @@ class Settings:
 
     def position_capacitance(self):
         """Estimated loaded capacitance of one position and conductor at these settings."""
-        fine = interpolate(C_FINE_F, self.tune_volts) - interpolate(C_FINE_F, 0.9)
+        fine = interpolate(C_FINE_F, self.tune_volts) - interpolate(C_FINE_F, NOMINAL_VOLTS)
         return C_POSITION_F + (4 - self.code) * C_CODE_STEP_F + fine
 
     def line_impedance(self):
-        return math.sqrt(line.L_SEGMENT_H * line.SPACING / self.position_capacitance())
+        return math.sqrt(L_POSITION_H / self.position_capacitance())
 
     def params(self):
         bits = " ".join(f"bit{b}={(self.code >> b) & 1}" for b in range(3))
@@ -67,6 +71,15 @@ def interpolate(points, x):
         if x0 <= x <= x1:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
     raise RunError(f"{x} lies outside {points[0][0]} to {points[-1][0]}")
+
+
+def cap_scale():
+    """The corner's wire_cap_scale, 1 outside a corner run."""
+    text = os.environ.get("SIGNOFF_WIRE_CAP_SCALE", "1.0")
+    try:
+        return float(text)
+    except ValueError:
+        raise RunError(f"SIGNOFF_WIRE_CAP_SCALE is not a number: {text!r}") from None
 
 
 def environment(name):
@@ -157,6 +170,43 @@ def wave_state(op, amplitude, direction, impedance=Z_LINE_OHM):
     return nodes, currents
 
 
+def ladder_state(op, nodes, amplitude, direction, cap_scale=1.0):
+    """Tap wire nodes and inductor currents that go with an imposed wave on the line.
+
+    Every node of a wire follows its tap node's swing, because the wire's delay is a few ps. Each
+    inductor carries the charging current of the wire and gate beyond it.
+    """
+    omega = 2 * math.pi * line.FREQUENCY_HZ
+    pins = line.tap_map()
+    voltages, currents = {}, {}
+    for pin, tap in pins.items():
+        if pin.startswith("drv"):
+            continue
+        kind = line.WIRE_KINDS[pin[:3]]
+        swing = nodes[tap] - _dc(op, tap)
+        slope = direction * amplitude * omega * math.sin(math.pi * tap / (line.NODES // 2))
+        instance = f"xdut.xring.{line.wire_instance(pin)}"
+        sections = line.wire(kind).sections
+        section_f = line.wire(kind, cap_scale).capacitance_f / sections
+        for k in range(1, sections + 1):
+            inner = [f"{instance}.m{k}"] + ([f"{instance}.n{k}"] if k < sections else [f"xdut.xring.w{pin}"])
+            for node in inner:
+                dc = op.get(f"v({node})")
+                if dc is None:
+                    raise RunError(f"operating point has no wire node {node}")
+                voltages[node] = dc + swing
+            beyond = section_f * (sections - k + 1) + line.GATE_LOAD_F[kind]
+            currents[f"l.{instance}.ls{k}"] = beyond * slope
+    return voltages, currents
+
+
+def _dc(op, n):
+    dc = op.get(f"v(xdut.l{n})", op.get(f"xdut.l{n}"))
+    if dc is None:
+        raise RunError(f"operating point has no line node {n}")
+    return dc
+
+
 def initial_conditions(op, nodes):
     rows = []
     for name, value in op.items():
@@ -166,18 +216,21 @@ def initial_conditions(op, nodes):
             continue
         rows.append(f".ic v({node})={value:.9g}")
     for n, value in nodes.items():
-        rows.append(f".ic v(xdut.l{n})={value:.9g}")
+        node = n if isinstance(n, str) else f"xdut.l{n}"
+        rows.append(f".ic v({node})={value:.9g}")
     return rows
 
 
-def wave_run(settings, folder, name, amplitude, direction, stop_ns, step_ps=1, ceiling_ps=2):
+def wave_run(settings, folder, name, amplitude, direction, stop_ns, step_ps=1, ceiling_ps=3):
     """Run the ring from an imposed wave and return the table of the sixteen position nodes."""
     op = operating_point(settings, folder, f"{name}_op")
     nodes, currents = wave_state(op, amplitude, direction, settings.line_impedance())
+    wire_nodes, wire_currents = ladder_state(op, nodes, amplitude, direction, cap_scale())
 
     # the last .ic of a node wins, so the wave overrides the operating point on the line
-    conditions = initial_conditions(op, nodes)
+    conditions = initial_conditions(op, {**nodes, **wire_nodes})
     alters = [f"alter @l.xdut.xring.xline.ll{n}[ic]={value:.9g}" for n, value in currents.items()]
+    alters += [f"alter @{name}[ic]={value:.9g}" for name, value in wire_currents.items()]
     saves = " ".join(f"v(xdut.l{n})" for n in POSITION_NODES)
     lets = "\n".join(f"let l{n} = v(xdut.l{n})" for n in POSITION_NODES)
     names = " ".join(f"l{n}" for n in POSITION_NODES)

@@ -86,6 +86,11 @@ def differentials(table, count=8):
     return [column(table, f"l{4 * k}") - column(table, f"l{4 * k + 32}") for k in range(count)]
 
 
+def commons(table, count=8):
+    """c_k = (v(l{4k}) + v(l{4k+32})) / 2 for the ring positions k."""
+    return [(column(table, f"l{4 * k}") + column(table, f"l{4 * k + 32}")) / 2 for k in range(count)]
+
+
 # checks
 
 def _number(value, what):
@@ -233,6 +238,55 @@ def duty_cycle(t, x, level, start, stop):
             raise NoOscillation(f"no falling crossing between {begin:g} and {end:g} s")
         high += fall[0] - begin
     return 100 * high / (rising[-1] - rising[0])
+
+
+# common mode
+
+def harmonic_residual(t, x, f, start, stop, harmonics=6):
+    """Amplitude of what is left of x in [start, stop] once DC and harmonics 1..harmonics of f are fitted out.
+
+    The fit is by least squares, and the amplitude is sqrt(2) times the rms of the residual, so a
+    residual sine reads as its own amplitude. Each sample is weighted by the time it stands for,
+    because the simulator crowds its steps around fast edges.
+    """
+    t, x = _window(t, x, start, stop)
+    f = _number(f, "frequency")
+    if f <= 0:
+        raise WaveError(f"frequency must be positive: {f:g}")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 0:
+        raise WaveError(f"harmonics must be a count: {harmonics!r}")
+
+    # a fit with few samples to spare would absorb any residual and read low
+    terms = 1 + 2 * harmonics
+    if len(t) < 10 * terms:
+        raise WaveError(f"{len(t)} samples in [{start:g}, {stop:g}] s are too few to fit {terms} terms")
+
+    edges = np.concatenate([[t[0]], (t[1:] + t[:-1]) / 2, [t[-1]]])
+    weights = np.diff(edges)
+    phase = 2 * np.pi * f * (t - (t[0] + t[-1]) / 2)
+    basis = [np.ones(len(t))]
+    for n in range(1, harmonics + 1):
+        basis += [np.cos(n * phase), np.sin(n * phase)]
+    basis = np.column_stack(basis)
+    root = np.sqrt(weights)
+    coefficients = np.linalg.lstsq(basis * root[:, None], x * root, rcond=None)[0]
+    residual = x - basis @ coefficients
+    return float(np.sqrt(2 * np.sum(weights * residual**2) / (t[-1] - t[0])))
+
+
+def unlocked_common_mode(t, d0, common_list, start, stop, harmonics=6):
+    """Largest common-mode amplitude over the positions that is not locked to the ring.
+
+    The ring frequency is read from d0 in [start, stop], and harmonic_residual takes DC and its
+    harmonics 1..harmonics out of each position's common mode. What is left is an oscillation of
+    its own, such as a parasitic common-mode oscillation. The figure is sqrt(2) times the rms of
+    the residual, in volts. Raises NoOscillation when d0 has no frequency in the window.
+    """
+    common_list = list(common_list)
+    if not common_list:
+        raise WaveError("no common-mode signal given")
+    f = frequency(t, d0, start, stop)
+    return max(harmonic_residual(t, c, f, start, stop, harmonics) for c in common_list)
 
 
 # wave direction
@@ -467,7 +521,7 @@ class Reversal:
 
 def reversal_reading(
     t, d_list, imposed_amplitude, span=NOMINAL_PERIOD, spacing=(10e-12, 45e-12), pairs=6,
-    fraction=0.3, min_amplitude=0.5, hysteresis=0.05,
+    fraction=0.3, min_amplitude=0.5, spread=0.20, final_window=1e-9, hysteresis=0.05,
 ):
     """A reverse wave imposed at the start, and the time it takes to turn forward.
 
@@ -475,7 +529,10 @@ def reversal_reading(
     later than 2 span), at least pairs adjacent positions cross in reverse order with a spacing
     inside spacing, and the smallest position amplitude within span/2 of t0 is at least fraction
     of imposed_amplitude. t_forward is the first time after which every period reads forward with
-    all position amplitudes above min_amplitude, or the run's end when that never happens.
+    all position amplitudes above min_amplitude and within spread of each other, as the forward
+    reading asks. The position amplitudes over the last final_window must also agree within
+    spread. t_forward is the run's end when either never happens, so a forward wave that still
+    carries a reverse one does not count as turned.
     """
     t, signals = _positions(t, d_list)
     imposed_amplitude = _number(imposed_amplitude, "imposed amplitude")
@@ -501,7 +558,13 @@ def reversal_reading(
     imposed = reverse_pairs >= pairs and reached >= fraction * imposed_amplitude
 
     windows = period_windows(t, signals, span, hysteresis)
-    since = _settled_since(windows, lambda w: w.kind == "forward" and w.low > min_amplitude)
+    since = _settled_since(
+        windows,
+        lambda w: w.kind == "forward" and w.low > min_amplitude and amplitude_spread([w.low, w.high]) <= spread,
+    )
+    end = max(t[0], t[-1] - final_window)
+    if since is not None and amplitude_spread([amplitude(t, d, end, t[-1]) for d in signals]) > spread:
+        since = None
     return Reversal(int(imposed), float(t[-1] if since is None else since), float(reached))
 
 

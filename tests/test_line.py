@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -43,12 +44,94 @@ def test_cell_zero_at_the_crossover():
 
 
 def test_line_elements():
-    assert line.R_SEGMENT_OHM == pytest.approx(0.3927, abs=1e-4)
+    # Q of 10 at 2.5 GHz on the line's own inductance
+    omega = 2 * math.pi * 2.5e9
+    assert omega * line.L_SEGMENT_H / line.R_SEGMENT_OHM == pytest.approx(10.0, rel=1e-9)
+    assert line.L_SEGMENT_H == pytest.approx(250e-12 * line.SEGMENT_UM / 470, rel=1e-9)
+    assert line.C_NODE_F == pytest.approx(40e-15 * line.SEGMENT_UM / 470, rel=1e-9)
     text = line.netlist()
     assert len(re.findall(r"^ll\d+ ", text, re.M)) == 64
     assert len(re.findall(r"^c\d+ ", text, re.M)) == 64
     assert re.search(r"^ll31 m31 l32 ", text, re.M)
     assert re.search(r"^ll63 m63 l0 ", text, re.M)
+
+
+# ring geometry and tap wires
+
+def test_cells_sit_two_and_six_segments_from_the_corners():
+    distances = sorted(line.distance_to_corner(line.position_segment(4 * cell)) for cell in range(8))
+    assert distances == [2] * 8
+    far = sorted((line.corner_segments()[side] - 4 * cell) % 32 for cell in range(8) for side in range(4))
+    assert far.count(6) == 4 and far.count(2) == 4
+    assert line.SIDE_SEGMENTS * 4 == line.SEGMENTS
+
+
+def test_wire_lengths_follow_the_taps():
+    t, p = line.TRIGGER_OFFSET, line.PRECHARGE_OFFSET
+    for cell in range(8):
+        for side in "ab":
+            assert line.wire_path_um(f"trg_{side}{cell}") == pytest.approx(t * line.SEGMENT_UM)
+            assert line.wire_path_um(f"pre_{side}{cell}") == pytest.approx((t + p) * line.SEGMENT_UM)
+
+
+def test_wires_of_a_kind_are_equal():
+    for kind in ("trg", "pre"):
+        lengths = {line.wire_path_um(f"{kind}_{side}{cell}") for cell in range(8) for side in "ab"}
+        assert len(lengths) == 1
+
+
+def test_a_tap_not_upstream_fails(monkeypatch):
+    monkeypatch.setattr(line, "trigger_node", lambda node, t=3: (node + 32 + t) % 64)
+    with pytest.raises(ValueError):
+        line.wire_path_um("trg_a3")
+
+
+def test_wire_values_per_length():
+    wire = line.wire("trigger")
+    assert wire.length_um == pytest.approx(line.TRIGGER_OFFSET * line.SEGMENT_UM)
+    # 8.42 aF/um2 over 2 um and 36.7 aF/um on each edge, 46 mohm a square
+    assert wire.capacitance_f == pytest.approx(90.24e-18 * wire.length_um, rel=1e-6)
+    assert wire.resistance_ohm == pytest.approx(0.046 * wire.length_um / 2, rel=1e-6)
+    hot = line.wire("trigger", 1.18, "high", 85)
+    assert hot.capacitance_f == pytest.approx(1.18 * wire.capacitance_f)
+    assert hot.resistance_ohm == pytest.approx(wire.resistance_ohm * 0.053 / 0.046 * (1 + 3.424e-3 * 55))
+
+
+def test_short_wire_conductance_and_delay():
+    # a short RC wire into a gate: G is R (omega C)^2 and the delay R C, to first order
+    wire = line.Wire("trigger", 10.0, 0.0, 20.0, 0.0)
+    load = 100e-15
+    omega = 2 * math.pi * 2.5e9
+    assert wire.conductance(load) == pytest.approx(20.0 * (omega * load) ** 2, rel=0.01)
+    assert wire.delay(load) == pytest.approx(20.0 * load, rel=0.01)
+    assert line.Wire("trigger", 10.0, 0.0, 40.0, 0.0).conductance(load) == pytest.approx(2 * wire.conductance(load), rel=0.02)
+
+
+def test_ladder_holds_one_section_a_segment():
+    text = line.netlist()
+    for kind in ("trigger", "precharge"):
+        body = re.search(rf"^\.subckt tap_wire_{kind} tap pin vss\n(.*?)^\.ends", text, re.S | re.M).group(1)
+        reach = line.reach_segments(kind)
+        assert len(re.findall(r"^rs\d+ .* sky130_fd_pr__res_generic_m4 W=2 ", body, re.M)) == reach
+        assert len(re.findall(r"^ls\d+ ", body, re.M)) == reach
+        assert len(re.findall(r"^cs\d+ .*\*wire_cap_scale\}$", body, re.M)) == reach
+        assert re.search(rf"^ls{reach} m{reach} pin ", body, re.M)
+
+
+def test_every_tap_pin_goes_through_its_wire():
+    text = line.netlist()
+    pins = line.tap_map()
+    for name, node in pins.items():
+        if name.startswith("drv"):
+            continue
+        kind = line.WIRE_KINDS[name[:3]]
+        assert re.search(rf"^xw{name} l{node} w{name} vss tap_wire_{kind}$", text, re.M), name
+
+
+def test_wire_report_prints_every_corner():
+    report = line.wire_report()
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        assert len(re.findall(rf"^{corner} +(trigger|precharge) ", report, re.M)) == 2
 
 
 def test_committed_line_is_current():

@@ -28,8 +28,10 @@ def test_reverse_wave_flips_only_the_currents():
         assert reverse_currents[n] == pytest.approx(-forward_currents[n])
 
 
-def test_loaded_line_impedance():
-    assert ringrun.Z_LINE_OHM == pytest.approx(40.0, rel=1e-3)
+def test_loaded_line_gives_a_200_ps_lap():
+    lap = line.CELLS * math.sqrt(ringrun.L_POSITION_H * ringrun.C_POSITION_F)
+    assert lap == pytest.approx(200e-12, rel=1e-9)
+    assert ringrun.Z_LINE_OHM == pytest.approx(ringrun.L_POSITION_H / 25e-12, rel=1e-9)
 
 
 def test_missing_line_node_fails():
@@ -77,7 +79,7 @@ def test_position_nodes():
 
 def test_settings_from_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SETTING", raising=False)
-    assert ringrun.Settings.from_environment() == ringrun.Settings(4, 0.9)
+    assert ringrun.Settings.from_environment() == ringrun.Settings(4, ringrun.NOMINAL_VOLTS)
     monkeypatch.setenv("SIGNOFF_SETTING", "1.0")
     assert ringrun.Settings.from_environment() == ringrun.Settings(7, 1.6)
     monkeypatch.setenv("SIGNOFF_SETTING", "-1")
@@ -89,20 +91,74 @@ def test_settings_from_environment(monkeypatch):
 
 
 def test_line_impedance_follows_the_settings():
-    assert ringrun.Settings(4, 0.9).line_impedance() == pytest.approx(40.0, rel=1e-3)
+    nominal = ringrun.Settings()
+    assert nominal.line_impedance() == pytest.approx(ringrun.Z_LINE_OHM, rel=1e-9)
     low = ringrun.Settings(0, 0.2)
     high = ringrun.Settings(7, 1.6)
-    assert low.position_capacitance() == pytest.approx(856e-15, rel=0.01)
-    assert high.position_capacitance() == pytest.approx(547e-15, rel=0.01)
-    assert low.line_impedance() < 40.0 < high.line_impedance()
+    fine_low = ringrun.interpolate(ringrun.C_FINE_F, 0.2) - ringrun.interpolate(ringrun.C_FINE_F, ringrun.NOMINAL_VOLTS)
+    fine_high = ringrun.interpolate(ringrun.C_FINE_F, 1.6) - ringrun.interpolate(ringrun.C_FINE_F, ringrun.NOMINAL_VOLTS)
+    assert low.position_capacitance() == pytest.approx(ringrun.C_POSITION_F + 4 * 22.2e-15 + fine_low)
+    assert high.position_capacitance() == pytest.approx(ringrun.C_POSITION_F - 3 * 22.2e-15 + fine_high)
+    assert low.line_impedance() < ringrun.Z_LINE_OHM < high.line_impedance()
 
 
 def test_impedance_scales_the_currents():
     _, nominal = ringrun.wave_state(operating_point(), 0.6, 1)
-    _, lower = ringrun.wave_state(operating_point(), 0.6, 1, impedance=20.0)
+    _, lower = ringrun.wave_state(operating_point(), 0.6, 1, impedance=ringrun.Z_LINE_OHM / 2)
     assert lower[5] == pytest.approx(2 * nominal[5])
 
 
 def test_vtune_outside_the_table_fails():
     with pytest.raises(ringrun.RunError):
         ringrun.Settings(4, 1.8).position_capacitance()
+
+
+# tap wires under an imposed wave
+
+def wired_operating_point(level=0.9):
+    op = operating_point(level)
+    for pin, node in line.tap_map().items():
+        if pin.startswith("drv"):
+            continue
+        instance = f"xdut.xring.{line.wire_instance(pin)}"
+        sections = line.wire(line.WIRE_KINDS[pin[:3]]).sections
+        for k in range(1, sections + 1):
+            op[f"v({instance}.m{k})"] = level
+            if k < sections:
+                op[f"v({instance}.n{k})"] = level
+        op[f"v(xdut.xring.w{pin})"] = level
+    return op
+
+
+def test_wire_nodes_carry_their_tap_swing():
+    op = wired_operating_point()
+    nodes, _ = ringrun.wave_state(op, 0.6, 1)
+    voltages, _ = ringrun.ladder_state(op, nodes, 0.6, 1)
+    tap = line.tap_map()["pre_a2"]
+    assert voltages["xdut.xring.wpre_a2"] == pytest.approx(nodes[tap])
+    assert voltages["xdut.xring.xwpre_a2.m1"] == pytest.approx(nodes[tap])
+    assert nodes[tap] != pytest.approx(0.9)
+
+
+def test_wire_currents_charge_what_lies_beyond():
+    op = wired_operating_point()
+    nodes, _ = ringrun.wave_state(op, 0.6, 1)
+    _, forward = ringrun.ladder_state(op, nodes, 0.6, 1)
+    _, reverse = ringrun.ladder_state(op, nodes, 0.6, -1)
+    instance = "l.xdut.xring.xwpre_a1"
+    tap = line.tap_map()["pre_a1"]
+    omega = 2 * math.pi * line.FREQUENCY_HZ
+    beyond = line.wire("precharge").capacitance_f + line.GATE_LOAD_F["precharge"]
+    assert forward[f"{instance}.ls1"] == pytest.approx(beyond * 0.6 * omega * math.sin(math.pi * tap / 32))
+    assert reverse[f"{instance}.ls1"] == pytest.approx(-forward[f"{instance}.ls1"])
+    sections = line.wire("precharge").sections
+    assert sections > 1
+    assert abs(forward[f"{instance}.ls{sections}"]) < abs(forward[f"{instance}.ls1"])
+
+
+def test_missing_wire_node_fails():
+    op = wired_operating_point()
+    del op["v(xdut.xring.wtrg_b5)"]
+    nodes, _ = ringrun.wave_state(op, 0.6, 1)
+    with pytest.raises(ringrun.RunError):
+        ringrun.ladder_state(op, nodes, 0.6, 1)

@@ -8,6 +8,7 @@ from rtwo import waves
 CASES = Path(__file__).parent / "cases"
 F = 2.5e9
 VDD = 1.8
+TONE = 4.2e9
 
 
 # synthetic signals
@@ -60,6 +61,29 @@ def write_table(path, t, columns, order="ascending"):
 
 def positions_table(nodes):
     return {f"l{node}": nodes[f"l{node}"] for k in range(8) for node in (4 * k, 4 * k + 32)}
+
+
+def with_common(nodes, t, common):
+    """Add common(t, node), alike on both conductors of a position, to every node."""
+    return {name: value + common(t, int(name[1:])) for name, value in nodes.items()}
+
+
+def locked_common(t, node, frequency=F):
+    """DC offsets and the second and fourth harmonics, travelling with the forward wave."""
+    phase = 2 * np.pi * frequency * t - np.pi * node / 32
+    return 0.05 * (node % 32 // 4) + 0.3 * np.cos(2 * phase + 0.7) + 0.1 * np.sin(4 * phase)
+
+
+def common_tone(amplitudes, frequency=TONE):
+    """A common-mode sine of its own frequency, with amplitudes[k] at position k."""
+    def common(t, node):
+        k = node % 32 // 4
+        return amplitudes[k] * np.sin(2 * np.pi * frequency * t + k)
+    return common
+
+
+def both(*commons):
+    return lambda t, node: sum(common(t, node) for common in commons)
 
 
 # line rule
@@ -208,6 +232,97 @@ def test_ratio_of_ring_and_divided_clock():
     assert waves.frequency_ratio(ring, divided) == pytest.approx(4, abs=1e-3)
     with pytest.raises(waves.WaveError):
         waves.frequency_ratio(ring, 0)
+
+
+# common mode
+
+def common_reading(t, nodes, start, stop, **options):
+    table = {"time": t, **positions_table(nodes)}
+    return waves.unlocked_common_mode(t, waves.differentials(table)[0], waves.commons(table), start, stop, **options)
+
+
+def test_commons_keep_each_position(tmp_path):
+    t = time_points(5e-9)
+    amplitudes = np.zeros(8)
+    amplitudes[2] = 0.08
+    nodes = with_common(ring_nodes(t, forward=1.4), t, common_tone(amplitudes))
+    for order in ("ascending", "descending"):
+        table = waves.load_table(write_table(tmp_path / "wave.txt", t, positions_table(nodes), order))
+        commons = waves.commons(table)
+        assert len(commons) == 8
+        assert np.allclose(commons[2], 0.9 + 0.08 * np.sin(2 * np.pi * TONE * t + 2), atol=1e-6)
+        assert all(np.allclose(commons[k], 0.9, atol=1e-6) for k in range(8) if k != 2)
+
+
+@pytest.mark.parametrize("ring", [F, 2.4321e9])
+def test_common_tone_reads_its_amplitude(ring):
+    t = time_points(25e-9)
+    common = both(lambda t, node: locked_common(t, node, ring), common_tone(np.full(8, 0.08)))
+    nodes = with_common(ring_nodes(t, forward=1.4, frequency=ring, shape=rounded_square), t, common)
+    reading = common_reading(t, nodes, 15e-9, 25e-9)
+    assert reading == pytest.approx(0.08, rel=0.02)
+    assert reading > 0.05
+
+
+@pytest.mark.parametrize("ring", [F, 2.4321e9])
+def test_locked_common_mode_reads_near_zero(ring):
+    t = time_points(25e-9)
+    nodes = with_common(ring_nodes(t, forward=1.4, frequency=ring), t, lambda t, node: locked_common(t, node, ring))
+    table = {"time": t, **positions_table(nodes)}
+    assert max(waves.amplitude(t, c, 15e-9, 25e-9) for c in waves.commons(table)) > 0.3
+    assert common_reading(t, nodes, 15e-9, 25e-9) < 1e-3
+
+
+@pytest.mark.parametrize("larger", [2, 6])
+def test_common_mode_takes_the_worst_position_in_both_orders(larger):
+    t = time_points(25e-9)
+    amplitudes = np.zeros(8)
+    amplitudes[2], amplitudes[6] = (0.08, 0.04) if larger == 2 else (0.04, 0.08)
+    nodes = with_common(ring_nodes(t, forward=1.4), t, both(locked_common, common_tone(amplitudes)))
+    assert common_reading(t, nodes, 15e-9, 25e-9) == pytest.approx(0.08, rel=0.02)
+
+
+def test_harmonic_residual_stops_at_the_last_harmonic():
+    t = time_points(10e-9)
+    x = 0.4 + 0.2 * np.cos(2 * np.pi * 2 * F * t) + 0.05 * np.sin(2 * np.pi * 7 * F * t + 0.3)
+    assert waves.harmonic_residual(t, x, F, 0, 10e-9, harmonics=6) == pytest.approx(0.05, rel=0.02)
+    assert waves.harmonic_residual(t, x, F, 0, 10e-9, harmonics=7) < 1e-4
+    assert waves.harmonic_residual(t, x, F, 0, 10e-9, harmonics=0) == pytest.approx(np.hypot(0.2, 0.05), rel=0.02)
+
+
+def test_common_mode_of_a_dead_ring_has_no_reading():
+    t = time_points(25e-9)
+    nodes = {f"l{node}": np.full(len(t), 0.9) for node in range(64)}
+    nodes = with_common(nodes, t, common_tone(np.full(8, 0.3)))
+    with pytest.raises(waves.NoOscillation):
+        common_reading(t, nodes, 15e-9, 25e-9)
+
+
+def test_common_mode_rejects_broken_input():
+    t = time_points(25e-9)
+    nodes = ring_nodes(t, forward=1.4)
+    table = {"time": t, **positions_table(nodes)}
+    d0 = waves.differentials(table)[0]
+    commons = waves.commons(table)
+
+    with pytest.raises(waves.WaveError, match="l36"):
+        waves.commons({name: value for name, value in table.items() if name != "l36"})
+    with pytest.raises(waves.WaveError, match="NaN"):
+        waves.unlocked_common_mode(t, d0, commons[:3] + [np.full(len(t), np.nan)], 15e-9, 25e-9)
+    with pytest.raises(waves.WaveError, match="samples"):
+        waves.unlocked_common_mode(t, d0, [commons[0][:-1]], 15e-9, 25e-9)
+    with pytest.raises(waves.WaveError, match="outside"):
+        waves.unlocked_common_mode(t, d0, commons, 15e-9, 26e-9)
+    with pytest.raises(waves.WaveError, match="no common-mode"):
+        waves.unlocked_common_mode(t, d0, [], 15e-9, 25e-9)
+    with pytest.raises(waves.WaveError, match="too few"):
+        waves.harmonic_residual(t, commons[0], F, 15e-9, 15.1e-9)
+    with pytest.raises(waves.WaveError, match="positive"):
+        waves.harmonic_residual(t, commons[0], 0.0, 15e-9, 25e-9)
+    with pytest.raises(waves.WaveError, match="not a number"):
+        waves.harmonic_residual(t, commons[0], None, 15e-9, 25e-9)
+    with pytest.raises(waves.WaveError, match="count"):
+        waves.harmonic_residual(t, commons[0], F, 15e-9, 25e-9, harmonics=-1)
 
 
 # wave direction
@@ -364,8 +479,8 @@ def test_imposed_reverse_wave_turns_forward():
     reading = waves.reversal_reading(t, reverse_then_forward(t), imposed_amplitude=1.4)
     assert reading.imposed == 1
     assert reading.imposed_amplitude == pytest.approx(1.4, rel=0.01)
-    # the smallest position amplitude |forward - reverse| passes 0.5 V at 3.15 ns
-    t_expected = 3e-9 + 0.2e-9 * np.log((1.4 + 0.5) / (1.4 - 0.5))
+    # position amplitudes run from |forward - reverse| to 1.4 V, and come within 20 % at 3.48 ns
+    t_expected = 3e-9 + 0.2e-9 * np.log(11)
     assert reading.t_forward == pytest.approx(t_expected, abs=0.4e-9)
 
 
@@ -373,7 +488,8 @@ def test_later_handover_reads_later():
     t = time_points(20e-9)
     early = waves.reversal_reading(t, reverse_then_forward(t, handover=3e-9), 1.4).t_forward
     late = waves.reversal_reading(t, reverse_then_forward(t, handover=9e-9), 1.4).t_forward
-    assert late - early == pytest.approx(6e-9, abs=0.4e-9)
+    # each reading moves in whole periods of 0.4 ns
+    assert late - early == pytest.approx(6e-9, abs=0.45e-9)
 
 
 def test_forward_wave_is_not_an_imposed_reverse_wave():
@@ -395,3 +511,49 @@ def test_reverse_wave_that_stays_never_turns_forward():
     reading = waves.reversal_reading(t, differentials(ring_nodes(t, reverse=1.4)), 1.4)
     assert reading.imposed == 1
     assert reading.t_forward == t[-1]
+
+
+def test_mixed_wave_does_not_turn_forward():
+    t = time_points(20e-9)
+    # 0.6 V forward and 0.2 V reverse a conductor put position amplitudes between 0.8 and 1.6 V
+    d = differentials(ring_nodes(t, forward=1.2, reverse=0.4))
+    amplitudes = [waves.amplitude(t, x, 10e-9, 20e-9) for x in d]
+    assert waves.amplitude_spread(amplitudes) == pytest.approx(1.0, rel=0.01)
+    assert min(amplitudes) > 0.5
+    assert waves.reversal_reading(t, d, 1.4).t_forward == t[-1]
+
+    nearly = waves.reversal_reading(t, differentials(ring_nodes(t, forward=1.2, reverse=0.04)), 1.4)
+    assert nearly.t_forward < 1e-9
+
+
+def test_mixed_wave_turns_forward_once_the_reverse_wave_fades():
+    t = time_points(20e-9)
+    reverse = 0.4 / (1 + np.exp((t - 8e-9) / 0.2e-9))
+    reading = waves.reversal_reading(t, differentials(ring_nodes(t, forward=1.2, reverse=reverse)), 1.4)
+    # the spread 2r / (1.2 - r) comes down to 20 % at r = 0.109 V, 8.20 ns
+    t_expected = 8e-9 + 0.2e-9 * np.log(0.4 / (0.24 / 2.2) - 1)
+    assert reading.t_forward == pytest.approx(t_expected, abs=0.4e-9)
+
+
+@pytest.mark.parametrize("spread, turned", [(0.25, False), (0.15, True)])
+def test_reversal_spread_reads_alike_in_both_orders(spread, turned):
+    t = time_points(10e-9)
+    rising = np.linspace(1.0, 1.0 + spread, 8)
+    for scale in (rising, rising[::-1]):
+        reading = waves.reversal_reading(t, differentials(ring_nodes(t, forward=1.4, scale=scale)), 1.4)
+        if turned:
+            assert reading.t_forward < 1e-9
+        else:
+            assert reading.t_forward == t[-1]
+
+
+def test_reversal_checks_the_end_of_the_run():
+    t = time_points(20.2e-9)
+    steady = differentials(ring_nodes(t, forward=1.4))
+    assert waves.reversal_reading(t, steady, 1.4).t_forward < 1e-9
+
+    # position 3 peaks at 20.175 ns, after the last period that period_windows reads
+    bumped = list(steady)
+    bumped[3] = np.where(t > 20.05e-9, 1.5, 1.0) * steady[3]
+    assert waves.period_windows(t, bumped)[-1].stop <= 20.05e-9
+    assert waves.reversal_reading(t, bumped, 1.4).t_forward == t[-1]

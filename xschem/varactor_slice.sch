@@ -12,9 +12,9 @@ C {devices/ipin.sym} 0 -240 0 0 {name=p5 lab=cbus0}
 C {devices/ipin.sym} 0 -200 0 0 {name=p6 lab=cbus1}
 C {devices/ipin.sym} 0 -160 0 0 {name=p7 lab=cbus2}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M1
-W=93.6
+W=152.1
 L=0.5
-nf=40
+nf=65
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=l1 lab=line_a}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l2 lab=fine}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l3 lab=fine}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l4 lab=vss}
-T {fine: 40 fingers of 2.34/0.5, about 125 fF at vtune 0.9 V under the swing and 150 fF of range; L = 0.5 balances range against channel Q} 360 -420 0 0 0.2 0.2 {}
+T {fine: 65 fingers of 2.34/0.5, about 250 fF of range, so ss_cold, where the varactor's threshold is highest, still tunes 7.5 %; L = 0.5 balances range against channel Q} 360 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M2
-W=9.6
+W=14.4
 L=0.5
-nf=4
+nf=6
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} 280 -240 0 0 {name=l5 lab=line_a}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l6 lab=cbus0}
 C {devices/lab_pin.sym} 320 -210 0 0 {name=l7 lab=cbus0}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l8 lab=vss}
-T {coarse unit: 4 fingers of 2.4/0.5, about 22 fF between bus at vss and bus at vdd} 360 -260 0 0 0.2 0.2 {}
+T {coarse unit: 6 fingers of 2.4/0.5, about 33 fF between bus at vss and bus at vdd, a 1.5 % step on the wired node} 360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M3
-W=19.2
+W=28.8
 L=0.5
-nf=8
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -49,11 +49,11 @@ C {devices/lab_pin.sym} 280 -80 0 0 {name=l9 lab=line_a}
 C {devices/lab_pin.sym} 320 -110 0 0 {name=l10 lab=cbus1}
 C {devices/lab_pin.sym} 320 -50 0 0 {name=l11 lab=cbus1}
 C {devices/lab_pin.sym} 320 -80 0 0 {name=l12 lab=vss}
-T {two units as 8 fingers} 360 -100 0 0 0.2 0.2 {}
+T {two units as 12 fingers} 360 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M4
-W=38.4
+W=57.6
 L=0.5
-nf=16
+nf=24
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -62,11 +62,11 @@ C {devices/lab_pin.sym} 280 80 0 0 {name=l13 lab=line_a}
 C {devices/lab_pin.sym} 320 50 0 0 {name=l14 lab=cbus2}
 C {devices/lab_pin.sym} 320 110 0 0 {name=l15 lab=cbus2}
 C {devices/lab_pin.sym} 320 80 0 0 {name=l16 lab=vss}
-T {four units as 16 fingers} 360 60 0 0 0.2 0.2 {}
+T {four units as 24 fingers} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M5
-W=93.6
+W=152.1
 L=0.5
-nf=40
+nf=65
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} 1020 -370 0 0 {name=l19 lab=fine}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l20 lab=vss}
 T {mirror of M1} 1060 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -240 0 0 {name=M6
-W=9.6
+W=14.4
 L=0.5
-nf=4
+nf=6
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -90,9 +90,9 @@ C {devices/lab_pin.sym} 1020 -210 0 0 {name=l23 lab=cbus0}
 C {devices/lab_pin.sym} 1020 -240 0 0 {name=l24 lab=vss}
 T {mirror of M2} 1060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=M7
-W=19.2
+W=28.8
 L=0.5
-nf=8
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 1020 -50 0 0 {name=l27 lab=cbus1}
 C {devices/lab_pin.sym} 1020 -80 0 0 {name=l28 lab=vss}
 T {mirror of M3} 1060 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=M8
-W=38.4
+W=57.6
 L=0.5
-nf=16
+nf=24
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -37,3 +37,37 @@ Fix: the trim search chooses the code from the fine range measured at code 4 and
 ## Coarse unit ratio of 2.8 instead of 5
 
 See doc/varactor.md. The overlap and depleted gate-body capacitance stay on with the bus at vdd, so the unit reads about 11.7 fF high and 33 fF low. The step was kept near 22 fF, which makes the code-4 bank about 146 fF.
+
+## Long taps with their wires in place
+
+With the tap wires drawn into the line model, the first cut's taps (t = 6, p = 10) would run 6 and 16 segments along the ring. On metal4 2 um wide at 470 um a segment, the trigger wire holds 255 fF and the precharge wire 679 fF at tt, and with the gate at its end each loses 2.0 and 7.2 mS at 2.5 GHz (`python3 -m rtwo.line --wires` with those offsets). That is several times the line's own loss, and the position's capacitance grows past 1.5 pF.
+
+Cause: the wire's capacitance and resistance both grow with reach, and its conductance grows as R times the square of the capacitance behind it.
+
+Fix: short taps, with the line's segment shortened until the lap holds 200 ps with the wires' capacitance in the position.
+
+## Short taps let a reverse wave live at ff_cold
+
+With t = 3 and p = 2 on 320 um segments and the first cut's cell, the ring ran forward at tt (2.50 GHz, 10.7 mA) and an imposed reverse wave turned forward within 13.2 ns there. At ff_cold the imposed reverse wave stayed reverse for the whole 52 ns run at all three settings. cell_gain at ff_cold read a reverse current of 2.10 of the loss at 50 mV and 1.20 at 600 mV.
+
+Cause: a tap's lead is 5.6 degrees a segment, and the direction of the small-signal current comes from the product of that lead and the lag through wire and stack. With three and five segments of lead, the reverse current falls to only about 0.75 of the forward current, and at ff_cold it stays above the loss at the full swing, so a reverse wave holds itself.
+
+## Gate resistors cost the start-up at ss_hot
+
+A 150 ohm poly resistor in series with every gate of a cell 1.1 times wider (t = 3, p = 2) added lag and brought the reverse current at ff_cold down to 0.79 of the loss at 600 mV. The imposed reverse wave at ff_cold then turned forward within 10 ns at every setting. At ss_hot the ring no longer started: main read 56 mV of differential swing after 25 ns, with a small-signal forward current of 1.18 of the loss in cell_gain.
+
+Cause: the lag comes from the resistor and the gate capacitance, and the same RC takes its loss from the tap, ωC sin φ cos φ, so the forward gain falls at every corner. ss_hot, with high wire resistance at 85 C and slow devices, fell below what the ring needs to start.
+
+## Longer precharge tap alone
+
+t = 1 with p = 5 (precharge wire 6 segments) on the first cut's cell started at ss_hot with 0.76 V of differential swing, and at ff_cold kept the imposed reverse wave for the whole run (reverse current 1.06 of the loss at 600 mV). p = 6 turned the reverse wave forward at ff_cold in 10.5 ns, but left ss_hot with 0.55 V of swing, too little for the tap buffer, so the divider did not toggle.
+
+Cause: the gain of the stack spreads by about two between ss_hot and ff_cold, and the reverse current at ff_cold and the forward current at ss_hot must both clear the loss with margin.
+
+Fix: t = 1 and p = 6 with every stack device 1.4 times the first cut's width and a 30 ohm poly resistor at the source of each outer device. The degeneration takes more gain away where the current is high (ff_cold) than where it is low (ss_hot). In cell_gain the reverse current at ff_cold fell to 0.84 of the loss at 600 mV while the forward current at ss_hot rose to 1.42 at 50 mV. The imposed reverse wave at ff_cold turned forward in 7.4 ns, and ss_hot ran forward with 0.81 V of differential swing.
+
+## Narrow fine range and a small coarse step on the wired node
+
+With the tap wires and the wider cell the position holds about 1.1 pF instead of 625 fF, so the first varactor bank tuned only 7.2 % at tt with a coarse step of 1.07 %. The tt trim fell on code 5, and ss_cold runs about 3 % faster than tt while ff_cold runs about 1 % slower, because the kit's ss and ff corners move the MOS varactors' thresholds. That spread is four 1 % steps, which left no room for two codes to spare on each side.
+
+Fix: the fine varactor grew from 40 to 55 fingers and the coarse unit from 4 to 6 fingers, for a step near 1.5 %. The nominal vtune moved to 0.45 V, where the frequency lies in the middle of the fine range.

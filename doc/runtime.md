@@ -1,42 +1,57 @@
 # Run time
 
-All times were taken on the development machine, which has 8 cores (`nproc`), with ngspice 45 on one thread a run, `reltol=1e-4`, gear integration and a 2 ps step ceiling.
+Every ring bench is a transient of the whole circuit at transistor level, so CI's time is the sum of its simulated nanoseconds times the cost of one. One ngspice run is one thread, and signoff runs as many at once as the machine has cores.
 
-## One whole-circuit transient
+## Integration settings
 
-`signoff sim signoff/rtwo.toml main --corner tt`, run alone on an idle machine, took 60.0 s of wall time and 59.3 s of user time for the 25 ns main bench. That covers loading the deck, the transient and the wave reader. With about 5 s of loading, the rate is 2.2 core-seconds for each simulated ns, against the plan's 1.6 s for the synthetic netlist and 2.5 s budgeted for the extracted core.
+The benches run with trap integration, reltol 1e-3 and a 3 ps step ceiling (`[spice]` in signoff/rtwo.toml, the fourth argument of `tran` in benches/main.sp and benches/startup.sp, and `ceiling_ps` of `wave_run` in rtwo/ringrun.py). The setting was chosen by running each ring bench under candidate settings against a reference of gear, reltol 1e-5 and a 1 ps ceiling, and taking the cheapest one that kept the frequency within 0.05 %, the divider's duty within 0.3 points, the start-up and reversal times within 5 %, and every 0/1 figure unchanged.
 
-Runs that share the machine are slower. In a whole `signoff run`, which starts eight ngspice runs at once on the eight cores, a 40 ns start-up run took 194 s on average (4.9 s a simulated ns) and a 25 ns main run 145 s.
+Those runs were made on the first whole circuit (without tap wires), with `signoff sim ... -j 1` and up to nine simulations sharing the 8-core machine, so CPU differences below about 20 % are not significant. CPU is the user time of the whole command.
 
-## Whole sign-off run
+| bench and corner | figure | reference | gear, 1e-4, 2 ps | trap, 1e-4, 2 ps | trap, 1e-3, 3 ps | trap, 1e-3, 4 ps |
+|---|---|---|---|---|---|---|
+| main, tt | f_ghz | 2.51967 | -0.052 % | -0.001 % | -0.023 % | -0.054 % |
+| main, tt | div_duty_pct | 50.289 | +0.002 | +0.000 | +0.001 | +0.002 |
+| main, tt | CPU (s), two runs | 129, 138 | 62, 76 | 62, 73 | 50, 55 | 40, 37 |
+| main, ss_hot | f_ghz | 2.49964 | -0.047 % | -0.000 % | -0.021 % | -0.049 % |
+| main, ss_hot | div_duty_pct | 50.840 | +0.001 | -0.000 | +0.000 | +0.001 |
+| startup, ss_cold, seeds 1 and 2 | t_start_ns | 7.713, 6.735 | +0.02 % | +0.00 % | +0.01 % | +0.03 % |
+| startup, ss_cold, seeds 1 and 2 | CPU (s) | 347 | 193 | 238 | 159 | 111 |
+| reversal, ff_cold, nominal | t_forward_ns | 1.468 | +0.07 % | 0.00 % | +0.07 % | +0.07 % |
+| reversal, ff_cold, nominal | CPU (s) | 310 | 155 | 192 | 104 | 86 |
 
-| run | machine load | wall time | user time |
+Every run started forward, imposed its reverse wave and divided by four. The former setting (gear, 1e-4, 2 ps) misses the frequency rule at tt, and a 4 ps ceiling misses it too, so trap with 1e-3 and 3 ps is the cheapest setting that meets the rule. The tune bench and the design-aid benches were not part of that measurement.
+
+After the tap wires were added, main at tt was run once more against the reference on the present circuit:
+
+| figure | reference (gear, 1e-5, 1 ps) | trap, 1e-3, 3 ps |
+|---|---|---|
+| f_ghz | 2.50230 | 2.50148 (-0.033 %) |
+| div_duty_pct | 50.260 | 50.261 (+0.001) |
+| idd_ma | 12.303 | 12.299 (-0.03 %) |
+| amp_pos0 (V) | 1.1704 | 1.1715 (+0.09 %) |
+
+The reference was `signoff sim` of a copy of main with a 1 ps ceiling under a scratch configuration, and the trap figures are those of the whole `signoff run` below. The tap wires' ladders did not make trap ring: the frequency stays inside the rule.
+
+## Budget
+
+Each CI run simulates the following. The tap wires add about 260 nodes and 128 inductors to the first whole circuit, and the cost of a simulated ns is read from the whole runs below.
+
+| bench | runs | ns a run | simulated ns |
 |---|---|---|---|
-| `signoff run signoff/rtwo.toml`, first whole run of this cell | 8 cores, two other simulation jobs during its first minutes | 34 min 23 s | 254 core-min |
-| `.ci/run` on a clean clone, empty HOME, latest tree | 8 cores, nothing else | 28 min 11 s | |
+| main, four corners | 4 | 25 | 100 |
+| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 |
+| reversal, three settings at four corners | 12 | 52 | 624 |
+| tune, 9 to 11 runs a corner | 40 | 10 | 400 |
+| faults, main at four corners for each of two faults | 8 | 25 | 200 |
+| total | 112 | | 3244 |
 
-Core-seconds of each bench in the first whole run, read from the times of each run's files:
+The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run.
 
-| bench | runs | core-s | core-s a run |
+## Whole runs
+
+| run | machine | wall time | CPU |
 |---|---|---|---|
-| startup | 48 | 9291 | 194 |
-| reversal | 12 | 3899 | 325 |
-| tune | 4 | 1516 | 379 |
-| main | 4 | 580 | 145 |
+| `signoff run signoff/rtwo.toml` on a copy of this tree, with `make crossings` sharing the machine | 8 cores | 29 min 9 s | 8121 core-s |
 
-The two faults took 118 s of wall time together.
-
-## CI sum from the measured rate
-
-| bench | simulated ns |
-|---|---|
-| main, 4 corners of 25 ns | 100 |
-| startup, 8 seeds at 4 corners and 2 seeds at each extreme setting, 40 ns each | 1920 |
-| reversal, 3 settings at 4 corners, 60 ns each | 720 |
-| tune, up to 8 runs of 8 ns at 4 corners | 256 |
-| faults, main at 4 corners for each of two faults | 200 |
-| total | 3196 |
-
-At the solo rate of 2.2 core-s a ns this is 7000 core-s, and about 104 deck loads and 44 operating points add some 700 s, so about 130 core-minutes in all. On two cores, where two runs at a time should keep near the solo rate, that is about 65 minutes, under the 100 minutes that would call for a change. On eight cores the runs slow each other to about twice the solo rate, which gives the 28 to 34 minutes measured (the first run shared the machine with other jobs). The start-up bench is 60 % of the total, because the specification asks for 40 ns runs with eight seeds a corner.
-
-A whole run on two cores (`taskset -c 0,1`) was not timed, so the two-core figure above is an estimate from the solo rate.
+That run and `make crossings` (40 runs) shared the 8 cores, about sixteen simulations at once, so its wall time is not that of CI. 8121 core-s over 3244 simulated ns is 2.5 core-s a ns, deck loading and operating points included, at twice the machine's load.

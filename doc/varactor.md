@@ -8,15 +8,15 @@ With a complementary drive the fundamental currents of the two halves cancel on 
 
 | device | role | W/L (um) | fingers |
 |---|---|---|---|
-| M1, M5 | fine varactor, line_a and line_b | 93.6/0.5 | 40 |
-| M2, M6 | bit 0, one unit | 9.6/0.5 | 4 |
-| M3, M7 | bit 1, two units | 19.2/0.5 | 8 |
-| M4, M8 | bit 2, four units | 38.4/0.5 | 16 |
+| M1, M5 | fine varactor, line_a and line_b | 152.1/0.5 | 65 |
+| M2, M6 | bit 0, one unit | 14.4/0.5 | 6 |
+| M3, M7 | bit 1, two units | 28.8/0.5 | 12 |
+| M4, M8 | bit 2, four units | 57.6/0.5 | 24 |
 | R1 | fine-control resistor, res_high_po_0p69 | 0.69/4.2 | |
 
 A bit is one instance with its fingers scaled, never m copies. The resistor is 2.5 kohm at tt and 2.9 kohm at ss_hot, so the eight slices in parallel with the 1 kohm vtune source stay under 1.5 kohm.
 
-The large-signal C-V curve of the fine varactor is not centred on 0.9 V. With the line at 0.9 V DC and 0.8 V amplitude, the channel at vtune sees body effect, and the varactor is mostly off once vtune passes about 1.1 V. At vtune 0.9 V it already sits near its low end, so most of the fine range lies between 0.2 and 0.9 V, and the slope at 0.9 V is well under its limit. The channel length of 0.5 um is a compromise. A shorter channel has a smaller ratio of inverted to depleted capacitance, because the overlap capacitance stays on at both ends, while a longer one raises the channel resistance.
+The large-signal C-V curve of the fine varactor is not centred on 0.9 V. With the line at 0.9 V DC and 0.8 V amplitude, the channel at vtune sees body effect, and the varactor is mostly off once vtune passes about 1.1 V. At vtune 0.9 V it already sits near its low end, so most of the fine range lies between 0.2 and 0.9 V. The nominal vtune is therefore 0.45 V, where the ring's frequency lies in the middle of its fine range. The channel length of 0.5 um is a compromise. A shorter channel has a smaller ratio of inverted to depleted capacitance, because the overlap capacitance stays on at both ends, while a longer one raises the channel resistance.
 
 coarse_driver is two inverters in series, so its bus follows its pin. A pin high puts the bus at vdd and the coarse units at their low capacitance, which raises the frequency.
 
@@ -40,25 +40,25 @@ coarse_driver is two inverters in series, so its bus follows its pin. A pin high
 
 ## Characterisation (schematic)
 
-benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Seven copies of the slice run in one 12 ns transient, one for each setting, and the figures are read over the last four periods. The figures below were made with `signoff sim CONFIG varactor_q --corner CORNER`, where CONFIG includes signoff/rtwo.limits.toml, lists varactor_slice and coarse_driver as cells with schematic `build/netlist/{cell}.spice`, sets `reltol=1e-4` and names benches/varactor_q.sp as bench varactor_q. A rerun with `method=gear` at tt agreed within 0.01 fF and 0.1 in Q.
+benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Seven copies of the slice run in one 12 ns transient, one for each setting, and the figures are read over the last four periods. The figures below were printed by `signoff sim signoff/rtwo.toml varactor_q --corner CORNER` on the present slice (65 fine fingers, 6-finger coarse unit), with trap integration and reltol 1e-3.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fine C at vtune 0.2 V (fF) | 268.5 | 270.9 | 260.2 | 269.8 |
-| fine C at vtune 0.9 V (fF) | 126.0 | 127.3 | 122.1 | 126.8 |
-| fine C at vtune 1.6 V (fF) | 114.2 | 111.6 | 113.1 | 116.4 |
-| fine range, C(0.2) - C(1.6) (fF) | 154.3 | 159.3 | 147.0 | 153.4 |
-| fine slope, -dC/dV at 0.9 V (fF/V) | 73.7 | 85.9 | 63.6 | 69.3 |
-| fine Q at vtune 0.2 / 0.9 / 1.6 V | 146 / 67 / 60 | 160 / 71 / 61 | 137 / 65 / 59 | 140 / 66 / 60 |
-| coarse unit, bus at vdd (fF) | 11.72 | 11.44 | 11.61 | 11.95 |
-| coarse unit, bus at vss (fF) | 32.96 | 33.06 | 32.23 | 33.14 |
-| lowest coarse Q, every bit at both levels | 79 | 94 | 71 | 73 |
-| coarse bank at code 4 (fF) | 145.9 | 145.0 | 143.2 | 147.3 |
-| line_a total at code 4, vtune 0.9 V (fF) | 271.8 | 272.3 | 265.4 | 274.1 |
+| fine C at vtune 0.2 V (fF) | 432.4 | 435.8 | 417.9 | 435.5 |
+| fine C at vtune 0.9 V (fF) | 204.5 | 206.7 | 198.3 | 205.9 |
+| fine C at vtune 1.6 V (fF) | 185.4 | 181.1 | 183.7 | 189.0 |
+| fine range, C(0.2) - C(1.6) (fF) | 247.0 | 254.7 | 234.3 | 246.5 |
+| fine slope, -dC/dV at 0.9 V (fF/V) | 119.6 | 139.1 | 103.1 | 112.5 |
+| fine Q at vtune 0.2 / 0.9 / 1.6 V | 115 / 43 / 37 | 126 / 46 / 38 | 105 / 41 / 36 | 112 / 43 / 37 |
+| coarse unit, bus at vdd (fF) | 17.58 | 17.16 | 17.41 | 17.92 |
+| coarse unit, bus at vss (fF) | 49.42 | 49.57 | 48.32 | 49.68 |
+| lowest coarse Q, every bit at both levels | 97 | 99 | 89 | 91 |
+| coarse bank at code 4 (fF) | 218.6 | 217.4 | 214.7 | 220.8 |
+| line_a total at code 4, vtune 0.9 V (fF) | 423.1 | 424.1 | 413.0 | 426.7 |
 | fine-node noise at 100 kHz to 1 MHz (nV/rtHz) | 7.62 | 8.76 | 7.54 | 6.90 |
 | slice resistor seen in noise (kohm) | 2.50 | 2.88 | 2.77 | 2.15 |
 
-Against a node of 625 fF at code 4 and vtune 0.9 V, these give a fine range of 10.7% of frequency at tt and 10.2 to 11.1% at the other corners, a slope of 127 to 172 MHz/V at 0.9 V, and a coarse step of 1.65 to 1.73%. These are estimates from the budget node, and the tune bench on the whole circuit judges the real figures.
+The slice grew from 40 fine fingers and a 4-finger unit once the tap wires loaded every position with about 1.16 pF instead of 625 fF (`doc/design_failures.md`). Against that node the tune bench reads a fine range of 8.1 to 10.3 % of frequency and a coarse step of 1.3 to 1.5 % at the four corners. ss_cold tunes least, because its varactor threshold is the highest, so that corner set the fine varactor's size.
 
 ## Measurement method
 
@@ -74,10 +74,10 @@ The noise check compares the noise density at the fine node with that at the vtu
 
 The kit's nfet_01v8 model is quasi-static (trnqsmod and acnqsmod are 0) and has rdsmod = 0, so the distributed resistance of the channel under the gate is not simulated. Most of the simulated loss appears to come from the model's substrate resistor network (rbodymod = 1), whose resistors do not scale with the device. A hand estimate of the channel term, Q = 12/(omega R_sq Cox L^2) with an effective mobility of 200 cm^2/Vs and 0.5 V of overdrive, gives a Q of about 30 at L = 0.5 um and less near threshold. The simulated Q is therefore an upper bound.
 
-The bench holds each bus through 1 kohm, so the second harmonic of one slice ripples the bus. With the bus resistors at 1 ohm, as in the core where the coarse_driver holds the bus and the slices' second harmonics cancel, the tt unit reads 11.72 fF high and 33.88 fF low (22.2 fF apart, a 1.77% step at 625 fF) and the lowest coarse Q rises to 144.
+The bench holds each bus through 1 kohm, so the second harmonic of one slice ripples the bus. With the bus resistors at 1 ohm, as in the core where the coarse_driver holds the bus and the slices' second harmonics cancel, the first cut's 4-finger unit at tt read 11.72 fF high and 33.88 fF low and its lowest coarse Q rose to 144 (not rerun on the 6-finger unit).
 
-The capacitance depends on the swing. At tt, the fine varactor at vtune 0.9 V reads 116, 122, 126 and 131 fF at line amplitudes of 0.5, 0.7, 0.8 and 0.9 V. At 0.5 V amplitude it is almost off above 0.9 V (C(0.9) - C(1.6) is 3 fF), so nearly all of the fine range is below 0.9 V.
+The capacitance depends on the swing. At tt, the first cut's 40-finger fine varactor at vtune 0.9 V read 116, 122, 126 and 131 fF at line amplitudes of 0.5, 0.7, 0.8 and 0.9 V (not rerun on the 65-finger device). At 0.5 V amplitude it is almost off above 0.9 V (C(0.9) - C(1.6) is 3 fF), so nearly all of the fine range is below 0.9 V.
 
-The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, at tt the slope reads 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V. Against the 625 fF node that is about 410 MHz/V at 0.3 and 0.5 V and 310 MHz/V at 0.7 V, so a trim that leaves the loop below about 0.7 V runs above 300 MHz/V. An lvt device moves the curve up by only about 0.1 V.
+The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, the first cut's 40-finger device at tt read 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V, so the steep part of the curve lies where the ring runs. The tune bench reads 440 to 570 MHz/V where 2.5 GHz falls, against the plan's 300 MHz/V, which is listed in signoff/pending. An lvt device moves the curve up by only about 0.1 V.
 
-Against the node budget, the coarse unit has a ratio of 2.8 between its levels rather than 5 (11.7 and 33 fF rather than 6 and 30 fF), because the overlap and depletion capacitance stay on with the bus at vdd. Holding the step then makes the bank 146 fF at code 4 instead of 120 fF, and the fine varactor is 126 fF instead of 120 fF. The line's own capacitance must drop by about 30 fF at each position and conductor to keep 625 fF.
+The coarse unit has a ratio of 2.8 between its levels rather than 5 (17.6 and 49.4 fF for the 6-finger unit), because the overlap and depletion capacitance stay on with the bus at vdd. The bank at code 4 is therefore 219 fF, and the segment length of the line is chosen with it in place (`doc/ring.md`).

@@ -1,0 +1,45 @@
+# Ring and tap wires
+
+The line model stands for a square ring of two conductors that run side by side and cross over once. Each conductor has 32 segments, 8 to a side, and node n of conductor A lies beside node n + 32 of conductor B. The eight cells sit at segments 0, 4, 8 and so on, 2 and 6 segments from each corner, so every cell sees the same surroundings on its side. Slice 0 carries the tap stage.
+
+![ring](ring.png)
+
+The drawing is made by `python3 -m rtwo.drawing doc/ring.png` from the values in `rtwo/line.py`. The ring and the places of the cells and taps are to scale. The spacing of the conductors, the offset of the wires and the size of the cells are not.
+
+## Segment length
+
+The line's own inductance and capacitance per length are those of the first cut, 250 pH and 40 fF in 470 um (0.532 pH/um and 85 aF/um), which give 3.16 ps a segment unloaded. The segment length is then chosen so that one lap at the nominal settings takes 200 ps, half a period at 2.5 GHz, with the cells, the varactors and the tap wires loading every position. With 254 um segments a position holds about 1.16 pF and 0.54 nH, so the loaded line is about 22 ohm a conductor and the ring is 2.03 mm a side. The series resistance keeps Q at 10 at 2.5 GHz, so the line's loss at a position is about 1.8 mS.
+
+## Tap wires
+
+Each amplifier takes its trigger input from the other conductor t segments upstream and its precharge input t + p segments upstream, with t = 1 and p = 6. Every input reaches its tap through a wire that runs back along the inside of the ring, so its length is its reach in segments times the segment length. Every wire of a kind has one length. A wire of an odd cell turns the corner 2 segments behind its cell and takes a jog there to keep that length.
+
+The wires are metal4, 2 um wide. `rtwo/line.py` writes each kind as a ladder with one section a segment: the kit's metal4 resistor (so the wire follows the corner and the temperature, and makes noise), the wire's inductance, and its capacitance to the substrate scaled by the corner parameter `wire_cap_scale`.
+
+| quantity | value | source |
+|---|---|---|
+| capacitance | 8.42 aF/um2 of area and 36.7 aF/um of each edge, 90.2 aF/um | the kit's Magic extraction, typical |
+| capacitance at ss and ff | 1.18 and 0.88 times typical | high and low extraction styles, `wire_cap_scale` |
+| sheet resistance | 39, 46 and 53 mohm, 3.4e-3/K | the kit's metal4 resistor at low, nominal and high |
+| inductance | 0.485 pH/um | estimate for a 2 um strip 4 um over the substrate |
+
+`python3 -m rtwo.line --wires` prints each wire at every corner, with the gate load at its end (250 fF for the trigger and 125 fF for the precharge, from the cell's gate areas). The conductance and the phase delay are taken at 2.5 GHz.
+
+| corner | wire | length (um) | C (fF) | R (ohm) | G (mS) | delay (ps) |
+|---|---|---|---|---|---|---|
+| tt | trigger | 254 | 22.9 | 5.78 | 0.108 | 1.59 |
+| tt | precharge | 1778 | 160.4 | 40.47 | 0.524 | 9.06 |
+| ss_hot | trigger | 254 | 27.0 | 8.00 | 0.154 | 2.23 |
+| ss_hot | precharge | 1778 | 189.3 | 55.99 | 0.836 | 13.45 |
+| ss_cold | trigger | 254 | 27.0 | 6.04 | 0.116 | 1.69 |
+| ss_cold | precharge | 1778 | 189.3 | 42.28 | 0.640 | 10.20 |
+| ff_cold | trigger | 254 | 20.2 | 4.44 | 0.081 | 1.21 |
+| ff_cold | precharge | 1778 | 141.2 | 31.11 | 0.362 | 6.62 |
+
+Each position carries one trigger and one precharge wire, so the wires add about 183 fF and 0.63 mS to a position at tt, about a third of the line's own loss.
+
+## Choice of the taps
+
+A tap leads the wave by 5.6 degrees a segment, and the direction of a cell's small-signal current comes from the product of that lead and the lag through the wire and the stack. Long taps give direction but their wires cost capacitance and loss, while short taps leave too little lead for a reverse wave to die. The attempts that led to t = 1 and p = 6 are in `design_failures.md`. The precharge wire carries the lead, and the trigger tap, one segment upstream, keeps its wire short. The cell's source resistors then keep the gain at ff_cold, where the reverse wave lives longest, closer to that at ss_hot, where the ring must still start.
+
+Every bench that starts from an imposed wave also imposes it on the wires. Each wire node takes its tap node's swing and each wire inductor the current that charges the wire and the gate beyond it (`rtwo/ringrun.py`).
