@@ -67,6 +67,9 @@ and vtune 0.45 V, the middle of the fine range.
 | model frequency error (%) | not built | | | | at most 1 | |
 
 The planted faults `tap_downstream` and `divider_from_q` each failed their row in the same run.
+One of the 48 start-up runs (ss_cold, seed 6) found its operating point only through ngspice's
+transient fallback after gmin and source stepping failed, which signoff notes. That run still
+started forward, in 9.5 ns.
 
 Block figures from the design-aid benches, also schematic. The cell_gain and varactor_q figures
 come from `signoff sim signoff/rtwo.toml BENCH --corner CORNER` on this tree. The clock_chain

@@ -64,7 +64,7 @@ t = 1 with p = 5 (precharge wire 6 segments) on the first cut's cell started at 
 
 Cause: the gain of the stack spreads by about two between ss_hot and ff_cold, and the reverse current at ff_cold and the forward current at ss_hot must both clear the loss with margin.
 
-Fix: t = 1 and p = 6 with every stack device 1.4 times the first cut's width and a 30 ohm poly resistor at the source of each outer device. The degeneration takes more gain away where the current is high (ff_cold) than where it is low (ss_hot). In cell_gain the reverse current at ff_cold fell to 0.84 of the loss at 600 mV while the forward current at ss_hot rose to 1.42 at 50 mV. The imposed reverse wave at ff_cold turned forward in 7.4 ns, and ss_hot ran forward with 0.81 V of differential swing.
+Fix: t = 1 and p = 6 with every stack device 1.4 times the first cut's width and a 30 ohm poly resistor at the source of each outer device. The degeneration takes more gain away where the current is high (ff_cold) than where it is low (ss_hot). On 300 um segments the reverse current at ff_cold fell to 0.84 of the loss at 600 mV while the forward current at ss_hot rose to 1.42 at 50 mV, the imposed reverse wave at ff_cold turned forward in 7.4 ns, and ss_hot ran forward with 0.81 V of differential swing. With the larger varactor bank of the next entry the present figures are 0.84, 1.38 and 8.1 ns (README).
 
 ## Narrow fine range and a small coarse step on the wired node
 

@@ -35,23 +35,25 @@ The reference was `signoff sim` of a copy of main with a 1 ps ceiling under a sc
 
 ## Budget
 
-Each CI run simulates the following. The tap wires add about 260 nodes and 128 inductors to the first whole circuit, and the cost of a simulated ns is read from the whole runs below.
+Each CI run simulates the following. The tap wires add about 260 nodes and 128 inductors to the first whole circuit. The core-seconds come from the clean-clone run on eight cores below, where eight single-thread runs shared the eight cores, as the time from the first to the last file of each run's folder. The faults' share is their wall time times the eight runs they make at once.
 
-| bench | runs | ns a run | simulated ns |
-|---|---|---|---|
-| main, four corners | 4 | 25 | 100 |
-| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 |
-| reversal, three settings at four corners | 12 | 52 | 624 |
-| tune, 9 to 11 runs a corner | 40 | 10 | 400 |
-| faults, main at four corners for each of two faults | 8 | 25 | 200 |
-| total | 112 | | 3244 |
+| bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
+|---|---|---|---|---|---|---|
+| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 3450 | 72 | 57 % |
+| reversal, three settings at four corners | 12 | 52 | 624 | 1112 | 93 | 18 % |
+| tune, 9 to 11 runs a corner | 40 | 10 | 400 | 917 | 229 a corner | 15 % |
+| faults, main at four corners for each of two faults | 8 | 25 | 200 | about 440 | 55 | 7 % |
+| main, four corners | 4 | 25 | 100 | 192 | 48 | 3 % |
+| total | 112 | | 3244 | about 6110 | | |
 
-The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run.
+That is about 1.8 core-s a simulated ns, deck loading and operating points included, at a load of eight runs on eight cores. The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run, about 2,400 core-s at the same rate, which would bring the two-core run below from 48 to about 70 minutes and the eight-core run from 14 to about 20.
 
 ## Whole runs
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
-| `signoff run signoff/rtwo.toml` on a copy of this tree, with `make crossings` sharing the machine | 8 cores | 29 min 9 s | 8121 core-s |
+| `.ci/run` on a clean clone of this tree, empty HOME | 8 cores, nothing else running | 13 min 43 s | 6020 core-s |
+| `.ci/run` on a clean clone of this tree, empty HOME, `taskset -c 0,1` | 2 cores, nothing else running on them | 48 min 23 s | 5694 core-s |
+| `signoff run signoff/rtwo.toml` on a copy of this tree, with `make crossings` sharing the machine | 8 cores, about sixteen simulations at once | 29 min 9 s | 8121 core-s |
 
-That run and `make crossings` (40 runs) shared the 8 cores, about sixteen simulations at once, so its wall time is not that of CI. 8121 core-s over 3244 simulated ns is 2.5 core-s a ns, deck loading and operating points included, at twice the machine's load.
+The CPU is the user time of the whole command, pip, netlists and pytest included. Both clean-clone runs printed the same figures as the shared run. On two cores signoff ran two simulations at a time and each run took about as long as on eight (a start-up run 71 s against 72 s), so the two-core time is close to the CPU over two. The shared run shows how much contention past one run a core costs: the same work took a third more CPU at twice the load.
