@@ -40,7 +40,7 @@ Each position carries one trigger and one precharge wire, so the wires add about
 
 ## Choice of the taps
 
-A tap leads the wave by 5.6 degrees a segment, and the direction of a cell's small-signal current comes from the product of that lead and the lag through the wire and the stack. Long taps give direction but their wires cost capacitance and loss, while short taps leave too little lead for a reverse wave to die. The attempts that led to t = 1 and p = 6 are in `design_failures.md`. The precharge wire carries the lead, and the trigger tap, one segment upstream, keeps its wire short. The cell's source resistors then keep the gain at ff_cold, where the reverse wave lives longest, closer to that at ss_hot, where the ring must still start.
+A tap leads the wave by 5.6 degrees a segment, and the direction of a cell's small-signal current comes from the product of that lead and the lag through the wire and the stack. Long taps give direction but their wires cost capacitance and loss, while short taps leave too little lead for a reverse wave to die. The attempts that led to t = 1 and p = 6 are in `design_failures.md`. Most of the phase lead comes through the precharge wire, and the trigger tap, one segment upstream, keeps its wire short. The cell's source resistors then keep the gain at ff_cold, where the reverse wave lives longest, closer to that at ss_hot, where the ring must still start.
 
 The candidates were compared with cell_gain's deck driven through each candidate's wires, and then in the whole ring. The table gives the two figures that decided, the small-signal forward current at ss_hot (the ring must start) and the reverse current at 600 mV at ff_cold (a reverse wave must not hold itself), both against the whole loss, and what the ring did. The cell_gain figures came from a variant of the deck with the taps, wires and cell changed for each candidate, run on segments of 300 to 320 um while the taps were chosen. That script was not kept, so these figures cannot be rerun from this tree, unlike the last row's, which the present cell_gain prints.
 

@@ -53,7 +53,8 @@ That is about 1.8 core-s a simulated ns, deck loading and operating points inclu
 | run | machine | wall time | CPU |
 |---|---|---|---|
 | `.ci/run` on a clean clone of this tree, empty HOME | 8 cores, nothing else running | 13 min 43 s | 6020 core-s |
+| `.ci/run` on a clean clone of this tree a little later (one more pytest file, same benches) | 8 cores, nothing else running | 21 min 35 s | 8993 core-s |
 | `.ci/run` on a clean clone of this tree, empty HOME, `taskset -c 0,1` | 2 cores, nothing else running on them | 48 min 23 s | 5694 core-s |
 | `signoff run signoff/rtwo.toml` on a copy of this tree, with `make crossings` sharing the machine | 8 cores, about sixteen simulations at once | 29 min 9 s | 8121 core-s |
 
-The CPU is the user time of the whole command, pip, netlists and pytest included. Both clean-clone runs printed the same figures as the shared run. On two cores signoff ran two simulations at a time and each run took about as long as on eight (a start-up run 71 s against 72 s), so the two-core time is close to the CPU over two. The shared run shows how much contention past one run a core costs: the same work took a third more CPU at twice the load.
+The CPU is the user time of the whole command, pip, netlists and pytest included. Every run printed the same figures. The two eight-core runs made the same simulations, yet the second took 1.5 times the CPU (a start-up run 120 s against 72 s), so the machine's own speed varies by that much from hour to hour, and the budget above must hold at the slower rate too: there the present CI would take about 75 minutes on two cores, and the noise and model benches would bring it to about 100. On two cores signoff ran two simulations at a time and each run took about as long as on eight (a start-up run 71 s against 72 s), so the two-core time is close to the CPU over two. The shared run shows how much contention past one run a core costs: the same work took a third more CPU at twice the load.
