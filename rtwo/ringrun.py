@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rtwo_line.spice", "spice/rtwo_core.spice", "spice/divider.spice", "spice/rtwo.spice"]
 POSITION_NODES = [n for k in range(line.CELLS) for n in (line.SPACING * k, line.SPACING * k + line.NODES // 2)]
 
-# loaded line at the nominal settings: the capacitance a position that gives a 200 ps lap
+# loaded line at the nominal settings: the capacitance of a position that gives a 200 ps lap
 L_POSITION_H = line.L_SEGMENT_H * line.SPACING
 C_POSITION_F = (1 / (2 * line.CELLS * line.FREQUENCY_HZ)) ** 2 / L_POSITION_H
 Z_LINE_OHM = math.sqrt(L_POSITION_H / C_POSITION_F)

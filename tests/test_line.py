@@ -149,3 +149,16 @@ def test_cell_gain_bench_uses_the_same_offsets():
     deck = (ROOT / "benches" / "cell_gain.sp").read_text()
     match = re.search(r"^\.param t=(\d+) p=(\d+)", deck, re.M)
     assert (int(match.group(1)), int(match.group(2))) == (line.TRIGGER_OFFSET, line.PRECHARGE_OFFSET)
+
+
+def test_documented_wire_table_matches_the_generator():
+    # doc/ring.md carries the output of `python3 -m rtwo.line --wires` as a table
+    doc = (ROOT / "doc" / "ring.md").read_text()
+    documented = re.findall(r"^\| (tt|ss_hot|ss_cold|ff_cold) \| (trigger|precharge) \| (.*) \|$", doc, re.M)
+    printed = re.findall(r"^(tt|ss_hot|ss_cold|ff_cold) +(trigger|precharge) +(.*)$", line.wire_report(), re.M)
+    assert len(printed) == 8
+    assert [(corner, kind) for corner, kind, _ in documented] == [(corner, kind) for corner, kind, _ in printed]
+    for (_, _, cells), (_, _, values) in zip(documented, printed):
+        written = [float(value) for value in cells.split(" | ")]
+        generated = [float(value) for value in values.split()]
+        assert written == pytest.approx(generated, rel=0.002, abs=0.0011)

@@ -99,8 +99,11 @@ The budgets in the last table are the plan's, not the specification's. Those mis
 reverse wave turns forward within 10.1 ns at every corner and setting, because at the full swing
 the reverse current falls below the loss (0.84 at ff_cold and 600 mV, where it is highest).
 
-The ring, its cells, taps and wires are drawn in doc/ring.md, which also gives the wires' values at
-every corner. The benches also ran once at eight crossed corners, outside CI (`make crossings`,
+The ring, its cells, taps and wires are drawn below and described in doc/ring.md, which also
+gives the wires' values at every corner.
+
+![ring](doc/ring.png)
+ The benches also ran once at eight crossed corners, outside CI (`make crossings`,
 doc/crossed_corners.md): every crossing started forward, divided by four and covered 2.5 GHz
 +-3 % at its trimmed code, with at least one code to spare on each side.
 

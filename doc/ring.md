@@ -12,7 +12,7 @@ The line's own inductance and capacitance per length are those of the first cut,
 
 ## Tap wires
 
-Each amplifier takes its trigger input from the other conductor t segments upstream and its precharge input t + p segments upstream, with t = 1 and p = 6. Every input reaches its tap through a wire that runs back along the inside of the ring, so its length is its reach in segments times the segment length. Every wire of a kind has one length. A wire of an odd cell turns the corner 2 segments behind its cell and takes a jog there to keep that length.
+Each amplifier takes its trigger input from the other conductor t segments upstream and its precharge input t + p segments upstream, with t = 1 and p = 6. Every input reaches its tap through a wire that runs back along the inside of the ring, so its length is its reach in segments times the segment length. Every wire of a kind has one length. Every precharge wire turns one corner, 2 segments behind an odd cell and 6 behind an even one, and takes a jog there to keep that length on its inset route. The trigger wires turn none.
 
 The wires are metal4, 2 um wide. `rtwo/line.py` writes each kind as a ladder with one section a segment: the kit's metal4 resistor (so the wire follows the corner and the temperature, and makes noise), the wire's inductance, and its capacitance to the substrate scaled by the corner parameter `wire_cap_scale`.
 
@@ -36,7 +36,7 @@ The wires are metal4, 2 um wide. `rtwo/line.py` writes each kind as a ladder wit
 | ff_cold | trigger | 254 | 20.2 | 4.44 | 0.081 | 1.21 |
 | ff_cold | precharge | 1778 | 141.2 | 31.11 | 0.362 | 6.62 |
 
-Each position carries one trigger and one precharge wire, so the wires add about 183 fF and 0.63 mS to a position at tt, about a third of the line's own loss.
+Each position carries one trigger and one precharge wire, so the wires add about 183 fF and, with the estimated gate loads, 0.63 mS to a position at tt, about a third of the line's own loss. cell_gain measures the wires with the cell's own gates behind them at 0.42 mS for a forward wave at tt (README), because the gates load the wires less than the estimate.
 
 ## Choice of the taps
 
