@@ -1,13 +1,15 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := phased_cell varactor_slice coarse_driver tap_stage line_load
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all netlists line sim test deps startups clean crossings
+.PHONY: all netlists line layout extracted sim test deps startups clean crossings layout-picture
 
-all: netlists line
+all: netlists line build/netlist/rtwo_core.spice layout extracted
 
 deps: $(STAMP)
 
@@ -23,6 +25,32 @@ build/netlist/%.spice: xschem/%.sch
 	cd $(dir $@) && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o . $(CURDIR)/$< >/dev/null
 	@test -s $@
+
+# the core's schematic with its leaves, for lvs of the drawn core alone
+build/netlist/rtwo_core.spice: spice/rtwo_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	cat $^ > $@
+
+layout: build/layout/rtwo_core.gds
+
+# Magic reads an old NAME.mag in place of a new cell of that name, so every build starts empty
+build/layout/rtwo_core.gds: $(wildcard layout/*.tcl)
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/layout/rtwo_core.tcl </dev/null > rtwo_core.log 2>&1 || { tail -20 rtwo_core.log; exit 1; }
+	@test -s $@
+
+# Magic's flat extraction with capacitance, then one instance for each device's fingers
+extracted: build/extracted_own/rtwo_core.spice
+
+build/extracted_own/rtwo_core.spice: build/layout/rtwo_core.gds layout/extract.tcl rtwo/extracted.py spice/rtwo_core.spice
+	@mkdir -p build/scratch_extract $(dir $@)
+	EXTRACT_GDS=$< EXTRACT_CELL=rtwo_core EXTRACT_DIR=build/scratch_extract \
+		$(MAGIC) layout/extract.tcl </dev/null > build/scratch_extract/extract.log 2>&1 \
+		|| { tail -20 build/scratch_extract/extract.log; exit 1; }
+	$(PYTHON) -m rtwo.extracted build/scratch_extract/rtwo_core.spice spice/rtwo_core.spice $@
+
+layout-picture: build/layout/rtwo_core.gds
+	$(PYTHON) -m rtwo.layout_png $< rtwo_core doc/layout.png
+	$(PYTHON) -m rtwo.layout_png $< ring_slice_tap doc/layout_slice.png
 
 line: spice/rtwo_line.spice
 

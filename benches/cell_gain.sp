@@ -29,11 +29,11 @@ xcell vdd 0 out_a out_b trg_a trg_b pre_a pre_b phased_cell
 
 .control
 * tank loss at one position and conductor without the wires: line at Q of 10 and varactors 0.2 mS
-* the line's share follows the position's capacitance: 1157 fF nominal, 1365 fF at code 0 with 0.2 V,
-* 896 fF at code 7 with 1.6 V (rtwo/ringrun.py estimates)
-let loss_tank = 1.817e-3 + 0.2e-3
-let loss_tank_code7 = 1.407e-3 + 0.2e-3
-let loss_tank_code0 = 2.144e-3 + 0.2e-3
+* the line's share follows the position's capacitance: 1392 fF nominal, 1622 fF at code 0 with 0.2 V,
+* 1087 fF at code 7 with 1.6 V (rtwo/ringrun.py estimates)
+let loss_tank = 2.187e-3 + 0.2e-3
+let loss_tank_code7 = 1.708e-3 + 0.2e-3
+let loss_tank_code0 = 2.548e-3 + 0.2e-3
 let worst_forward = 1e9
 let worst_reverse = -1e9
 let worst_reverse_code7 = -1e9

@@ -95,8 +95,10 @@ with a part that is not built yet and stands in ``signoff/pending``.
    * - 13
      - Eight equal slices cannot match a schematic whose slice 0 carries the buffer input.
      - serious
-     - ``tap_stage`` on slice 0 and ``line_load`` on the seven others, same devices.
-     - *later* (drawn core, LVS and the 0.5 fF node match).
+     - ``tap_stage`` on slice 0 and ``line_load`` on the seven others, same devices and the same
+       metal on the line nodes.
+     - ``signoff/rtwo_core.toml``: lvs, and the row ``line_cap_spread`` (at most 0.5 fF,
+       ``doc/layout.md``).
    * - 14
      - Pulses 3 ns apart overlap their amplitude relaxation.
      - minor
@@ -159,7 +161,8 @@ with a part that is not built yet and stands in ``signoff/pending``.
        slower.
      - serious
      - The project's own extracted netlist with fingers joined, through the ``extracted`` key.
-     - *later* (drawn core).
+     - ``tests/test_extracted.py``; signoff's pex check; the rate against the schematic in
+       ``doc/runtime.md``.
    * - 20
      - The common mode had loop gain above one at ff_cold and no ring bench read it.
      - serious
@@ -223,4 +226,5 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - Codes to spare at the crossings cannot be shown before the core is drawn.
      - minor
      - ``make crossings`` runs the block benches, main and tune at eight crossings.
-     - ``doc/crossed_corners.md`` on the schematic; on the extracted core *later*.
+     - ``doc/crossed_corners.md`` on the extracted core; ss_cold_rc_low keeps no code to spare
+       below and is listed in ``signoff/pending``.

@@ -23,7 +23,7 @@ Z_LINE_OHM = math.sqrt(L_POSITION_H / C_POSITION_F)
 
 # varactor_q at tt: coarse step per code, and the fine varactor against vtune
 C_CODE_STEP_F = 31.8e-15
-C_FINE_F = [(0.2, 432.4e-15), (0.9, 204.5e-15), (1.6, 185.4e-15)]
+C_FINE_F = [(0.2, 550.1e-15), (0.9, 262.3e-15), (1.6, 237.8e-15)]
 
 
 # nominal settings: code 4 and the middle of the fine range
@@ -94,9 +94,21 @@ def fixture_body():
     return "\n".join(row for row in text.splitlines() if not row.lower().startswith(".include"))
 
 
+def supplied_cells(netlist):
+    text = Path(netlist).read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
 def deck_head(title, settings):
-    includes = [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")]
-    includes += [str(ROOT / level) for level in LEVELS]
+    netlist = environment("SIGNOFF_NETLIST")
+    includes = [environment("SIGNOFF_HEADER"), netlist]
+
+    # a level that signoff supplies (the extracted core) is not read again from its schematic
+    supplied = supplied_cells(netlist)
+    for level in LEVELS:
+        defined = supplied_cells(ROOT / level)
+        if not defined & supplied:
+            includes.append(str(ROOT / level))
     rows = [title] + [f".include {path}" for path in includes]
     rows += [settings.params(), fixture_body()]
     return "\n".join(rows)

@@ -40,6 +40,7 @@ def test_crossed_configuration_follows_rtwo():
     crossed, main = load(CROSSED), load(ROOT / "signoff" / "rtwo.toml")
     limits = load(ROOT / main["include"])
     assert crossed["library"] == main["library"]
+    assert crossed["cell"] == main["cell"]
     assert crossed["spice"] == main["spice"]
     assert crossed["bench"] == main["bench"]
     for key in ("kind", "kit", "models"):

@@ -162,3 +162,33 @@ def test_missing_wire_node_fails():
     nodes, _ = ringrun.wave_state(op, 0.6, 1)
     with pytest.raises(ringrun.RunError):
         ringrun.ladder_state(op, nodes, 0.6, 1)
+
+
+def deck_includes(tmp_path, monkeypatch, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = ringrun.deck_head("title", ringrun.Settings())
+    return [row.split(None, 1)[1] for row in deck.splitlines() if row.startswith(".include")]
+
+
+def test_schematic_core_is_read_when_signoff_supplies_only_leaves(tmp_path, monkeypatch):
+    includes = deck_includes(tmp_path, monkeypatch, ".subckt phased_cell a b\n.ends\n")
+    assert any(path.endswith("spice/rtwo_core.spice") for path in includes)
+    assert any(path.endswith("spice/rtwo_line.spice") for path in includes)
+
+
+def test_extracted_core_replaces_the_schematic_core(tmp_path, monkeypatch):
+    includes = deck_includes(tmp_path, monkeypatch, ".subckt phased_cell a b\n.ends\n.SUBCKT RTWO_CORE vdd vss\n.ends\n")
+    assert not any(path.endswith("spice/rtwo_core.spice") for path in includes)
+    assert any(path.endswith("spice/rtwo.spice") for path in includes)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(FileNotFoundError):
+        ringrun.deck_head("title", ringrun.Settings())

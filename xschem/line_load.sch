@@ -9,7 +9,7 @@ C {devices/iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -300 0 0 {name=p3 lab=line_a}
 C {devices/ipin.sym} 0 -260 0 0 {name=p4 lab=line_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 220 -270 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l4 lab=vdd}
 T {same pfet as tap_stage, drain on vdd} 260 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M2
-W=2.4
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 lab=vss}
 T {same nfet as tap_stage, drain on vss} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M3
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l12 lab=vdd}
 T {same pfet as tap_stage, drain on vdd} 660 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4
-W=2.4
+W=3.6
 L=0.15
 nf=1
 mult=1

@@ -11,7 +11,7 @@ C {devices/ipin.sym} 0 -260 0 0 {name=p4 lab=line_b}
 C {devices/opin.sym} 0 -220 0 0 {name=p5 lab=out_a}
 C {devices/opin.sym} 0 -180 0 0 {name=p6 lab=out_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 220 -270 0 0 {name=l3 lab=out_a}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l4 lab=vdd}
 T {wide pfet lifts the threshold toward the 0.9 V line level (0.81 V at ss_cold)} 260 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M2
-W=2.4
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l5 lab=out_a}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=line_a}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 lab=vss}
-T {with the pfet about 14 fF on the line at tt, inside the 50 fF tap budget} 260 -210 0 0 0.2 0.2 {}
+T {1.5 times the first cut, to drive its own extracted wiring at ss; about 21 fF on the line at tt with the pfet} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M3
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l11 lab=out_b}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l12 lab=vdd}
 T {wide pfet lifts the threshold toward the 0.9 V line level (0.81 V at ss_cold)} 660 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M4
-W=2.4
+W=3.6
 L=0.15
 nf=1
 mult=1
@@ -61,4 +61,4 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l13 lab=out_b}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=line_b}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l16 lab=vss}
-T {with the pfet about 14 fF on the line at tt, inside the 50 fF tap budget} 660 -210 0 0 0.2 0.2 {}
+T {1.5 times the first cut, to drive its own extracted wiring at ss; about 21 fF on the line at tt with the pfet} 660 -210 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} 0 -240 0 0 {name=p5 lab=cbus0}
 C {devices/ipin.sym} 0 -200 0 0 {name=p6 lab=cbus1}
 C {devices/ipin.sym} 0 -160 0 0 {name=p7 lab=cbus2}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M1
-W=152.1
+W=195
 L=0.5
 nf=65
 mult=1
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=l1 lab=line_a}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l2 lab=fine}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l3 lab=fine}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l4 lab=vss}
-T {fine: 65 fingers of 2.34/0.5, about 250 fF of range, so ss_cold, where the varactor's threshold is highest, still tunes 7.5 %; L = 0.5 balances range against channel Q} 360 -420 0 0 0.2 0.2 {}
+T {fine: 65 fingers of 3.0/0.5, about 320 fF of range, so ss_cold, where the varactor's threshold is highest, still covers the band with the extracted wiring on the node; L = 0.5 balances range against channel Q} 360 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M2
 W=14.4
 L=0.5
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 280 -240 0 0 {name=l5 lab=line_a}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l6 lab=cbus0}
 C {devices/lab_pin.sym} 320 -210 0 0 {name=l7 lab=cbus0}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l8 lab=vss}
-T {coarse unit: 6 fingers of 2.4/0.5, about 33 fF between bus at vss and bus at vdd, a 1.5 % step on the wired node} 360 -260 0 0 0.2 0.2 {}
+T {coarse unit: 6 fingers of 2.4/0.5, about 32 fF between bus at vss and bus at vdd, a 0.9 to 1.4 % step on the extracted node} 360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M3
 W=28.8
 L=0.5
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 320 110 0 0 {name=l15 lab=cbus2}
 C {devices/lab_pin.sym} 320 80 0 0 {name=l16 lab=vss}
 T {four units as 24 fingers} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M5
-W=152.1
+W=195
 L=0.5
 nf=65
 mult=1

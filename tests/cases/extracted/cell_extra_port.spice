@@ -1,0 +1,2 @@
+.subckt cell vdd b s g en d q p vss
+.ends cell

@@ -1,0 +1,2 @@
+.subckt fet4 d g s b
+.ends fet4

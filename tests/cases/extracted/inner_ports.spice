@@ -1,0 +1,2 @@
+.subckt inner d g s b
+.ends

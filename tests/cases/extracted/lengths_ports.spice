@@ -1,0 +1,2 @@
+.subckt cell d g s b
+.ends cell

@@ -31,81 +31,100 @@ node 0 into a CMOS clock, and two TSPC flip-flops divide it by four.
 
 ## Results
 
-Every figure below comes from the schematic, because the core is not drawn yet. The line model
-holds every tap wire as a ladder, and each line pin of the core carries an estimated 25 fF of
-wiring. "signoff run" is `signoff run signoff/rtwo.toml` on this tree, made by `.ci/run` on a
-clean clone, and the bench named beside each figure printed it. The nominal settings are code 4
-and vtune 0.45 V, the middle of the fine range.
+Each figure below names the netlist it comes from. "Extracted" is the drawn core simulated from its
+extracted netlist (`doc/layout.md`), with the line and its tap wires, the buffer and the divider
+from their schematics; it is what `signoff run signoff/rtwo.toml` judges. "Schematic" is the same
+tree with the core simulated from `spice/rtwo_core.spice` and no wiring of its own, run once with
+the same benches from a copy of the configuration without the core's layout. signoff's
+spec/values.csv labels every row "schematic" in both runs, because the line, buffer and divider are
+schematic; the cells.spice of each extracted run holds the core's 795 capacitors. The extracted
+figures were printed by `signoff run signoff/rtwo.toml` on this tree, which `.ci/run` also ran on a
+clean clone with the same figures. The nominal settings are code 4 and vtune 0.45 V, the middle of
+the fine range. Each cell gives extracted / schematic.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | run |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| frequency at the nominal settings (GHz) | 2.501 | 2.535 | 2.588 | 2.455 | 2.425 to 2.575 at tt | signoff run, main |
-| forward wave at the nominal settings | 1 | 1 | 1 | 1 | 1 | signoff run, main |
-| differential amplitude, position 0 (V) | 1.172 | 0.811 | 1.041 | 1.386 | over 0.5 | signoff run, main |
-| amplitude spread over the eight positions (%) | 0.18 | 0.36 | 0.23 | 0.10 | under 20 | signoff run, main |
-| supply current (mA) | 12.30 | 8.76 | 9.30 | 14.92 | 14 at tt | signoff run, main |
-| divide ratio | 4 | 4 | 4 | 4 | 3.99 to 4.01 | signoff run, main |
-| clk_div4 duty cycle (%) | 50.26 | 50.85 | 49.72 | 50.09 | 45 to 55 | signoff run, main |
-| common mode not locked to the ring (mV) | 5.3 | 1.3 | 2.2 | 11.6 | at most 50 | signoff run, main |
-| trimmed coarse code | 4 | 4 | 3 | 5 | | signoff run, tune |
-| codes to spare below and above | 4, 3 | 4, 3 | 3, 4 | 5, 2 | at least 2 each | signoff run, tune |
-| fine range at that code, low edge (GHz) | 2.367 | 2.356 | 2.409 | 2.377 | at most 2.425 | signoff run, tune |
-| fine range at that code, high edge (GHz) | 2.611 | 2.632 | 2.615 | 2.634 | at least 2.575 | signoff run, tune |
-| fine range (% of 2.5 GHz) | 9.78 | 11.05 | 8.26 | 10.27 | | signoff run, tune |
-| coarse step (%) | 1.39 | 1.46 | 1.30 | 1.38 | | signoff run, tune |
-| vtune where 2.5 GHz falls (V) | 0.47 | 0.43 | 0.36 | 0.47 | | signoff run, tune |
-| tuning slope there, and the largest (MHz/V) | 450, 515 | 501, 652 | 567, 567 | 442, 461 | | signoff run, tune |
-| start-ups forward, nominal (of 8 seeds) | 8 | 8 | 8 | 8 | 8 | signoff run, startup |
-| start-up time, nominal (ns) | 4.4 to 6.1 | 11.1 to 16.8 | 7.3 to 10.6 | 3.2 to 4.2 | | signoff run, startup |
-| start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 | 4 | 4 | 4 | 4 | signoff run, startup |
-| start-up time at code 0 and code 7 (ns) | 8.4 to 9.2, 4.3 to 4.9 | 26.1 to 29.6, 10.8 to 12.4 | 16.1 to 18.2, 7.5 to 8.5 | 5.3 to 6.1, 2.9 to 3.1 | | signoff run, startup |
-| reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | signoff run, reversal |
-| time to turn forward, nominal (ns) | 5.2 | 6.1 | 6.3 | 8.1 | at most 50 | signoff run, reversal |
-| time to turn forward, code 0 and code 7 (ns) | 6.7, 4.7 | 10.0, 5.1 | 9.3, 5.3 | 10.1, 5.5 | at most 50 | signoff run, reversal |
-| largest common mode not locked to the ring, start-up and reversal runs (mV) | 16.7 | 3.6 | 11.2 | 20.3 | at most 50 | signoff run, startup and reversal |
+| frequency at the nominal settings (GHz) | 2.520 / 2.732 | 2.550 / 2.774 | 2.608 / 2.845 | 2.475 / 2.673 | 2.425 to 2.575 at tt | main |
+| forward wave at the nominal settings | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | main |
+| differential amplitude, position 0 (V) | 1.146 / 1.151 | 0.802 / 0.804 | 1.010 / 1.024 | 1.365 / 1.366 | over 0.5 | main |
+| amplitude spread over the eight positions (%) | 0.41 / 0.29 | 0.79 / 0.56 | 0.53 / 0.34 | 0.24 / 0.16 | under 20 | main |
+| supply current (mA) | 13.14 / 12.52 | 9.10 / 8.90 | 9.85 / 9.47 | 16.15 / 15.23 | 14 at tt | main |
+| divide ratio | 3.999 / 4.000 | 3.997 / 3.999 | 3.999 / 3.999 | 3.999 / 3.999 | 3.99 to 4.01 | main |
+| clk_div4 duty cycle (%) | 50.26 / 50.27 | 50.86 / 50.88 | 49.71 / 49.66 | 50.09 / 50.09 | 45 to 55 | main |
+| common mode not locked to the ring (mV) | 6.1 / 6.7 | 1.7 / 1.8 | 1.8 / 2.5 | 12.8 / 12.5 | at most 50 | main |
+| trimmed coarse code | 4 / 0 | 4 / 0 | 2 / not read | 4 / 0 |  | tune |
+| codes to spare below and above | 4, 3 / 0, 7 | 4, 3 / 0, 7 | 2, 5 / not read | 4, 3 / 0, 7 | at least 2 each | tune |
+| fine range at that code, low edge (GHz) | 2.370 / 2.426 | 2.352 / 2.391 | 2.376 / not read | 2.354 / 2.408 | at most 2.425 | tune |
+| fine range at that code, high edge (GHz) | 2.632 / 2.718 | 2.654 / 2.736 | 2.613 / not read | 2.612 / 2.692 | at least 2.575 | tune |
+| fine range (% of 2.5 GHz) | 10.49 / 11.65 | 12.09 / 13.76 | 9.48 / not read | 10.33 / 11.37 |  | tune |
+| coarse step (%) | 0.92 / 1.33 | 1.00 / 1.44 | 0.92 / not read | 1.43 / 1.31 |  | tune |
+| vtune where 2.5 GHz falls (V) | 0.44 / 0.32 | 0.41 / 0.33 | 0.38 / not read | 0.51 / 0.37 |  | tune |
+| tuning slope there, and the largest (MHz/V) | 471, 560 / 641, 641 | 538, 718 / 822, 822 | 688, 688 / not read | 432, 481 / 538, 538 |  | tune |
+| start-ups forward, nominal (of 8 seeds) | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 | startup |
+| start-up time, nominal (ns) | 5.3 to 7.2 / 4.7 to 6.3 | 13.0 to 18.6 / 11.2 to 16.4 | 8.8 to 12.4 / 7.4 to 10.6 | 3.6 to 4.9 / 3.3 to 4.2 |  | startup |
+| start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 / 2 | 4 / 2 | 4 / 2 | 4 / 4 | 4 | startup |
+| start-up time at code 0 and code 7 (ns) | 10.2 to 11.4, 5.0 to 5.7 / 9.1 to 10.3, 4.2 to 4.8 | 33.9 to 37.4, 11.8 to 13.5 / 28.1 to 32.2, 10.7 to 12.2 | 20.4 to 22.9, 8.6 to 9.9 / 16.6 to 19.0, 7.4 to 8.3 | 6.2 to 7.0, 3.6 to 3.9 / 5.8 to 6.5, 3.0 to 3.2 |  | startup |
+| reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1 | reversal |
+| time to turn forward, nominal (ns) | 6.0 / 5.2 | 7.7 / 6.7 | 7.0 / 6.1 | 7.3 / 5.6 | at most 50 | reversal |
+| time to turn forward, code 0 and code 7 (ns) | 8.0, 5.4 / 7.5, 4.9 | 13.5, 6.1 / 10.6, 5.5 | 11.4, 6.4 / 11.1, 5.5 | 9.6, 6.6 / 7.8, 5.3 | at most 50 | reversal |
+| largest common mode not locked to the ring, start-up and reversal runs (mV) | 13.3 / 15.4 | 13.5 / 7.5 | 6.1 / 10.2 | 18.0 / 18.9 | at most 50 | startup and reversal |
 | phase noise at 1 MHz (dBc/Hz) | not built | | | | at most -108 | |
 | model frequency error (%) | not built | | | | at most 1 | |
 
-The planted faults `tap_downstream` and `divider_from_q` each failed their row in the same run.
-One of the 48 start-up runs (ss_cold, seed 6) found its operating point only through ngspice's
-transient fallback after gmin and source stepping failed, which signoff notes. That run still
-started forward, in 9.5 ns.
+Without the core's own wiring (about 170 fF on every line node) the schematic runs 8 to 9 % fast,
+so its trim falls on code 0, and tune at ss_cold could not read a settled fine range (its run at
+code 4 and 0.2 V drifted). At code 7 with 1.6 V, where the schematic rings near 2.95 GHz, both
+seeds at tt, ss_hot and ss_cold started reverse; on the extracted core, which rings near 2.7 GHz
+there, every one started forward. The line and the taps are sized for the extracted core, so only
+the extracted figures are judged, and the schematic's are printed for comparison.
 
-Block figures from the design-aid benches, also schematic. The cell_gain and varactor_q figures
-come from `signoff sim signoff/rtwo.toml BENCH --corner CORNER` on this tree. The clock_chain
-figures come from the same deck run at each corner while the clock chain was designed, with gear
-integration and reltol 1e-4, as doc/clock_chain.md describes; the tap stage, buffer and divider
-have not changed since. `signoff run` does not run these benches, because no row uses them. Every
-ratio of cell_gain is taken against the whole loss of a position: the line at Q of 10, the
-varactors and the two tap wires with the gates behind them.
+The planted faults `tap_downstream` and `divider_from_q` each failed their row in the same run.
+The slowest start-up, at ss_hot with code 0 and 0.2 V, took 37.4 ns of the bench's 40 ns on the
+extracted core.
+
+The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
+PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
+extracted netlist accepted as this circuit, the eight slices' line nodes within 0.08 fF of each
+other on each conductor (the row allows 0.5 fF), and the planted layout fault
+`trigger_pin_wrong_conductor` caught by LVS.
+
+![layout](doc/layout.png)
+
+Block figures from the design-aid benches, which simulate the blocks from their schematics. They
+come from `signoff sim signoff/rtwo.toml BENCH --corner CORNER` on this tree. `signoff run` does
+not run these benches, because no row uses them. Every ratio of cell_gain is taken against the
+whole loss of a position: the line at Q of 10, the varactors and the two tap wires with the gates
+behind them.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | plan's budget | bench |
 |---|---|---|---|---|---|---|
-| forward current over loss, 50 mV | 2.11 | 1.38 | 1.72 | 2.88 | at least 1.5 | cell_gain |
-| forward current over loss, 850 mV | 0.50 | 0.27 | 0.38 | 0.74 | | cell_gain |
-| largest reverse current over loss | 1.16 | 0.73 | 1.00 | 1.58 | at most 0.8 | cell_gain |
-| reverse current over loss, 600 mV | 0.58 | 0.31 | 0.55 | 0.84 | | cell_gain |
-| largest reverse current over the code-7 loss | 1.34 | 0.84 | 1.17 | 1.84 | at most 0.8 | cell_gain |
-| common-mode current over loss, 50 mV | -0.23 | -0.17 | -0.18 | -0.33 | at most 0.8 | cell_gain |
-| tap wires' conductance, forward wave (mS) | 0.42 | 0.72 | 0.45 | 0.24 | | cell_gain |
-| fine varactor at vtune 0.2 / 0.9 / 1.6 V (fF) | 432 / 205 / 185 | 436 / 207 / 181 | 418 / 198 / 184 | 436 / 206 / 189 | | varactor_q |
-| fine varactor Q at vtune 0.9 V | 43 | 46 | 41 | 43 | at least 15 | varactor_q |
+| forward current over loss, 50 mV | 1.92 | 1.31 | 1.57 | 2.54 | at least 1.5 | cell_gain |
+| forward current over loss, 850 mV | 0.46 | 0.26 | 0.36 | 0.67 | | cell_gain |
+| largest reverse current over loss | 1.09 | 0.72 | 0.95 | 1.46 | at most 0.8 | cell_gain |
+| reverse current over loss, 600 mV | 0.55 | 0.31 | 0.52 | 0.78 | | cell_gain |
+| largest reverse current over the code-7 loss | 1.28 | 0.84 | 1.13 | 1.72 | at most 0.8 | cell_gain |
+| common-mode current over loss, 50 mV | -0.28 | -0.21 | -0.24 | -0.38 | at most 0.8 | cell_gain |
+| tap wires' conductance, forward wave (mS) | 0.28 | 0.50 | 0.29 | 0.15 | | cell_gain |
+| fine varactor at vtune 0.2 / 0.9 / 1.6 V (fF) | 550 / 262 / 238 | 555 / 266 / 233 | 531 / 255 / 236 | 554 / 263 / 242 | | varactor_q |
+| fine varactor Q at vtune 0.9 V | 34 | 36 | 32 | 34 | at least 15 | varactor_q |
 | lowest coarse varactor Q | 97 | 99 | 89 | 91 | at least 15 | varactor_q |
-| clk_p duty cycle (%) | 49.4 | 51.1 | 49.9 | 47.7 | | clock_chain |
-| highest divide-by-4 input frequency (GHz) | 4.8 | 3.8 | 3.6 | 5.8 | | clock_chain |
+| clk_p duty cycle (%) | 49.6 | 51.3 | 49.8 | 48.0 | | clock_chain |
+| highest divide-by-4 input frequency (GHz) | 5.0 | 3.8 | 3.8 | 6.0 | | clock_chain |
 
 The budgets in the last table are the plan's, not the specification's. Those missed stand in
 `signoff/pending`. The reverse current exceeds the plan's 0.8 at small signal, yet an imposed
-reverse wave turns forward within 10.1 ns at every corner and setting, because at the full swing
-the reverse current falls below the loss (0.84 at ff_cold and 600 mV, where it is highest).
+reverse wave turns forward within 13.5 ns at every corner and setting, because at the full swing
+the reverse current falls below the loss (0.78 at ff_cold and 600 mV, where it is highest).
 
 The ring, its cells, taps and wires are drawn below and described in doc/ring.md, which also
 gives the wires' values at every corner.
 
 ![ring](doc/ring.png)
- The benches also ran once at eight crossed corners, outside CI (`make crossings`,
-doc/crossed_corners.md): every crossing started forward, divided by four and covered 2.5 GHz
-+-3 % at its trimmed code, with at least one code to spare on each side.
+
+The benches also ran once at eight crossed corners on the extracted core, outside CI (`make
+crossings`, doc/crossed_corners.md): every crossing started forward, divided by four and covered
+2.5 GHz +-3 % at its trimmed code. ss_cold_rc_low trims at code 0 and keeps no code to spare
+below, where the crossings are held to one; it stands in `signoff/pending`.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
 prints.
@@ -129,23 +148,29 @@ the divider is in its count sequence.
 |---|---|
 | xschem/ | leaf cells: phased_cell, varactor_slice, coarse_driver, tap_stage, line_load, tap_buffer, tspc_dff |
 | spice/ | rtwo_core, divider and rtwo by hand; rtwo_line, with its tap wires, generated by `rtwo/line.py` |
-| benches/ | ngspice decks (main, startup, cell_gain, varactor_q, clock_chain) and their shared fixture |
-| rtwo/ | the tap map and line generator, the wave readers, the reversal and tune benches, the ring drawing and the crossed-corner runner |
-| signoff/ | the sign-off configuration, the locked limits, the pending list, and the crossed corners' configuration in crossed/ |
+| layout/ | the Magic scripts that draw rtwo_core from the kit's generators, and its extraction script |
+| benches/ | ngspice decks (main, startup, cell_gain, varactor_q, clock_chain, core_cap) and their shared fixture |
+| rtwo/ | the tap map and line generator, the wave readers, the reversal and tune benches, the ring drawing, the crossed-corner runner, the finger joiner of the extracted core and the layout pictures |
+| signoff/ | the sign-off configurations of rtwo and of the drawn core, the locked limits, the pending list, and the crossed corners' configuration in crossed/ |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, the ring drawing, the review table, design failures, crossed corners and run times |
+| doc/ | design notes, the ring drawing, the drawn core and its pictures, the review table, design failures, crossed corners and run times |
 
 ## Use
 
 Two commands do all the set-up on a fresh machine and run the work:
 
-    make sim     # netlists, then the main bench at tt with its figures
+    make sim     # netlists, layout and extraction, then the main bench at tt with its figures
     make test    # pytest, then signoff run on every configuration, then the pending list
+
+`make layout` draws the core into build/layout/rtwo_core.gds, `make extracted` writes the netlist
+that the benches simulate, and `make layout-picture` remakes doc/layout.png and
+doc/layout_slice.png from the GDS.
 
 `make crossings` runs the block benches, main and tune at the eight crossed corners and writes
 build/crossings/results.md. It is not part of CI and takes about 30 minutes on eight cores.
 
 Both install the Python packages of `requirements.txt`. The machine must have ngspice, xschem,
-the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off tool.
+Magic, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off
+tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, so the design is not signed off.

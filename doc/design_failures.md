@@ -71,3 +71,49 @@ Fix: t = 1 and p = 6 with every stack device 1.4 times the first cut's width and
 With the tap wires and the wider cell the position holds about 1.1 pF instead of 625 fF, so the first varactor bank tuned only 7.2 % at tt with a coarse step of 1.07 %. The tt trim fell on code 5, and ss_cold runs about 3 % faster than tt while ff_cold runs about 1 % slower, because the kit's ss and ff corners move the MOS varactors' thresholds. That spread is four 1 % steps, which left no room for two codes to spare on each side.
 
 Fix: the fine varactor grew from 40 to 55 fingers and the coarse unit from 4 to 6 fingers, for a step near 1.5 %. The nominal vtune moved to 0.45 V, where the frequency lies in the middle of the fine range.
+
+## The extracted core ran 7.8 % slow
+
+With the core drawn and extracted, main at tt ran at 2.331 GHz instead of the schematic's 2.528 GHz, with every other row unchanged. tune at ss_cold then found a fine range of only 6.8 %, against a band of 6 %, and the code it chose missed the high edge (2.566 GHz).
+
+Cause: each line node carries about 170 fF of the core's own wiring, most of it the varactors' poly and metal1 beside their fingers and the metal3 straps that reach every gate. That is fixed capacitance, so it lowers the frequency and dilutes the fine varactor's range.
+
+Fix: the fine varactor's fingers grew from 2.34 to 3.0 um (W 195 um, 28 % more range), and the segment was shortened from 254 to 211 um so that the lap holds 200 ps again. tt then trims at code 4 with 2.5 GHz at 0.44 V, and ss_cold covers 2.376 to 2.613 GHz at code 2.
+
+## The tap stage stopped the buffer at ss
+
+On the first extracted core, clk_n stayed low at ss_hot and ss_cold and the divider did not toggle. The tap stage's outputs swung only down to 0.7 V, and about 70 ps behind the line.
+
+Cause: the tap outputs ran across the bus tracks to the slice's inner edge and picked up 19 fF, and the tap stage's own wiring added 10 fF more, on an inverter whose nfet had been sized against the buffer's gates alone.
+
+Fix: the tap pins end at the tap stage's pads, and tap_stage and line_load (which must load the line alike) are 1.5 times wider (13.5 and 3.6 um).
+
+## One ground column made the conductors unequal
+
+The first slice fed the amplifier's vss from one metal4 column on the a side. core_cap read the a conductor 4.3 fF above the b conductor in every slice. The column crossed the varactors' metal3 line straps, and a second column on the b side only moved the excess across.
+
+Fix: one column on each side, both outside the varactors, so no supply crosses a line strap.
+
+## Magic's junction bookkeeping spread the slices
+
+With the wide supply frames, core_cap read slices 1, 3 and 4 0.57 fF away from the others, although their wiring capacitors were identical. Magic gives the whole junction area of a net to one of its devices, and which one differed between slices (the fine node's 122 um2 went to the a varactor in one slice and to the b varactor in the next). The kit's model reads a 65-finger varactor 0.24 fF higher with zero source area than with its share.
+
+Fix: `rtwo/extracted.py` spreads each net's junction total over its terminals by diffusion stripes times finger width. The spread fell to 0.08 fF.
+
+## tune did not settle on the extracted core
+
+Every tune run on the first extracted core drifted by 3e-3 over its 10 ns and printed failing values. The benches that impose a wave set every node from the operating point by `.ic`, and skipped names with `#`, which ngspice cannot take. Magic names most inner nets a_X_Y#, so the fine nodes and the amplifier's stack nodes started at 0 V and charged through the tune resistors for several ns.
+
+Fix: the joiner renames every inner net to a plain name (n_a_X_Y_).
+
+## core_cap at exactly 0 V
+
+With every pin at exactly 0 V the nodes inside the off stacks settled at about 1e-18 V of either sign, which swapped the model's source and drain and moved single line pins by 2.1 fF steps (6.4 fF of spread on the schematic alone). The line pins now sit 1 mV above the rest, and the spread on the schematic is zero.
+
+## A larger coarse unit slowed the start at ss_hot
+
+On the extracted core the coarse step fell to 0.92 to 1.43 % (the plan asks 1.5 to 2 %), because the wiring dilutes the unit as it dilutes the fine range. A coarse unit 1.5 times larger (fingers of 3.6 um, 48 fF a unit) with the segment shortened to 198 um to hold the lap gave about 1.4 % at tt. main at ss_hot then started only after about 15 ns from the kick and read a divide ratio of 3.978 over its window, and the differential swing at tt fell to 1.11 V.
+
+Cause: the line's loss at a position grows with the position's capacitance at a fixed Q, and the gain of the cells does not, so every femtofarad of fixed capacitance slows the start where the margin is least (ss_hot, code 0, where the start already took 37.4 ns of the 40 ns run).
+
+Fix: none yet. The unit stayed at 2.4 um and the step stays in signoff/pending with the plan's budgets. A larger step needs more cell gain at ss_hot first.

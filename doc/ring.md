@@ -8,7 +8,9 @@ The drawing is made by `python3 -m rtwo.drawing doc/ring.png` from the values in
 
 ## Segment length
 
-The line's own inductance and capacitance per length are those of the first cut, 250 pH and 40 fF in 470 um (0.532 pH/um and 85 aF/um), which give 3.16 ps a segment unloaded. The segment length is then chosen so that one lap at the nominal settings takes 200 ps, half a period at 2.5 GHz, with the cells, the varactors and the tap wires loading every position. With 254 um segments a position holds about 1.16 pF and 0.54 nH, so the loaded line is about 22 ohm a conductor and the ring is 2.03 mm a side. The series resistance keeps Q at 10 at 2.5 GHz, so the line's loss at a position is about 1.8 mS.
+The line's own inductance and capacitance per length are those of the first cut, 250 pH and 40 fF in 470 um (0.532 pH/um and 85 aF/um), which give 3.16 ps for 470 um unloaded. The segment length is then chosen so that one lap at the nominal settings takes 200 ps, half a period at 2.5 GHz, with the cells, the varactors, the tap wires and the drawn core's own wiring loading every position. With 211 um segments a position holds about 1.39 pF and 0.45 nH, so the loaded line is about 18 ohm a conductor and the ring is 1.69 mm a side. The series resistance keeps Q at 10 at 2.5 GHz, so the line's loss at a position is about 2.2 mS.
+
+The segment was 254 um while the core was a schematic. The extracted core adds about 170 fF of wiring to every line node (doc/layout.md), and the fine varactor grew by 28 % to keep its range over that fixed load, so the segment was shortened to 211 um to bring the lap back to 200 ps (doc/design_failures.md).
 
 ## Tap wires
 
@@ -27,16 +29,16 @@ The wires are metal4, 2 um wide. `rtwo/line.py` writes each kind as a ladder wit
 
 | corner | wire | length (um) | C (fF) | R (ohm) | G (mS) | delay (ps) |
 |---|---|---|---|---|---|---|
-| tt | trigger | 254 | 22.9 | 5.78 | 0.108 | 1.59 |
-| tt | precharge | 1778 | 160.4 | 40.47 | 0.524 | 9.06 |
-| ss_hot | trigger | 254 | 27.0 | 8.00 | 0.154 | 2.23 |
-| ss_hot | precharge | 1778 | 189.3 | 55.99 | 0.836 | 13.45 |
-| ss_cold | trigger | 254 | 27.0 | 6.04 | 0.116 | 1.69 |
-| ss_cold | precharge | 1778 | 189.3 | 42.28 | 0.640 | 10.20 |
-| ff_cold | trigger | 254 | 20.2 | 4.44 | 0.081 | 1.21 |
-| ff_cold | precharge | 1778 | 141.2 | 31.11 | 0.362 | 6.62 |
+| tt | trigger | 211 | 19.0 | 4.80 | 0.0869 | 1.30 |
+| tt | precharge | 1477 | 133.3 | 33.62 | 0.3675 | 6.95 |
+| ss_hot | trigger | 211 | 22.5 | 6.64 | 0.1233 | 1.82 |
+| ss_hot | precharge | 1477 | 157.3 | 46.51 | 0.5802 | 10.25 |
+| ss_cold | trigger | 211 | 22.5 | 5.02 | 0.0931 | 1.38 |
+| ss_cold | precharge | 1477 | 157.3 | 35.12 | 0.4420 | 7.76 |
+| ff_cold | trigger | 211 | 16.8 | 3.69 | 0.0657 | 0.99 |
+| ff_cold | precharge | 1477 | 117.3 | 25.84 | 0.2565 | 5.10 |
 
-Each position carries one trigger and one precharge wire, so the wires add about 183 fF and, with the estimated gate loads, 0.63 mS to a position at tt, about a third of the line's own loss. cell_gain measures the wires with the cell's own gates behind them at 0.42 mS for a forward wave at tt (README), because the gates load the wires less than the estimate.
+Each position carries one trigger and one precharge wire, so the wires add about 152 fF and, with the estimated gate loads, 0.45 mS to a position at tt, about a fifth of the line's own loss. cell_gain measures the wires with the cell's own gates behind them (README), and reads less than the estimate because the gates load the wires less.
 
 ## Choice of the taps
 

@@ -33,6 +33,17 @@ After the tap wires were added, main at tt was run once more against the referen
 
 The reference was `signoff sim` of a copy of main with a 1 ps ceiling under a scratch configuration, and the trap figures are those of the whole `signoff run` below. The tap wires' ladders did not make trap ring: the frequency stays inside the rule.
 
+## Extracted core
+
+The extracted core (`doc/layout.md`) adds 795 capacitors and about 180 inner nets to the schematic core, and keeps its 212 devices with their fingers joined. Measured on main at tt, each deck run alone with `ngspice -b` twice in turn from the run folders of the two whole runs in the README, on an otherwise idle machine:
+
+| core | wall time (s) | user time (s) |
+|---|---|---|
+| extracted | 24.7, 23.6 | 46.5, 44.6 |
+| schematic | 22.6, 24.4 | 43.2, 46.0 |
+
+The extracted core runs within 5 % of the schematic, well inside the 1.5 times allowed, and within the spread of two runs of the same deck. ngspice used about two cores for each run here (user time twice the wall time).
+
 ## Budget
 
 Each CI run simulates the following. The tap wires add about 260 nodes and 128 inductors to the first whole circuit. The core-seconds come from the clean-clone run on eight cores below, where eight single-thread runs shared the eight cores, as the time from the first to the last file of each run's folder. The faults' share is their wall time times the eight runs they make at once.

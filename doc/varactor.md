@@ -8,7 +8,7 @@ With a complementary drive the fundamental currents of the two halves cancel on 
 
 | device | role | W/L (um) | fingers |
 |---|---|---|---|
-| M1, M5 | fine varactor, line_a and line_b | 152.1/0.5 | 65 |
+| M1, M5 | fine varactor, line_a and line_b | 195/0.5 | 65 |
 | M2, M6 | bit 0, one unit | 14.4/0.5 | 6 |
 | M3, M7 | bit 1, two units | 28.8/0.5 | 12 |
 | M4, M8 | bit 2, four units | 57.6/0.5 | 24 |
@@ -40,31 +40,31 @@ coarse_driver is two inverters in series, so its bus follows its pin. A pin high
 
 ## Characterisation (schematic)
 
-benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Seven copies of the slice run in one 12 ns transient, one for each setting, and the figures are read over the last four periods. The figures below were printed by `signoff sim signoff/rtwo.toml varactor_q --corner CORNER` on the present slice (65 fine fingers, 6-finger coarse unit), with trap integration and reltol 1e-3.
+benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Seven copies of the slice run in one 12 ns transient, one for each setting, and the figures are read over the last four periods. The figures below were printed by `signoff sim signoff/rtwo.toml varactor_q --corner CORNER` on the present slice (65 fine fingers of 3.0 um, 6-finger coarse unit), with trap integration and reltol 1e-3. The bench simulates the slice's schematic, without its wiring.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fine C at vtune 0.2 V (fF) | 432.4 | 435.8 | 417.9 | 435.5 |
-| fine C at vtune 0.9 V (fF) | 204.5 | 206.7 | 198.3 | 205.9 |
-| fine C at vtune 1.6 V (fF) | 185.4 | 181.1 | 183.7 | 189.0 |
-| fine range, C(0.2) - C(1.6) (fF) | 247.0 | 254.7 | 234.3 | 246.5 |
-| fine slope, -dC/dV at 0.9 V (fF/V) | 119.6 | 139.1 | 103.1 | 112.5 |
-| fine Q at vtune 0.2 / 0.9 / 1.6 V | 115 / 43 / 37 | 126 / 46 / 38 | 105 / 41 / 36 | 112 / 43 / 37 |
+| fine C at vtune 0.2 V (fF) | 550.1 | 554.9 | 531.1 | 554.2 |
+| fine C at vtune 0.9 V (fF) | 262.3 | 265.7 | 255.0 | 263.3 |
+| fine C at vtune 1.6 V (fF) | 237.8 | 233.0 | 236.3 | 241.6 |
+| fine range, C(0.2) - C(1.6) (fF) | 312.3 | 321.9 | 294.8 | 312.6 |
+| fine slope, -dC/dV at 0.9 V (fF/V) | 153.3 | 177.3 | 131.9 | 144.6 |
+| fine Q at vtune 0.2 / 0.9 / 1.6 V | 98 / 34 / 29 | 107 / 36 / 29 | 88 / 32 / 28 | 97 / 34 / 30 |
 | coarse unit, bus at vdd (fF) | 17.58 | 17.16 | 17.41 | 17.92 |
 | coarse unit, bus at vss (fF) | 49.42 | 49.57 | 48.32 | 49.68 |
 | lowest coarse Q, every bit at both levels | 97 | 99 | 89 | 91 |
 | coarse bank at code 4 (fF) | 218.6 | 217.4 | 214.7 | 220.8 |
-| line_a total at code 4, vtune 0.9 V (fF) | 423.1 | 424.1 | 413.0 | 426.7 |
+| line_a total at code 4, vtune 0.9 V (fF) | 480.9 | 483.2 | 469.7 | 484.1 |
 | fine-node noise at 100 kHz to 1 MHz (nV/rtHz) | 7.62 | 8.76 | 7.54 | 6.90 |
 | slice resistor seen in noise (kohm) | 2.50 | 2.88 | 2.77 | 2.15 |
 
-The slice grew from 40 fine fingers and a 4-finger unit once the tap wires loaded every position with about 1.16 pF instead of 625 fF (`doc/design_failures.md`). Against that node the tune bench reads a fine range of 8.1 to 10.3 % of frequency and a coarse step of 1.3 to 1.5 % at the four corners. ss_cold tunes least, because its varactor threshold is the highest, so that corner set the fine varactor's size.
+The slice grew from 40 fine fingers and a 4-finger unit once the tap wires loaded every position with about 1.16 pF instead of 625 fF, and the fine fingers grew from 2.34 to 3.0 um once the drawn core added about 170 fF of its own wiring to every line node (`doc/design_failures.md`). Against the extracted node the tune bench reads a fine range of 9.5 to 12.1 % of frequency and a coarse step of 0.92 to 1.43 % at the four corners (README). ss_cold tunes least, because its varactor threshold is the highest, so that corner set the fine varactor's size.
 
 ## Measurement method
 
 Capacitance and conductance are the in-quadrature and in-phase parts of the fundamental current over omega times the fundamental voltage, taken as sums over whole periods of the signal times sin and cos. The line current comes from the drop across the 1 ohm source resistor.
 
-The line current holds all four varactors of a conductor, so each device is read from its own gate charge (the model's qg), whose fundamental gives its intrinsic capacitance and loss. The kit's qg leaves out the overlap charge. What the line current holds beyond the four intrinsic parts is shared out in proportion to gate width, which is exact while all four devices have the same channel length. At tt that residual read 79.2 fF at all seven settings, close to the model's 0.49 fF/um of gate-source plus gate-drain overlap times the total width of 160.8 um. The qg-based conductances add up to within 6% of the line's own, and the remainder is shared out by width too.
+The line current holds all four varactors of a conductor, so each device is read from its own gate charge (the model's qg), whose fundamental gives its intrinsic capacitance and loss. The kit's qg leaves out the overlap charge. What the line current holds beyond the four intrinsic parts is shared out in proportion to gate width, which is exact while all four devices have the same channel length. At tt that residual read 79.2 fF at all seven settings on the earlier slice with 2.34 um fine fingers, close to the model's 0.49 fF/um of gate-source plus gate-drain overlap times its total width of 160.8 um (not rerun on the present slice). The qg-based conductances add up to within 6% of the line's own, and the remainder is shared out by width too.
 
 The arithmetic was checked on a plain capacitor and on a series R-C driven the same way. Plain 30, 120 and 270 fF read back within 0.01% with Q above 1e6. With 53.05 ohm in series, Q read 40.00, 10.00 and 4.444 against 40.00, 10.00 and 4.445 from 1/(omega R C), and C read C/(1 + 1/Q^2). Reading 4 ns later raised the fine capacitance at vtune 0.2 V by 0.4 fF, because the fine node settles slowly through its resistor there, and changed nothing else by more than 0.01 fF. A 0.25 ps step ceiling changed no capacitance by more than 0.03 fF and no Q by more than 0.1.
 
@@ -78,6 +78,6 @@ The bench holds each bus through 1 kohm, so the second harmonic of one slice rip
 
 The capacitance depends on the swing. At tt, the first cut's 40-finger fine varactor at vtune 0.9 V read 116, 122, 126 and 131 fF at line amplitudes of 0.5, 0.7, 0.8 and 0.9 V (not rerun on the 65-finger device). At 0.5 V amplitude it is almost off above 0.9 V (C(0.9) - C(1.6) is 3 fF), so nearly all of the fine range is below 0.9 V.
 
-The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, the first cut's 40-finger device at tt read 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V, so the steep part of the curve lies where the ring runs. The tune bench reads 440 to 570 MHz/V where 2.5 GHz falls, against the plan's 300 MHz/V, which is listed in signoff/pending. An lvt device moves the curve up by only about 0.1 V.
+The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, the first cut's 40-finger device at tt read 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V, so the steep part of the curve lies where the ring runs. The tune bench reads 432 to 688 MHz/V where 2.5 GHz falls on the extracted core, against the plan's 300 MHz/V, which is listed in signoff/pending. An lvt device moves the curve up by only about 0.1 V.
 
 The coarse unit has a ratio of 2.8 between its levels rather than 5 (17.6 and 49.4 fF for the 6-finger unit), because the overlap and depletion capacitance stay on with the bus at vdd. The bank at code 4 is therefore 219 fF, and the segment length of the line is chosen with it in place (`doc/ring.md`).

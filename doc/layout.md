@@ -1,0 +1,71 @@
+# Drawn core
+
+rtwo_core is drawn by `layout/rtwo_core.tcl`, a Magic script that places every device from the kit's generators. `make layout` runs it into `build/layout/rtwo_core.gds`, and `make extracted` writes the netlist that every ring bench simulates. Neither file is committed. The pictures below are made by `make layout-picture` (`rtwo/layout_png.py`) from that GDS.
+
+![core](layout.png)
+
+The eight slices sit on a square of 1.69 mm a side, at the ring places of `rtwo/line.py` (2 and 6 segments of 211 um from each corner). Each slice's outer edge lies on the line's path and its inner edge on the bus frames, and each side turns the slice without mirroring it, so every slice sees the same surroundings. The line and the tap wires are not drawn: they are the ladders of the line model, attached at the pins on the slices' outer edges.
+
+## Slice
+
+![slice 0](layout_slice.png)
+
+A slice is 100 um along the ring and 163 um deep. It is drawn once (`ring_slice`) and placed in two wrappers, `ring_slice_tap` for slice 0 with the tap stage and `ring_slice_load` for the seven others with the line load. Both load cells have the same footprint and the same metal on the line nodes. From the inside of the ring outward a slice holds:
+
+| band | depth (um) | contents |
+|---|---|---|
+| bus tracks | 0 to 58 | metal3: vss and vdd 20 um wide, vtune, cbus0, cbus1 and cbus2 2 um wide |
+| load | 62 to 74 | line_load or tap_stage, 37 um wide |
+| varactors | 78 to 105 | varactor_slice, 88 um wide, fine resistor on the centre line |
+| amplifier | 111 to 149 | phased_cell, 38 um wide |
+| pins | 159.5 to 163 | metal5 pads of drv, trg and pre for both conductors |
+
+The a conductor's devices are on the left and the b conductor's on the right, mirror images about the slice's centre line. The blocks keep to metal3 and below. Metal4 runs across the ring (drops from the bus tracks to the block pads, and the line spine of each conductor) and metal5 along it (short straps to the spine and the pins). The control buses are single nets, so their drops lie right of the centre line. The two vss columns that feed the amplifier run outside the varactors, because a column across the varactors' line straps added 6 fF to one conductor only.
+
+Block sizes come from their schematics, and each block passes DRC and LVS alone as well as in the core.
+
+| block | file | size (um) |
+|---|---|---|
+| phased_cell | `layout/phased_cell.tcl` | 38.0 x 38.4 |
+| varactor_slice | `layout/varactor_slice.tcl` | 88.4 x 27.0 |
+| line_load, tap_stage | `layout/line_load.tcl` | 37.0 x 11.9 |
+| coarse_driver | `layout/coarse_driver.tcl` | 12.0 x 17.8 |
+
+The three coarse drivers sit beside slice 0, inward of the frames, each taking its pin on metal5 and driving its own cbus frame. The tap outputs end at the tap stage's pads. The wire on to the buffer belongs to rtwo (10 fF in `spice/rtwo.spice`), and a route across the bus tracks there added 19 fF and stopped the buffer at ss (doc/design_failures.md).
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| drv_a*k*, drv_b*k* | metal5 | slice *k*'s outer edge, 3.6 um wide |
+| trg_a*k*, trg_b*k*, pre_a*k*, pre_b*k* | metal5 | slice *k*'s outer edge, 1.6 um wide |
+| vdd, vss, vtune | metal3 | their frames |
+| coarse0, coarse1, coarse2 | metal5 | above their drivers |
+| tap_a, tap_b | metal4 | the tap stage's output pads in slice 0 |
+
+## Checks
+
+`signoff run signoff/rtwo_core.toml` judges the core alone: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `spice/rtwo_core.spice` with its leaves, and one row of its own. Antenna and density rules are not run by the tool, and no fill is drawn.
+
+The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on each conductor (`benches/core_cap.sp`). The bench holds every pin at 0 V, with the line pins 1 mV above, so every device is off and biased alike, and reads each line pin's capacitance at 2.5 GHz in turn. It prints the a-to-b difference too, which no row limits.
+
+| figure (extracted core, tt) | value | run |
+|---|---|---|
+| line-node capacitance, mean of 16 | 668.8 fF | `signoff sim signoff/rtwo_core.toml core_cap --corner tt` |
+| largest spread over the eight slices, one conductor | 0.08 fF | same |
+| a conductor less b conductor | -1.39 fF | same |
+
+The a-to-b difference comes from the control buses' drops, which lie on the b side.
+
+## Extracted netlist
+
+Magic writes one device for each finger, 2134 in all, which would simulate about a hundred times slower than the schematic's form. `layout/extract.tcl` extracts the flattened core with capacitance only, and `rtwo/extracted.py` joins each device's fingers into one instance of the schematic's form (W summed, nf counted, same L), keeps every resistor and all of Magic's 795 wiring capacitors (9.0 pF in all, 6.6 pF of it on the supply nets), and writes the ports in the schematic's order. The result has the schematic's 212 devices. Two further steps are needed for ngspice:
+
+- Magic gives a net's whole junction area and perimeter to one of its devices, and which one changes from one copy of a cell to another. The kit's model then reads equal varactors up to 0.25 fF apart, and the line nodes of different slices differed by 0.57 fF. The joiner spreads each net's total over the terminals on it, in proportion to their diffusion stripes times the finger width, so every net keeps what Magic extracted.
+- Magic's inner net names (a_X_Y#, cell/cell.label) cannot be named in an ngspice `.ic`, so the benches that impose a wave left them at 0 V and tune did not settle. They are renamed to plain names.
+
+signoff's pex check confirms that this netlist is the drawn circuit and holds Magic's capacitance. Every bench of `signoff/rtwo.toml` simulates the core from it, and only the line, the buffer and the divider from their schematics.
+
+Each line node carries about 172 fF of the core's wiring at tt. Of that, 75 fF is to vss and 43 fF to the fine node (mostly the varactors' own poly and metal1 beside their fingers), 26 fF to the coarse buses, 11 fF to vdd, 13 fF to the amplifier's inner nodes and 4 fF to the tap pins. Magic's capacitance is that of the kit's typical extraction style at every corner; the wire_cap_scale of the corners applies to the modelled line and tap wires only.
+
+The extraction holds no resistance, so the supply frames' drop is not simulated. A 20 um frame of metal3 is about 13 ohm around the ring (5.5 mm at 47 mohm a square), which puts roughly 20 mV on each rail between the slice nearest the supply pin and the farthest one at 13 mA. This is an estimate, not a simulation.
