@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all netlists line layout extracted sim test deps startups clean crossings layout-picture
+.PHONY: all netlists line layout extracted sim test deps startups clean crossings layout-picture schematic-run
 
 all: netlists line build/netlist/rtwo_core.spice layout extracted
 
@@ -64,6 +64,11 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# every row with the core simulated from its schematic, for comparison, outside CI
+schematic-run: deps all
+	$(PYTHON) -m rtwo.schematic_config signoff/rtwo.toml build/rtwo_schematic.toml
+	signoff run build/rtwo_schematic.toml --only spec
 
 # benches at the crossed corners, outside CI
 crossings: deps all

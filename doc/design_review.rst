@@ -147,7 +147,8 @@ with a part that is not built yet and stands in ``signoff/pending``.
    * - 17
      - The trim fell on code 7 at tt, so layout had no coarse headroom.
      - serious
-     - Nominal settings code 4 at 0.45 V, the middle of the fine range; coarse step near 1.5 %.
+     - Nominal settings code 4 at 0.45 V, the middle of the fine range; the coarse step is 0.9 to
+       1.4 % on the extracted core, under the plan's 1.5 %, which is listed.
      - ``tune`` prints ``spare_below`` and ``spare_above`` at every corner, rows
        ``codes_spare_below`` and ``codes_spare_above`` (at least 2); crossings (case 30).
    * - 18

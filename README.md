@@ -35,11 +35,12 @@ Each figure below names the netlist it comes from. "Extracted" is the drawn core
 extracted netlist (`doc/layout.md`), with the line and its tap wires, the buffer and the divider
 from their schematics; it is what `signoff run signoff/rtwo.toml` judges. "Schematic" is the same
 tree with the core simulated from `spice/rtwo_core.spice` and no wiring of its own, run once with
-the same benches from a copy of the configuration without the core's layout. signoff's
+the same benches by `make schematic-run`, which takes the core's layout out of a copy of the
+configuration (`rtwo/schematic_config.py`). signoff's
 spec/values.csv labels every row "schematic" in both runs, because the line, buffer and divider are
 schematic; the cells.spice of each extracted run holds the core's 795 capacitors. The extracted
-figures were printed by `signoff run signoff/rtwo.toml` on this tree, which `.ci/run` also ran on a
-clean clone with the same figures. The nominal settings are code 4 and vtune 0.45 V, the middle of
+figures were printed by `signoff run signoff/rtwo.toml` on this tree; `.ci/run` on a clean clone
+printed the same figures to the digits shown (two runs differ by at most 0.01 %). The nominal settings are code 4 and vtune 0.45 V, the middle of
 the fine range. Each cell gives extracted / schematic.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | bench |
@@ -166,8 +167,10 @@ Two commands do all the set-up on a fresh machine and run the work:
 that the benches simulate, and `make layout-picture` remakes doc/layout.png and
 doc/layout_slice.png from the GDS.
 
+`make schematic-run` runs every row with the core simulated from its schematic, for the comparison
+above; it ends in SIGNOFF FAIL, because the schematic core rings 8 % fast, and is not part of CI.
 `make crossings` runs the block benches, main and tune at the eight crossed corners and writes
-build/crossings/results.md. It is not part of CI and takes about 30 minutes on eight cores.
+build/crossings/results.md. It is not part of CI and took 7 minutes on eight cores.
 
 Both install the Python packages of `requirements.txt`. The machine must have ngspice, xschem,
 Magic, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off

@@ -46,18 +46,18 @@ The extracted core runs within 5 % of the schematic, well inside the 1.5 times a
 
 ## Budget
 
-Each CI run simulates the following. The tap wires add about 260 nodes and 128 inductors to the first whole circuit. The core-seconds come from the clean-clone run on eight cores below, where eight single-thread runs shared the eight cores, as the time from the first to the last file of each run's folder. The faults' share is their wall time times the eight runs they make at once.
+Each CI run simulates the following on the extracted core. The core-seconds come from the clean-clone run on eight cores below, where eight runs shared the eight cores, as the time from the first to the last file of each run's folder. The faults' share is their wall time times the eight runs they make at once.
 
 | bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
 |---|---|---|---|---|---|---|
-| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 3450 | 72 | 57 % |
-| reversal, three settings at four corners | 12 | 52 | 624 | 1112 | 93 | 18 % |
-| tune, 9 to 11 runs a corner | 40 | 10 | 400 | 917 | 229 a corner | 15 % |
-| faults, main at four corners for each of two faults | 8 | 25 | 200 | about 440 | 55 | 7 % |
-| main, four corners | 4 | 25 | 100 | 192 | 48 | 3 % |
-| total | 112 | | 3244 | about 6110 | | |
+| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 2913 | 61 | 57 % |
+| reversal, three settings at four corners | 12 | 52 | 624 | 742 | 62 | 15 % |
+| tune, 9 or 10 runs a corner | 38 | 10 | 380 | 771 | 193 a corner | 15 % |
+| faults, main at four corners for each of two faults | 8 | 25 | 200 | about 470 | 59 | 9 % |
+| main, four corners | 4 | 25 | 100 | 166 | 42 | 3 % |
+| total | 110 | | 3224 | about 5060 | | |
 
-That is about 1.8 core-s a simulated ns, deck loading and operating points included, at a load of eight runs on eight cores. The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run, about 2,400 core-s at the same rate, which would bring the two-core run below from 48 to about 70 minutes and the eight-core run from 14 to about 20.
+That is about 1.5 core-s a simulated ns, deck loading and operating points included, at a load of eight runs on eight cores. The core's own checks (`signoff/rtwo_core.toml`: DRC, LVS, extraction, core_cap at three corners and the layout fault) took 57 s of wall time in a separate run on this tree, and drawing and extracting the core about 11 s. The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run, about 2,000 core-s at the same rate, which would bring the eight-core run from 13 to about 18 minutes.
 
 ## Whole runs
 
