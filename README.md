@@ -85,8 +85,9 @@ extracted core.
 
 The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
 PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
-extracted netlist accepted as this circuit, the eight slices' line nodes within 0.08 fF of each
-other on each conductor (the row allows 0.5 fF), and the planted layout fault
+extracted netlist accepted as this circuit, the eight slices' line nodes within 0.08, 0.19 and
+0.28 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF), and the
+planted layout fault
 `trigger_pin_wrong_conductor` caught by LVS.
 
 ![layout](doc/layout.png)

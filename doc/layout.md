@@ -20,7 +20,7 @@ A slice is 100 um along the ring and 163 um deep. It is drawn once (`ring_slice`
 | amplifier | 111 to 149 | phased_cell, 38 um wide |
 | pins | 159.5 to 163 | metal5 pads of drv, trg and pre for both conductors |
 
-The a conductor's devices are on the left and the b conductor's on the right, mirror images about the slice's centre line. The blocks keep to metal3 and below. Metal4 runs across the ring (drops from the bus tracks to the block pads, and the line spine of each conductor) and metal5 along it (short straps to the spine and the pins). The control buses are single nets, so their drops lie right of the centre line. The two vss columns that feed the amplifier run outside the varactors, because a column across the varactors' line straps added 6 fF to one conductor only.
+The a conductor's devices are on the left and the b conductor's on the right, mirror images about the slice's centre line. The blocks keep to metal3 and below. Metal4 runs across the ring (drops from the bus tracks to the block pads, and the line spine of each conductor) and metal5 along it (short straps to the spine and the pins). The control buses are single nets, so their drops lie right of the centre line, which leaves the b conductor 1.4 fF heavier than the a conductor. The two vss columns that feed the amplifier run outside the varactors, because a column across the varactors' line straps added 6 fF to one conductor only.
 
 Block sizes come from their schematics, and each block passes DRC and LVS alone as well as in the core.
 
@@ -49,23 +49,23 @@ The three coarse drivers sit beside slice 0, inward of the frames, each taking i
 
 The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on each conductor (`benches/core_cap.sp`). The bench holds every pin at 0 V, with the line pins 1 mV above, so every device is off and biased alike, and reads each line pin's capacitance at 2.5 GHz in turn. It prints the a-to-b difference too, which no row limits.
 
-| figure (extracted core, tt) | value | run |
-|---|---|---|
-| line-node capacitance, mean of 16 | 668.8 fF | `signoff sim signoff/rtwo_core.toml core_cap --corner tt` |
-| largest spread over the eight slices, one conductor | 0.08 fF | same |
-| a conductor less b conductor | -1.39 fF | same |
+| figure (extracted core) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line-node capacitance, mean of 16 (fF) | 668.8 | 674.3 | 666.3 |
+| largest spread over the eight slices, one conductor (fF) | 0.08 | 0.19 | 0.28 |
+| a conductor less b conductor (fF) | -1.39 | -1.44 | -1.32 |
 
-The a-to-b difference comes from the control buses' drops, which lie on the b side.
+These come from `signoff run signoff/rtwo_core.toml` in `.ci/run` on a clean clone of this tree. The a-to-b difference comes mostly from the coarse buses, whose drops lie on the b side: the extracted netlist couples each b line node 2.9 fF more to them, and each a line node 1.4 fF more to the supplies.
 
 ## Extracted netlist
 
-Magic writes one device for each finger, 2134 in all, which would simulate about a hundred times slower than the schematic's form. `layout/extract.tcl` extracts the flattened core with capacitance only, and `rtwo/extracted.py` joins each device's fingers into one instance of the schematic's form (W summed, nf counted, same L), keeps every resistor and all of Magic's 795 wiring capacitors (9.0 pF in all, 6.6 pF of it on the supply nets), and writes the ports in the schematic's order. The result has the schematic's 212 devices. Two further steps are needed for ngspice:
+Magic writes one device for each finger, 2134 in all. In that form 64 forty-finger varactors once took about a hundred times the CPU of the schematic's form, so the core is not simulated from it. `layout/extract.tcl` extracts the flattened core with capacitance only, and `rtwo/extracted.py` joins each device's fingers into one instance of the schematic's form (W summed, nf counted, same L), keeps every resistor and all of Magic's 795 wiring capacitors (9.0 pF in all, 6.6 pF of it on the supply nets), and writes the ports in the schematic's order. The result has the schematic's 212 devices. Two further steps are needed for ngspice:
 
 - Magic gives a net's whole junction area and perimeter to one of its devices, and which one changes from one copy of a cell to another. The kit's model then reads equal varactors up to 0.25 fF apart, and the line nodes of different slices differed by 0.57 fF. The joiner spreads each net's total over the terminals on it, in proportion to their diffusion stripes times the finger width, so every net keeps what Magic extracted.
 - Magic's inner net names (a_X_Y#, cell/cell.label) cannot be named in an ngspice `.ic`, so the benches that impose a wave left them at 0 V and tune did not settle. They are renamed to plain names.
 
 signoff's pex check confirms that this netlist is the drawn circuit and holds Magic's capacitance. Every bench of `signoff/rtwo.toml` simulates the core from it, and only the line, the buffer and the divider from their schematics.
 
-Each line node carries about 172 fF of the core's wiring at tt. Of that, 75 fF is to vss and 43 fF to the fine node (mostly the varactors' own poly and metal1 beside their fingers), 26 fF to the coarse buses, 11 fF to vdd, 13 fF to the amplifier's inner nodes and 4 fF to the tap pins. Magic's capacitance is that of the kit's typical extraction style at every corner; the wire_cap_scale of the corners applies to the modelled line and tap wires only.
+Each line node carries about 172 fF of the core's wiring at tt. Of that, 75 fF is to vss and 43 fF to the fine node (mostly the varactors' own poly and metal1 beside their fingers), 26 fF to the coarse buses, 11 fF to vdd, 13 fF to the amplifier's inner nodes and 4 fF to the slice's trigger and precharge pins. Magic's capacitance is that of the kit's typical extraction style at every corner; the wire_cap_scale of the corners applies to the modelled line and tap wires only.
 
 The extraction holds no resistance, so the supply frames' drop is not simulated. A 20 um frame of metal3 is about 13 ohm around the ring (5.5 mm at 47 mohm a square), which puts roughly 20 mV on each rail between the slice nearest the supply pin and the farthest one at 13 mA. This is an estimate, not a simulation.

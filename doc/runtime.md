@@ -63,9 +63,11 @@ That is about 1.5 core-s a simulated ns, deck loading and operating points inclu
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
-| `.ci/run` on a clean clone of this tree, empty HOME | 8 cores, nothing else running | 13 min 43 s | 6020 core-s |
-| `.ci/run` on a clean clone of this tree a little later (one more pytest file, same benches) | 8 cores, nothing else running | 21 min 35 s | 8993 core-s |
-| `.ci/run` on a clean clone of this tree, empty HOME, `taskset -c 0,1` | 2 cores, nothing else running on them | 48 min 23 s | 5694 core-s |
-| `signoff run signoff/rtwo.toml` on a copy of this tree, with `make crossings` sharing the machine | 8 cores, about sixteen simulations at once | 29 min 9 s | 8121 core-s |
+| `.ci/run` on a clean clone, empty HOME, extracted core | 8 cores, nothing else running | 13 min 5 s | 4936 core-s |
+| `.ci/run` on a clean clone, empty HOME, extracted core, `taskset -c 0,1` | 2 cores, nothing else running on them | 36 min 44 s | 4226 core-s |
+| `signoff run signoff/rtwo.toml` alone on the extracted core | 8 cores, nothing else running | 9 min 18 s | 4020 core-s |
+| `make crossings` on the extracted core | 8 cores, pytest beside it for its first 4 minutes | 7 min 18 s | 3177 core-s |
+| `.ci/run` on a clean clone of the schematic before the core was drawn | 8 cores | 13 min 43 s to 21 min 35 s | 6020 to 8993 core-s |
+| the same, `taskset -c 0,1` | 2 cores | 48 min 23 s | 5694 core-s |
 
-The CPU is the user time of the whole command, pip, netlists and pytest included. Every run printed the same figures. The two eight-core runs made the same simulations, yet the second took 1.5 times the CPU (a start-up run 120 s against 72 s), so the machine's own speed varies by that much from hour to hour, and the budget above must hold at the slower rate too: there the present CI would take about 75 minutes on two cores, and the noise and model benches would bring it to about 100. On two cores signoff ran two simulations at a time and each run took about as long as on eight (a start-up run 71 s against 72 s), so the two-core time is close to the CPU over two. The shared run shows how much contention past one run a core costs: the same work took a third more CPU at twice the load.
+The CPU is the user time of the whole command, pip, netlists, layout and pytest included. The two clean-clone runs of the extracted core printed the same figures to within 0.01 %. This CI took less CPU than the schematic's earlier runs, although every ring run now holds the extracted core: a start-up run took 61 core-s here against 72 to 120 core-s then, when the machine's own speed varied by 1.5 times from hour to hour. At the slower rate the present CI would take about 55 minutes on two cores, and the noise and model benches (about 2,000 core-s more) would bring it to about 80, inside the 100 minutes allowed. On two cores signoff ran two simulations at a time, and each start-up run took 49 s against 61 s on eight, so contention on the full machine costs about a fifth.
