@@ -45,6 +45,13 @@ proc slice::drop {net x1 x2 pad} {
     lay::via m3 m4 $x1 [expr {$pad_y1 + 0.4}] $x2 [expr {$pad_y2 - 0.4}]
 }
 
+# a metal4 column of its own from a bus track up to y, for a pad that no drop can reach straight
+proc slice::column {net x1 x2 y} {
+    lassign [slice::track $net] y1 y2
+    lay::via m3 m4 $x1 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]
+    lay::rect m4 $x1 [expr {$y1 + 0.4}] $x2 $y
+}
+
 # a metal5 strap across at y1 to y2 from a metal4 column (x1 to x2) to a metal3 pad
 proc slice::strap {column y1 y2 pad} {
     lassign $column x1 x2
@@ -65,10 +72,12 @@ proc slice::line_side {side amp amp_x varactor varactor_x load load_x} {
     variable height
     set flip [expr {$side eq "b"}]
 
+    # the low strap runs between the load and the varactors, the high one over the phased cell's
+    # output pads
     set spine {25.0 27.0}
     set jog_x {39.8 41.2}
-    set low_strap {73.5 75.5}
-    set high_strap {146.0 148.0}
+    set low_strap [list [expr {$load_y + 11.5}] [expr {$load_y + 13.5}]]
+    set high_strap [list [expr {$amp_y + 35.0}] [expr {$amp_y + 37.0}]]
     if {$flip} {
         lassign [slice::mirror [list [lindex $spine 0] 0 [lindex $spine 1] 0]] x1 - x2 -
         set spine [list $x1 $x2]
@@ -174,10 +183,8 @@ proc draw_ring_slice {amp varactor load tap} {
     # cbus1's pad lies over the right load's ground drop, so it comes in from one side on metal5
     set pad [slice::pad $varactor cbus1 $varactor_x $varactor_y]
     set column {55.6 57.2}
-    lassign [slice::track cbus1] y1 y2
-    lay::via m3 m4 [lindex $column 0] [expr {$y1 + 0.4}] [lindex $column 1] [expr {$y2 - 0.4}]
-    lay::rect m4 [lindex $column 0] [expr {$y1 + 0.4}] [lindex $column 1] 81.0
-    slice::strap $column 79.0 81.0 $pad
+    slice::column cbus1 {*}$column [expr {$varactor_y + 3.0}]
+    slice::strap $column [expr {$varactor_y + 1.0}] [expr {$varactor_y + 3.0}] $pad
 
     # phased cell supplies: vdd straight down from both pads, vss across on metal5 to its own column
     set pad [slice::pad $amp vdd $amp_x $amp_y]
@@ -186,11 +193,9 @@ proc draw_ring_slice {amp varactor load tap} {
     slice::drop vdd [expr {[lindex $mirrored 2] - 2.1}] [expr {[lindex $mirrored 2] - 0.1}] $mirrored
     # one column each side, outside the varactors so that it crosses no line strap
     set pad [slice::pad $amp vss $amp_x $amp_y]
-    lassign [slice::track vss] y1 y2
     foreach column {{1.0 3.0} {97.0 99.0}} {
-        lay::via m3 m4 [lindex $column 0] [expr {$y1 + 0.4}] [lindex $column 1] [expr {$y2 - 0.4}]
-        lay::rect m4 [lindex $column 0] [expr {$y1 + 0.4}] [lindex $column 1] 114.0
-        slice::strap $column 112.0 114.0 $pad
+        slice::column vss {*}$column [expr {$amp_y + 3.0}]
+        slice::strap $column [expr {$amp_y + 1.0}] [expr {$amp_y + 3.0}] $pad
     }
 
     save ring_slice

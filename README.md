@@ -86,7 +86,8 @@ extracted core.
 The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
 PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
 extracted netlist accepted as this circuit, the eight slices' line nodes within 0.08, 0.19 and
-0.28 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF), and the
+0.28 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF) with a
+mean of 666 to 674 fF (a second row asks for at least 300 fF, so the first reads real nodes), and the
 planted layout fault
 `trigger_pin_wrong_conductor` caught by LVS.
 

@@ -45,9 +45,9 @@ The three coarse drivers sit beside slice 0, inward of the frames, each taking i
 
 ## Checks
 
-`signoff run signoff/rtwo_core.toml` judges the core alone: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `spice/rtwo_core.spice` with its leaves, and one row of its own. Antenna and density rules are not run by the tool, and no fill is drawn.
+`signoff run signoff/rtwo_core.toml` judges the core alone: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `spice/rtwo_core.spice` with its leaves, and two rows of its own. Antenna and density rules are not run by the tool, and no fill is drawn.
 
-The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on each conductor (`benches/core_cap.sp`). The bench holds every pin at 0 V, with the line pins 1 mV above, so every device is off and biased alike, and reads each line pin's capacitance at 2.5 GHz in turn. It prints the a-to-b difference too, which no row limits.
+The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on each conductor (`benches/core_cap.sp`), and `line_cap_present` asks for a mean of at least 300 fF, so that a bench that reached no node cannot pass with no spread. The bench holds every pin at 0 V, with the line pins 1 mV above, so every device is off and biased alike, and reads each line pin's capacitance at 2.5 GHz in turn. It prints the a-to-b difference too, which no row limits.
 
 | figure (extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -61,11 +61,11 @@ These come from `signoff run signoff/rtwo_core.toml` in `.ci/run` on a clean clo
 
 Magic writes one device for each finger, 2134 in all. In that form 64 forty-finger varactors once took about a hundred times the CPU of the schematic's form, so the core is not simulated from it. `layout/extract.tcl` extracts the flattened core with capacitance only, and `rtwo/extracted.py` joins each device's fingers into one instance of the schematic's form (W summed, nf counted, same L), keeps every resistor and all of Magic's 795 wiring capacitors (9.0 pF in all, 6.6 pF of it on the supply nets), and writes the ports in the schematic's order. The result has the schematic's 212 devices. Two further steps are needed for ngspice:
 
-- Magic gives a net's whole junction area and perimeter to one of its devices, and which one changes from one copy of a cell to another. The kit's model then reads equal varactors up to 0.25 fF apart, and the line nodes of different slices differed by 0.57 fF. The joiner spreads each net's total over the terminals on it, in proportion to their diffusion stripes times the finger width, so every net keeps what Magic extracted.
+- Magic gives a net's whole junction area and perimeter to one of its devices, and which one changes from one copy of a cell to another. In a one-device ngspice run the kit's model read a 65-finger varactor 0.24 fF apart with and without its share, and core_cap read the line nodes of different slices up to 0.57 fF apart. The joiner spreads each net's total over the terminals on it, in proportion to their diffusion stripes times the finger width, so every net keeps what Magic extracted.
 - Magic's inner net names (a_X_Y#, cell/cell.label) cannot be named in an ngspice `.ic`, so the benches that impose a wave left them at 0 V and tune did not settle. They are renamed to plain names.
 
 signoff's pex check confirms that this netlist is the drawn circuit and holds Magic's capacitance. Every bench of `signoff/rtwo.toml` simulates the core from it, and only the line, the buffer and the divider from their schematics.
 
-Each line node carries about 172 fF of the core's wiring at tt. Of that, 75 fF is to vss and 43 fF to the fine node (mostly the varactors' own poly and metal1 beside their fingers), 26 fF to the coarse buses, 11 fF to vdd, 13 fF to the amplifier's inner nodes and 4 fF to the slice's trigger and precharge pins. Magic's capacitance is that of the kit's typical extraction style at every corner; the wire_cap_scale of the corners applies to the modelled line and tap wires only.
+Each line node carries about 172 fF of the core's wiring, summed from the capacitors of build/extracted_own/rtwo_core.spice. Of that, 75 fF is to vss and 43 fF to the fine node (mostly the varactors' own poly and metal1 beside their fingers), 26 fF to the coarse buses, 11 fF to vdd, 13 fF to the amplifier's inner nodes and 4 fF to the slice's trigger and precharge pins. Magic's capacitance is that of the kit's typical extraction style at every corner; the wire_cap_scale of the corners applies to the modelled line and tap wires only.
 
 The extraction holds no resistance, so the supply frames' drop is not simulated. A 20 um frame of metal3 is about 13 ohm around the ring (5.5 mm at 47 mohm a square), which puts roughly 20 mV on each rail between the slice nearest the supply pin and the farthest one at 13 mA. This is an estimate, not a simulation.
