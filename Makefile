@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all netlists line layout extracted sim test deps startups clean crossings layout-picture schematic-run
+.PHONY: all netlists line layout extracted sim test deps startup-record clean crossings layout-picture schematic-run datasheet-runs datasheet-plots
 
 all: netlists line build/netlist/rtwo_core.spice layout extracted
 
@@ -73,6 +73,29 @@ schematic-run: deps all
 # benches at the crossed corners, outside CI
 crossings: deps all
 	$(PYTHON) -m rtwo.crossings run --jobs 8 signoff/crossed/rtwo_crossed.toml build/crossings
+
+# 40 mismatch start-ups at every locked corner, outside CI
+# --at setting=0 also brings the startup rows of the extreme settings to the nominal one, so that each
+# corner runs its 40 samples once and not three times
+RECORD := build/record_startup
+RECORD_JOBS ?= 3
+RECORD_SIM := signoff sim signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=0 \
+	-j $(RECORD_JOBS) --out $(RECORD)/signoff
+
+# signoff exits non-zero when a sample starts reverse, and such a sample belongs in the record, so the
+# reader runs anyway and fails on any run that gave no figures
+startup-record: deps all
+	rm -rf $(RECORD) && mkdir -p $(RECORD)
+	echo '$(RECORD_SIM)' > $(RECORD)/command
+	$(RECORD_SIM) > $(RECORD)/sim.log 2>&1 || echo "signoff sim exit status $$?, see $(RECORD)/sim.log"
+	$(PYTHON) -m rtwo.startup_record $(RECORD) doc/startup_record.md
+
+# the datasheet's tables in doc/datasheet/, from runs on the extracted core, outside CI
+datasheet-runs: deps all
+	$(PYTHON) -m rtwo.datasheet runs
+
+datasheet-plots: deps
+	$(PYTHON) -m rtwo.datasheet plots
 
 clean:
 	rm -rf build

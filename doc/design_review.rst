@@ -5,8 +5,7 @@ The plan was reviewed before any circuit existed, by reading and arithmetic on t
 files, and changed for every finding. A second reading of the plan against the specification
 added cases R1 to R3. The first whole circuit was then reviewed from its netlists, benches and a
 clean-clone run, and the changed plan once more, which added cases 16 to 30. The table keeps each
-case that held, its fix, and the test or run that now covers it. A cover marked *later* comes
-with a part that is not built yet and stands in ``signoff/pending``.
+case that held, its fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +30,10 @@ with a part that is not built yet and stands in ``signoff/pending``.
        breaks the phase-noise row.
      - serious
      - About 120 fF of fine varactor at 0.9 V, at most 1.5 kohm in the control path.
-     - ``tune`` prints the slope at 0.9 V at every corner; ``varactor_q`` prints the slice
-       resistance. The noise term is *later* (noise bench).
+     - ``tune`` prints the slope where 2.5 GHz falls at every corner; ``varactor_q`` prints the
+       slice resistance; ``noise`` prints the fine-control term (``pn_fine_control_dbc``) from the
+       model's own slope at its trim. The term misses the plan's -118 dBc/Hz and is listed in
+       ``signoff/pending``.
    * - 3
      - A coarse unit has four to five times its high-control capacitance with the control low, so a
        bank built to the step is too small and code 4 lands near 2.65 GHz.
@@ -55,8 +56,9 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - Varactor loss was left out, so the tank Q would fall to about 5.
      - serious
      - Varactor units chosen for Q of at least 15, tank budgeted at a loaded Q near 8.5.
-     - ``varactor_q`` prints Q at vtune 0.2, 0.9 and 1.6 V at each corner. The model's loss term
-       is *later*.
+     - ``varactor_q`` prints Q at vtune 0.2, 0.9 and 1.6 V at each corner. The model's block runs
+       measure the varactors' loss inside each node's admittance, and ``noise`` prints the
+       varactors' term (``pn_varactor_dbc``).
    * - 7
      - The kit's ss and ff files move MOS varactors by about 6 %, so a narrow fine range misses
        the band at ss.
@@ -72,7 +74,9 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - The frequency model sees neither the extracted core nor the ring's own DC level.
      - serious
      - Block runs on ``rtwo_core`` as simulated, DC solved for zero average cell current.
-     - *later* (model bench).
+     - ``model.f_error_pct`` at every corner (row ``model_agreement``); ``tests/test_model.py``
+       (a 50 mV shift of the level moves the prediction by its slope, the level found where the
+       DC current balances).
    * - 10
      - Exchanging trigger and precharge inputs leaves a forward wave, so that fault is not caught.
      - serious
@@ -102,8 +106,11 @@ with a part that is not built yet and stands in ``signoff/pending``.
    * - 14
      - Pulses 3 ns apart overlap their amplitude relaxation.
      - minor
-     - Five relaxation times between pulses.
-     - *later* (noise bench).
+     - Five relaxation times between pulses, the relaxation time taken from the model's lap, and
+       the phase read only after them.
+     - ``noise`` prints ``relax_ns``, ``pulse_spacing_ns`` and ``settle_check_pct`` (every step
+       read again with half the quiet time); ``tests/test_noise.py`` (an LC tank against its
+       closed form, steps out of a drifting phase).
    * - 15
      - 15 ns tune runs are shorter than the start-up.
      - minor
@@ -133,7 +140,7 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - ``model.f_error_pct`` with a sign lets a model 5 % low pass the 1 % row.
      - serious
      - The figure is the magnitude of the error.
-     - *later* (model bench, with tests of a model above and below the transistors).
+     - ``tests/test_model.py`` (a model 1 % above and 1 % below the transistors, in both orders).
    * - 16
      - The first cut left the tap wires out. On a ring of 470 um segments the trigger wire of
        t = 6 holds about 255 fF and the precharge wire of t + p = 16 about 680 fF, and each loses
@@ -195,8 +202,8 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - serious
      - ``cell_gain`` takes every ratio against line, varactor and wire loss; the wires' resistors
        are the kit's, which make noise.
-     - ``cell_gain`` prints ``wires_ms`` (tested against the generator's own ladder); the noise
-       term is *later* (noise bench).
+     - ``cell_gain`` prints ``wires_ms`` (tested against the generator's own ladder); ``noise``
+       feeds every tap pin through its ladder and prints the wires' term (``pn_wires_dbc``).
    * - 25
      - The wires followed no corner or temperature.
      - serious
@@ -207,7 +214,8 @@ with a part that is not built yet and stands in ``signoff/pending``.
      - The model's block runs would skip the wire delay.
      - serious
      - Block runs drive each tap pin through its ladder.
-     - *later* (model bench).
+     - ``model.f_error_pct`` at every corner; the block deck of ``rtwo/model.py`` drives each
+       trigger and precharge pin through ``tap_wire_trigger`` or ``tap_wire_precharge``.
    * - 27
      - Unequal wires break the ring's symmetry.
      - serious

@@ -1,0 +1,280 @@
+RTWO 2.5 GHz datasheet
+======================
+
+The IP is a rotary traveling-wave oscillator on SKY130 that supplies the 2.5 GHz reference clock of
+a SerDes. It runs from one supply of 1.71 to 1.89 V at 0 to 85 C. The resonator is a differential
+line closed on itself with one crossover (a Moebius ring), so a wave makes two laps in each period.
+Eight phased-amplifier cells are spread evenly around the ring. Each cell's precharge and trigger
+gates take their inputs through short wires from taps upstream on the line, so a cell gives the
+forward wave more gain than the reverse one, and a ring that starts or is pushed backwards turns
+forward by itself. A MOS varactor bank with three binary coarse pins and one
+analog fine control sets the frequency. A tap buffer turns line node 0 into a CMOS clock, and two
+TSPC flip-flops divide it by four.
+
+The line is a lumped model with a Q of 10 and lies outside the drawn core. The core (the amplifier
+cells, the varactor bank, the tap stage, the line loads and the coarse drivers) is drawn in Magic. The tap buffer and
+the divider are schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - coarse0, coarse1, coarse2
+     - input, CMOS
+     - coarse code, a higher code gives a higher frequency. The pins drive gates only.
+   * - vtune
+     - input, analog
+     - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency.
+   * - clk_p, clk_n
+     - output
+     - 2.5 GHz CMOS clock, each pin loaded with 50 fF
+   * - clk_div4
+     - output
+     - 625 MHz CMOS clock, loaded with 50 fF
+
+There is no enable or reset. The ring starts by itself once vdd is present, and every state of the
+divider is in its count sequence.
+
+Operating conditions
+--------------------
+
+Every figure below was taken with vdd fed through 1 ohm to the IP's own 20 pF of decoupling, vtune
+driven through 1 kohm, the coarse pins driven through 1 kohm with 20 ps edges, and the outputs
+loaded as in the port table. The nominal settings are code 4 and vtune 0.45 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temp (C)
+     - Resistors, wire capacitance
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - nominal
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - high, 1.18 of typical
+   * - ss_cold
+     - ss
+     - 1.71
+     - 0
+     - high, 1.18 of typical
+   * - ff_cold
+     - ff
+     - 1.89
+     - 0
+     - low, 0.88 of typical
+
+Sources of the figures
+----------------------
+
+Each figure is marked with the netlist that it comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Mark
+     - Netlist
+   * - extracted
+     - The drawn core from its extracted netlist (Magic's extraction with each device's fingers
+       joined and the wiring capacitors kept, ``doc/layout.md``), with the line and its tap wires,
+       the tap buffer and the divider from their schematics. This is the circuit that
+       ``signoff run signoff/rtwo.toml`` judges.
+   * - schematic
+     - The same tree with the core from ``spice/rtwo_core.spice``.
+   * - model
+     - The Python model of frequency and phase noise.
+
+The tables behind the tuning and current figures are in ``doc/datasheet/``. ``make datasheet-runs`` writes them with
+``python3 -m rtwo.datasheet runs``, which runs ``signoff sim`` on
+``signoff/datasheet/rtwo_datasheet.toml`` (main and reversal as in ``signoff/rtwo.toml`` but
+without rows, and a tuning bench) and on ``signoff/rtwo.toml`` for the start-up, because device
+mismatch is drawn only for a row with samples. The runs keep no waveform
+file in the repository. Each waveform is stored as an envelope of at most 300 points, the wave's
+direction period by period, and short stretches resampled at 150 points, in ``build/ds_runs/``,
+and only its plot is kept. ``make datasheet-plots`` draws the figures from those tables and
+records. The reader checks in every run folder that the core was the
+extracted one (the core's subcircuit must hold its extracted capacitors), so a run on the
+schematic core is marked as such. signoff's own notes list the core's leaf cells as schematic in
+the command benches, because they are included beside the extracted core, which does not use them.
+
+All figures in this issue of the datasheet are extracted. The four parts of ``make
+datasheet-runs`` that wrote these tables took 31 minutes and 3,480 core-seconds with two runs at a
+time, on a machine shared with other work, and 3,090 of the core-seconds went to the tuning sweep.
+The target is not part of CI.
+
+Frequency tuning
+----------------
+
+.. figure:: datasheet/tuning.png
+   :width: 100%
+
+   Extracted. Settled frequency against vtune at every coarse code and corner, with the
+   specification's band of 2.5 GHz ±3 % shaded. Run: ``make datasheet-runs``, part tuning
+   (``signoff sim signoff/datasheet/rtwo_datasheet.toml tuning --corner tt,ss_hot,ss_cold,ff_cold
+   --at code=0,1,2,3,4,5,6,7 -j 2``), table ``doc/datasheet/tuning.csv``.
+
+Each point is a 10 ns run of the whole circuit started from a forward wave, read as the trim search
+of ``rtwo/tune.py`` reads it: the frequency of the last 1 ns counts only when it moved by less than
+0.1 % and the swing by less than 1 % from the nanosecond before. Of the 192 points, 191 settled.
+The one that did not (ff_cold, code 7, 0.4 V, 2.544 GHz in its last nanosecond) is drawn as a
+cross and left out of its curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 20 22
+
+   * - Corner
+     - Lowest, code 0 at 0.2 V (GHz)
+     - Highest, code 7 at 1.6 V (GHz)
+     - Codes that cover the band
+     - Fine range at code 4 (GHz)
+   * - tt
+     - 2.273
+     - 2.740
+     - 3 to 6
+     - 2.370 to 2.632
+   * - ss_hot
+     - 2.244
+     - 2.770
+     - 2 to 6
+     - 2.352 to 2.654
+   * - ss_cold
+     - 2.318
+     - 2.781
+     - 1 to 3
+     - 2.435 to 2.676
+   * - ff_cold
+     - 2.259
+     - 2.720
+     - 3 to 6
+     - 2.354 to 2.612
+
+A code covers the band when its frequency at 0.2 V is at most 2.425 GHz and at 1.6 V at least
+2.575 GHz. Every corner has such a code, and the trimmed code that the tune bench chooses is one of
+them. The fine varactor does its tuning between 0.2 and 0.9 V (``doc/varactor.md``). Above 0.9 V
+the frequency rises by less than 11 MHz, and between 0.2 and 0.4 V the slope at code 4 is 480 to
+720 MHz/V. At 0.6 V the coarse steps alternate between about 0.9 and 1.6 %, because bit 1 weighs
+less than twice bit 0.
+
+Start-up
+--------
+
+.. figure:: datasheet/startup.png
+   :width: 100%
+
+   Extracted. Start-up at tt with the nominal settings, mismatch sample 1, from the startup
+   bench's seeded kick. Top: envelope of the differential voltage at positions 0 and 4, with the
+   start-up time marked. Middle: mean spacing of adjacent positions in each period, positive for a
+   forward wave. Bottom: the last nanosecond, where position 4 lags position 0 by a quarter
+   period. Run: ``make datasheet-runs``, part startup (``signoff sim signoff/rtwo.toml startup
+   --corner tt --samples 2 --at setting=0 -j 2``), reduced record ``build/ds_runs/startup.json`` (not kept in the repository).
+
+The ring started forward and no period read reverse. It started in 6.2 ns, the time after which
+every period reads forward with each position's swing within 90 % of its final value. The second
+sample of the same run started forward in 7.2 ns.
+
+Reversal
+--------
+
+.. figure:: datasheet/reversal.png
+   :width: 100%
+
+   Extracted. A reverse wave of 1.2 V differential imposed at t = 0 on every line node, inductor
+   and tap wire, at tt with the nominal settings. Panels as in the start-up figure. The bottom
+   left panel is the first nanosecond, where position 4 leads position 0, and the bottom right
+   the last. Run: ``make datasheet-runs``, part reversal (``signoff sim
+   signoff/datasheet/rtwo_datasheet.toml reversal --corner tt -j 2``), table
+   reduced record ``build/ds_runs/reversal.json`` (not kept in the repository).
+
+The smallest position swing in the first period was 0.93 V differential, so the reverse wave was
+set up. It ran reverse for about 3 ns, and every period read forward from 3.3 ns. The ring turned
+forward at 6.0 ns, from when every period reads forward with the eight positions' swings above
+0.5 V and within 20 % of each other, against the specification's 50 ns.
+
+Supply current
+--------------
+
+.. figure:: datasheet/current.png
+   :width: 70%
+
+   Extracted. Supply current of the whole IP (core, tap buffer and divider with their loads) at
+   the nominal settings, averaged over 15 to 25 ns. Run: ``make datasheet-runs``, part main
+   (``signoff sim signoff/datasheet/rtwo_datasheet.toml main --corner tt,ss_hot,ss_cold,ff_cold -j
+   2``), table ``doc/datasheet/current.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Supply current (mA)
+     - Frequency (GHz)
+     - Differential swing, position 0 (V)
+     - Forward wave
+   * - tt
+     - 13.14
+     - 2.520
+     - 1.146
+     - yes
+   * - ss_hot
+     - 9.10
+     - 2.550
+     - 0.802
+     - yes
+   * - ss_cold
+     - 9.85
+     - 2.608
+     - 1.010
+     - yes
+   * - ff_cold
+     - 16.15
+     - 2.475
+     - 1.365
+     - yes
+
+The specification sets at most 14 mA at typical, which tt meets. It sets no limit at the other
+corners, and ff_cold draws 16.15 mA.
+
+Start-up record
+---------------
+
+``make startup-record`` runs 40 mismatch start-ups at every corner on the extracted core and
+records every one, failures included, in ``doc/startup_record.md``.
+
+Crossed corners
+---------------
+
+The benches also ran once at eight crossed corners on the extracted core (``make crossings``,
+``doc/crossed_corners.md``). Every crossing started forward, divided by four and covered
+2.5 GHz ±3 % at its trimmed code. ss_cold_rc_low trims at code 0 and keeps no code to spare below,
+where the crossings are held to one on each side, and it stands in ``signoff/pending``.
+
+Phase noise
+-----------
+
+The phase-noise estimate at 1 MHz offset comes from the noise bench (model, on the extracted core)
+and is not given in this issue.
+
+Model agreement
+---------------
+
+The model's frequency against the transistors comes from the model bench (model against
+extracted) and is not given in this issue.

@@ -1,0 +1,3 @@
+* no rtwo_core here
+.subckt phased_cell vdd vss
+.ends phased_cell

@@ -1,0 +1,411 @@
+import json
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rtwo import datasheet, waves
+from rtwo.datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "datasheet"
+
+PERIOD = 0.4e-9
+POSITION_DELAY = 25e-12
+
+
+def load(path):
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# configuration
+
+def test_configuration_follows_rtwo():
+    sheet, main = load(ROOT / datasheet.CONFIG), load(ROOT / datasheet.LOCKED)
+    limits = load(ROOT / main["include"])
+    for key in ("library", "cell", "spice"):
+        assert sheet[key] == main[key]
+    for key in ("kind", "kit", "models", "corner"):
+        assert sheet[key] == limits[key]
+    assert "spec" not in sheet
+    assert [corner["name"] for corner in sheet["corner"]] == list(datasheet.CORNERS)
+
+
+def test_parts_name_benches_of_their_configuration():
+    for part, command in datasheet.PARTS.items():
+        config, bench = command[2], command[3]
+        assert bench in {entry["name"] for entry in load(ROOT / config)["bench"]}, part
+        assert command[command.index("-j") + 1] == "2"
+    locked = {bench["name"]: bench for bench in load(ROOT / datasheet.LOCKED)["bench"]}
+    sheet = {bench["name"]: bench for bench in load(ROOT / datasheet.CONFIG)["bench"]}
+    assert sheet["main"] == locked["main"]
+    assert sheet["reversal"] == locked["reversal"]
+    assert sheet["tuning"] == {"name": "tuning", "command": "python3 -m rtwo.datasheet sweep",
+                               "cell": locked["tune"]["cell"]}
+
+
+def test_datasheet_configuration_stays_out_of_ci():
+    assert Path(datasheet.CONFIG).parent != Path("signoff")
+
+
+# tuning table
+
+def test_tuning_table_reads_a_known_curve():
+    points = datasheet.read_tuning(CASE / "tuning.csv")
+    assert len(points) == 8
+    volts, ghz = datasheet.tuning_curve(points, "tt", 1)
+    assert volts == [0.2, 0.9]
+    assert ghz == pytest.approx([2.3 + 0.05 + 0.2 * 0.2, 2.3 + 0.05 + 0.2 * 0.9])
+    assert datasheet.tuning_curve(points, "tt", 0)[1] == pytest.approx([2.34, 2.48])
+
+
+def test_unsettled_points_leave_the_curve():
+    points = datasheet.read_tuning(CASE / "tuning.csv")
+    assert datasheet.tuning_curve(points, "ff_cold", 0) == ([0.2], [2.24])
+    assert datasheet.tuning_curve(points, "ff_cold", 1) == ([0.2], [2.29])
+    silent = [p for p in points if p.corner == "ff_cold" and p.code == 1 and p.vtune_v == 0.9]
+    assert silent[0].f_ghz is None and not silent[0].settled
+
+
+def test_grid_orders_and_checks_the_points():
+    points = datasheet.read_tuning(CASE / "tuning.csv")
+    grid = datasheet.complete_grid(points, ("tt", "ff_cold"), (0, 1), (0.2, 0.9))
+    assert [(p.corner, p.code, p.vtune_v) for p in grid[:4]] == [
+        ("tt", 0, 0.2), ("tt", 0, 0.9), ("tt", 1, 0.2), ("tt", 1, 0.9)]
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.complete_grid(points, ("tt", "ff_cold"), (0, 1, 2), (0.2, 0.9))
+    with pytest.raises(DatasheetError, match="twice"):
+        datasheet.complete_grid(points + points[:1], ("tt", "ff_cold"), (0, 1), (0.2, 0.9))
+    with pytest.raises(DatasheetError, match="outside"):
+        datasheet.complete_grid(points, ("tt",), (0, 1), (0.2, 0.9))
+
+
+def test_tuning_table_writes_what_it_reads(tmp_path):
+    points = datasheet.read_tuning(CASE / "tuning.csv")
+    path = tmp_path / "tuning.csv"
+    datasheet.write_csv(path, datasheet.TUNING_COLUMNS, datasheet.tuning_rows(points), "first\nsecond")
+    assert path.read_text().startswith("# first\n# second\n")
+    assert datasheet.read_tuning(path) == points
+
+
+GOOD_ROW = "tt,4,0.45,2.52,1,1.15,extracted"
+
+
+@pytest.mark.parametrize("row", [
+    "tt,4,0.45,2.52,1,1.15",
+    "tt,4,0.45,2.52,yes,1.15,extracted",
+    "tt,4,0.45,fast,1,1.15,extracted",
+    "tt,4,0.45,nan,1,1.15,extracted",
+    "tt,4,0.45,-2.52,1,1.15,extracted",
+    "tt,4,0.45,,1,1.15,extracted",
+    "tt,8,0.45,2.52,1,1.15,extracted",
+    "tt,4.5,0.45,2.52,1,1.15,extracted",
+    "tt,4,0.45,2.52,1,-1.15,extracted",
+    "tt,4,0.45,2.52,1,1.15,model",
+    ",4,0.45,2.52,1,1.15,extracted",
+])
+def test_garbled_tuning_row_fails(tmp_path, row):
+    header = ",".join(datasheet.TUNING_COLUMNS)
+    assert datasheet.read_tuning(write(tmp_path / "good.csv", f"{header}\n{GOOD_ROW}\n"))
+    with pytest.raises(DatasheetError):
+        datasheet.read_tuning(write(tmp_path / "bad.csv", f"{header}\n{GOOD_ROW}\n{row}\n"))
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "corner,code,vtune_v,f_ghz\ntt,4,0.45,2.52\n",
+                                  ",".join(datasheet.TUNING_COLUMNS) + "\n"])
+def test_tuning_table_without_rows_or_header_fails(tmp_path, text):
+    with pytest.raises(DatasheetError):
+        datasheet.read_tuning(write(tmp_path / "bad.csv", text))
+
+
+def test_missing_tables_fail(tmp_path):
+    for reader in (datasheet.read_tuning, datasheet.read_current, datasheet.read_waveform):
+        with pytest.raises(DatasheetError, match="no such file"):
+            reader(tmp_path / "absent")
+
+
+def test_code_from_the_environment():
+    assert datasheet._code("4.0", "code") == 4
+    assert datasheet._code("0", "code") == 0
+    for text in ("-1", "7.5", "eight", "", "inf"):
+        with pytest.raises(DatasheetError):
+            datasheet._code(text, "code")
+
+
+# supply current
+
+def test_current_table_reads_every_corner():
+    table = datasheet.read_current(CASE / "current.csv")
+    assert list(table) == list(datasheet.CORNERS)
+    assert table["ff_cold"]["idd_ma"] == 16.15
+    assert table["ss_hot"]["idd_ma"] == 9.1
+    assert table["tt"]["netlist"] == "extracted"
+
+
+@pytest.mark.parametrize("row", ["tt,13.1,2.52,1,1.1,extracted", "ss_hot,-9.1,2.55,1,0.8,extracted",
+                                 "ss_hot,,2.55,1,0.8,extracted", "ss_hot,9.1,2.55,1,0.8,guessed"])
+def test_garbled_current_fails(tmp_path, row):
+    header = ",".join(datasheet.CURRENT_COLUMNS)
+    with pytest.raises(DatasheetError):
+        datasheet.read_current(write(tmp_path / "current.csv", f"{header}\ntt,13.1,2.52,1,1.1,extracted\n{row}\n"))
+
+
+def core_text(capacitors, instances=0):
+    rows = [".subckt rtwo_core vdd vss vtune", "+ coarse0 coarse1"]
+    rows += [f"X{n} a b a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5" for n in range(4)]
+    rows += [f"C{n} n{n} vss 1.5e-15" for n in range(capacitors)]
+    rows += [f"xcell{n} vdd vss a b c d e f phased_cell" for n in range(instances)]
+    rows += [".ends", ".subckt tap_buffer vdd vss", "C0 a vss 1f", "C1 b vss 1f", ".ends"]
+    return "\n".join(rows) + "\n"
+
+
+def test_core_netlist_tells_extracted_from_schematic():
+    assert datasheet.core_netlist(core_text(795)) == "extracted"
+    assert datasheet.core_netlist(core_text(0, instances=8)) == "schematic"
+    with pytest.raises(DatasheetError, match="too few"):
+        datasheet.core_netlist(core_text(20))
+    with pytest.raises(DatasheetError, match="no rtwo_core"):
+        datasheet.core_netlist(core_text(795).replace("rtwo_core", "rtwo_line"))
+
+
+def main_build(tmp_path, status="0", log=None):
+    build = tmp_path / "build"
+    for corner in datasheet.CORNERS:
+        folder = build / "main" / "spec" / "main" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(core_text(795))
+    (build / "main.log").write_text((CASE / "main.log").read_text() if log is None else log)
+    (build / "main.exit").write_text(f"{status}\n")
+    return build
+
+
+def test_current_is_read_from_the_signoff_output(tmp_path):
+    rows = datasheet.collect_current(main_build(tmp_path))
+    assert [row[0] for row in rows] == list(datasheet.CORNERS)
+    assert rows[0] == ["tt", "13.141", "2.5195", "1", "1.1462", "extracted"]
+    assert rows[3][1] == "16.151" and rows[1][1] == "9.1012"
+
+
+def test_failed_or_partial_main_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="exited"):
+        datasheet.collect_current(main_build(tmp_path / "a", status="1"))
+    text = (CASE / "main.log").read_text()
+    short = "\n".join(row for row in text.splitlines() if not row.startswith("main ss_cold"))
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.collect_current(main_build(tmp_path / "b", log=short))
+    garbled = text.replace("idd_ma=9.8512", "idd_ma=lots")
+    with pytest.raises(DatasheetError):
+        datasheet.collect_current(main_build(tmp_path / "c", log=garbled))
+    build = main_build(tmp_path / "d")
+    (build / "main.exit").unlink()
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.collect_current(build)
+
+
+# waveform reduction
+
+def test_envelope_keeps_the_extremes_and_the_ends():
+    t = np.linspace(0, 40e-9, 20001)
+    growth = 1 - np.exp(-t / 5e-9)
+    first = growth * np.sin(2 * np.pi * 2.5e9 * t)
+    second = 0.5 * growth * np.cos(2 * np.pi * 2.5e9 * t)
+    second[12345] = 3.0
+    first[777] = -2.0
+    keep = datasheet.envelope_indices(t, [first, second])
+
+    assert len(keep) <= datasheet.POINTS
+    assert keep[0] == 0 and keep[-1] == len(t) - 1
+    assert all(b > a for a, b in zip(keep, keep[1:]))
+    assert 12345 in keep and 777 in keep
+    for x in (first, second):
+        assert x[keep].max() == x.max() and x[keep].min() == x.min()
+
+    # the envelope of each span survives, so the start-up's growth reads from the reduced trace
+    late = t[keep] > 30e-9
+    assert first[keep][late].max() == pytest.approx(growth[-1], abs=1e-3)
+    early = t[keep] < 1e-9
+    assert first[keep][early].max() < 0.2
+
+
+def test_envelope_keeps_an_uneven_time_step():
+    t = np.concatenate([np.linspace(0, 1e-9, 5000, endpoint=False), np.linspace(1e-9, 10e-9, 50)])
+    x = np.sin(2 * np.pi * 2.5e9 * t)
+    keep = datasheet.envelope_indices(t, [x], points=40)
+    assert len(keep) <= 40
+    assert all(b > a for a, b in zip(keep, keep[1:]))
+    assert keep[-1] == len(t) - 1
+
+
+@pytest.mark.parametrize("case", ["backwards", "repeat", "nan", "short", "length", "none"])
+def test_garbled_trace_fails(case):
+    t = np.linspace(0, 1e-9, 100)
+    x = np.sin(2e10 * t)
+    signals = [x]
+    if case == "backwards":
+        t = t[::-1].copy()
+    elif case == "repeat":
+        t[50] = t[49]
+    elif case == "nan":
+        signals = [np.where(t > 5e-10, np.nan, x)]
+    elif case == "short":
+        t, signals = t[:1], [x[:1]]
+    elif case == "length":
+        signals = [x[:-1]]
+    else:
+        signals = []
+    with pytest.raises(DatasheetError):
+        datasheet.envelope_indices(t, signals)
+
+
+def test_too_few_points_for_the_extremes_fail():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(DatasheetError):
+        datasheet.envelope_indices(t, [t, t], points=5)
+
+
+def test_detail_resamples_on_an_even_grid():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
+    x = 2 * t / 1e-9 - 1
+    grid, (value,) = datasheet.detail(t, [x], 1e-9, 3e-9, points=5)
+    assert grid == pytest.approx([1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9])
+    assert value == pytest.approx([1, 2, 3, 4, 5])
+    with pytest.raises(DatasheetError):
+        datasheet.detail(t, [x], 3e-9, 5e-9)
+    with pytest.raises(DatasheetError):
+        datasheet.detail(t, [x], 2e-9, 2e-9)
+
+
+def test_band_follows_a_growing_swing():
+    t = np.linspace(0, 10e-9, 10001)
+    x = (t / 10e-9) * np.sin(2 * np.pi * 2.5e9 * t)
+    keep = datasheet.envelope_indices(t, [x, -x])
+    middle, low, high = datasheet.envelope_band(t[keep] * 1e9, x[keep])
+    assert len(middle) == len(keep) // 8
+    assert all(b > a for a, b in zip(middle, middle[1:]))
+    # the last peaks fall at 9.7 and 9.9 ns, where the swing is 0.97 and 0.99
+    assert high[-1] == pytest.approx(0.97, abs=0.002) and low[-1] == pytest.approx(-0.99, abs=0.002)
+    assert high[0] < 0.15 and low[0] > -0.15
+    assert (np.diff(high) > -0.01).all()
+    assert (high >= low).all()
+    with pytest.raises(DatasheetError):
+        datasheet.envelope_band(t[::-1], x)
+
+
+# waveform records
+
+def wave_table(direction, stop=12e-9, step=2e-12, growth=2e-9):
+    """Line positions of a traveling wave whose amplitude grows from zero, direction +1 forward."""
+    t = np.arange(0, stop + step / 2, step)
+    amplitude = 0.6 * (1 - np.exp(-t / growth))
+    table = {"time": t}
+    for k in range(8):
+        phase = 2 * np.pi * (t - direction * k * POSITION_DELAY) / PERIOD
+        table[f"l{4 * k}"] = 0.9 + amplitude * np.cos(phase)
+        table[f"l{4 * k + 32}"] = 0.9 - amplitude * np.cos(phase)
+    return table
+
+
+def record(direction, tmp_path):
+    table = wave_table(direction)
+    end = table["time"][-1]
+    made = datasheet.waveform_record(table, [(end - 1e-9, end)], {"t_start_ns": 6.5},
+                                     {"run": "synthetic", "command": "none", "netlist": "extracted"})
+    path = tmp_path / f"wave{direction}.json"
+    path.write_text(json.dumps(made))
+    return made, datasheet.read_waveform(path)
+
+
+def test_record_of_a_forward_wave(tmp_path):
+    made, read = record(1, tmp_path)
+    assert made["generator"].startswith("python3 -m rtwo.datasheet runs")
+    envelope = read["envelope"]
+    assert len(envelope["time_ns"]) <= datasheet.POINTS
+    assert envelope["time_ns"][0] == 0 and envelope["time_ns"][-1] == pytest.approx(12)
+    assert envelope["d0_v"].max() == pytest.approx(1.2 * (1 - np.exp(-6)), abs=2e-3)
+
+    periods = read["periods"]
+    assert set(periods["kind"]) == {"forward"}
+    assert np.median(periods["spacing_ps"]) == pytest.approx(25, abs=0.5)
+    assert len(periods["time_ns"]) == pytest.approx(12e-9 / PERIOD, abs=2)
+
+    (tail,) = read["details"]
+    assert tail["time_ns"][0] == pytest.approx(11) and tail["time_ns"][-1] == pytest.approx(12)
+    # position 4 lags position 0 by a quarter period on a forward wave
+    crossing = [waves.rising_crossings(tail["time_ns"], tail[f"d{k}_v"], 0)[0] for k in (0, 4)]
+    assert (crossing[1] - crossing[0]) % 0.4 == pytest.approx(0.1, abs=0.005)
+    assert read["figures"] == {"t_start_ns": 6.5}
+
+
+def test_record_of_a_reverse_wave(tmp_path):
+    _, read = record(-1, tmp_path)
+    assert set(read["periods"]["kind"]) == {"reverse"}
+    assert np.median(read["periods"]["spacing_ps"]) == pytest.approx(-25, abs=0.5)
+    tail = read["details"][0]
+    crossing = [waves.rising_crossings(tail["time_ns"], tail[f"d{k}_v"], 0)[0] for k in (0, 4)]
+    assert (crossing[1] - crossing[0]) % 0.4 == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: r.pop("netlist"),
+    lambda r: r.update(netlist="model"),
+    lambda r: r.pop("command"),
+    lambda r: r.update(figures={}),
+    lambda r: r.update(figures={"t_start_ns": "soon"}),
+    lambda r: r["envelope"].pop("d4_v"),
+    lambda r: r["envelope"]["d0_v"].pop(),
+    lambda r: r["envelope"]["d0_v"].__setitem__(3, None),
+    lambda r: r["envelope"]["d0_v"].__setitem__(3, "1.0"),
+    lambda r: r["envelope"]["time_ns"].reverse(),
+    lambda r: r["envelope"].update({key: values * 2 for key, values in r["envelope"].items()}),
+    lambda r: r["periods"]["kind"].__setitem__(0, "sideways"),
+    lambda r: r["periods"]["spacing_ps"].pop(),
+    lambda r: r.pop("details"),
+    lambda r: r["details"][0].pop("time_ns"),
+])
+def test_garbled_record_fails(tmp_path, change):
+    made, _ = record(1, tmp_path)
+    change(made)
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(made))
+    with pytest.raises(DatasheetError):
+        datasheet.read_waveform(path)
+
+
+def test_record_that_is_not_json_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="not JSON"):
+        datasheet.read_waveform(write(tmp_path / "cut.json", '{"run": "tt", "envelope": {"time_ns": [0, 1'))
+    with pytest.raises(DatasheetError, match="not a record"):
+        datasheet.read_waveform(write(tmp_path / "list.json", "[1, 2]"))
+
+
+# plots
+
+def test_plots_from_small_tables(tmp_path):
+    points = [datasheet.TuningPoint(corner, code, volts, 2.3 + 0.03 * code + 0.2 * volts, True, 1.1, "extracted")
+              for corner in datasheet.CORNERS for code in datasheet.CODES for volts in datasheet.SWEEP_V]
+    points[5].settled = False
+    datasheet.write_csv(tmp_path / "tuning.csv", datasheet.TUNING_COLUMNS, datasheet.tuning_rows(points), "test")
+    (tmp_path / "current.csv").write_text((CASE / "current.csv").read_text())
+    for name, direction, figure in (("startup", 1, "t_start_ns"), ("reversal", -1, "t_forward_ns")):
+        table = wave_table(direction)
+        made = datasheet.waveform_record(table, [(0, 1e-9), (11e-9, 12e-9)], {figure: 5.0},
+                                         {"run": "synthetic", "command": "none", "netlist": "extracted"})
+        (tmp_path / f"{name}.json").write_text(json.dumps(made))
+
+    datasheet.plots(tmp_path, tmp_path)
+    for name in ("tuning", "current", "startup", "reversal"):
+        size = (tmp_path / f"{name}.png").stat().st_size
+        assert 5_000 < size < 100_000, name
+
+
+def test_plots_fail_without_a_table(tmp_path):
+    (tmp_path / "current.csv").write_text((CASE / "current.csv").read_text())
+    with pytest.raises(DatasheetError):
+        datasheet.plots(tmp_path, tmp_path)

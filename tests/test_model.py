@@ -1,0 +1,251 @@
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rtwo import line, model
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+L_H = 100e-12
+C_F = 40e-15
+
+
+def bare_line_frequency(inductance, capacitance):
+    """A lossless ladder turns its wave by theta a segment where cos(theta) = 1 - w^2 L C / 2;
+    64 segments make one wavelength.
+    """
+    theta = 2 * math.pi / line.NODES
+    return math.sqrt(2 * (1 - math.cos(theta)) / (inductance * capacitance)) / (2 * math.pi)
+
+
+def uniform_loads(conductance, capacitance, frequency=model.DRIVE_HZ):
+    loads = {node: complex(conductance, 2 * math.pi * frequency * capacitance) for node in range(line.NODES)}
+    loads["frequency_hz"] = frequency
+    return loads
+
+
+# the loaded line
+
+def test_bare_line_lap_by_hand():
+    expected = bare_line_frequency(L_H, C_F)
+    found = model.lap_frequency({}, 2.0e9, resistance=0.0, inductance=L_H, capacitance=C_F)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_load_capacitance_adds_to_the_line():
+    loads = uniform_loads(0.0, 60e-15)
+    expected = bare_line_frequency(L_H, C_F + 60e-15)
+    found = model.lap_frequency(loads, 1.5e9, resistance=0.0, inductance=L_H, capacitance=C_F)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_loss_and_gain_set_the_sign_of_the_attenuation():
+    lossy = model.lap_propagation(uniform_loads(1e-3, 0.0), 2e9, resistance=0.0, inductance=L_H, capacitance=C_F)
+    active = model.lap_propagation(uniform_loads(-1e-3, 0.0), 2e9, resistance=0.0, inductance=L_H, capacitance=C_F)
+    balanced = model.lap_propagation(uniform_loads(0.0, 0.0), 2e9, resistance=0.0, inductance=L_H, capacitance=C_F)
+    assert lossy.real == pytest.approx(-active.real, rel=1e-6)
+    assert abs(lossy.real) > 0.1
+    assert balanced.real == pytest.approx(0.0, abs=1e-9)
+
+
+# block runs
+
+def synthetic_runs(level=0.8, slope_c_per_v=0.0, amplitudes=(0.4, 0.6, 0.8), offsets=(-0.05, 0.05)):
+    """Loads whose conductance is -2 mS + 4 mS/V of amplitude (zero at 0.5 V) and whose
+    capacitance grows by slope_c_per_v with the DC level; the core's DC current is 10 mA/V about level.
+    """
+    runs = []
+    omega = 2 * math.pi * model.DRIVE_HZ
+    for amplitude in amplitudes:
+        for offset in offsets:
+            dc = level + offset
+            run = model.BlockRun(dc, amplitude, model.DRIVE_HZ)
+            load = complex(-2e-3 + 4e-3 * amplitude, omega * (60e-15 + slope_c_per_v * (dc - 0.8)))
+            run.admittance = {node: load for node in model.driven_nodes()}
+            run.mean_current_a = 10e-3 * (dc - level)
+            runs.append(run)
+    return runs
+
+
+def test_balance_amplitude_and_level():
+    prediction = model.predict(synthetic_runs(level=0.78), resistance=0.0)
+    assert prediction.amplitude_v == pytest.approx(0.5, rel=1e-6)
+    assert prediction.dc_v == pytest.approx(0.78, abs=1e-9)
+
+
+def test_balanced_loads_give_the_hand_lap():
+    # loads only at the driven nodes: three of every four
+    prediction = model.predict(synthetic_runs(), resistance=0.0)
+    loads = {node: complex(0, 2 * math.pi * model.DRIVE_HZ * 60e-15) for node in model.driven_nodes()}
+    loads["frequency_hz"] = model.DRIVE_HZ
+    by_hand = model.lap_frequency(loads, 2.5e9, resistance=0.0)
+    assert prediction.frequency_hz == pytest.approx(by_hand, rel=1e-6)
+
+    # mean capacitance of a node, three loads of 60 fF in four nodes
+    uniform = bare_line_frequency(line.L_SEGMENT_H, line.C_NODE_F + 45e-15)
+    assert prediction.frequency_hz == pytest.approx(uniform, rel=0.01)
+
+
+def test_a_50_mV_shift_of_the_level_moves_the_prediction_by_its_slope():
+    slope = 100e-15
+    base = model.predict(synthetic_runs(level=0.8, slope_c_per_v=slope), resistance=0.0)
+    shifted = model.predict(synthetic_runs(level=0.85, slope_c_per_v=slope), resistance=0.0)
+
+    # f goes as the inverse root of the node capacitance, to first order
+    mean_load = 45e-15
+    capacitance = line.C_NODE_F + mean_load
+    expected = -0.5 * base.frequency_hz * (0.75 * slope * 0.05) / capacitance
+    assert shifted.dc_v - base.dc_v == pytest.approx(0.05, abs=1e-9)
+    assert shifted.frequency_hz - base.frequency_hz == pytest.approx(expected, rel=0.05)
+
+
+def test_balance_outside_the_runs_fails():
+    with pytest.raises(model.ModelError):
+        model.predict(synthetic_runs(amplitudes=(0.6, 0.7, 0.8)), resistance=0.0)
+
+
+def test_too_few_amplitudes_or_levels_fail():
+    with pytest.raises(model.ModelError):
+        model.predict(synthetic_runs(amplitudes=(0.4, 0.6)), resistance=0.0)
+    with pytest.raises(model.ModelError):
+        model.predict(synthetic_runs(offsets=(0.0,)), resistance=0.0)
+
+
+def test_a_missing_node_fails():
+    runs = synthetic_runs()
+    del runs[3].admittance[25]
+    with pytest.raises(model.ModelError):
+        model.predict(runs, resistance=0.0)
+
+
+# error against the transistors
+
+def test_error_above_and_below_in_both_orders():
+    assert model.error_pct(2.525e9, 2.5e9) == pytest.approx(1.0)
+    assert model.error_pct(2.475e9, 2.5e9) == pytest.approx(1.0)
+    assert model.error_pct(2.5e9, 2.525e9) == pytest.approx(100 * (1 - 2.5 / 2.525))
+    assert model.error_pct(2.5e9, 2.475e9) == pytest.approx(100 * (2.5 / 2.475 - 1))
+
+
+def test_error_of_bad_frequencies_fails():
+    for model_hz, transistor_hz in ((0.0, 2.5e9), (2.5e9, float("nan")), ("x", 2.5e9)):
+        with pytest.raises(model.ModelError):
+            model.error_pct(model_hz, transistor_hz)
+
+
+# reading a block run
+
+def test_phasor_of_a_known_wave():
+    f = 2.5e9
+    t = np.linspace(0, 4e-9, 8001)
+    x = 0.3 + 0.5 * np.cos(2 * math.pi * f * t - 0.7)
+    value, mean = model.phasor(t, x, f, 0.8e-9, 3.2e-9)
+    assert value == pytest.approx(0.5 * cmath.exp(-0.7j), abs=1e-4)
+    assert mean == pytest.approx(0.3, abs=1e-5)
+
+
+def test_phasor_outside_the_run_fails():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(model.ModelError):
+        model.phasor(t, np.zeros_like(t), 2.5e9, 0.5e-9, 2.5e-9)
+
+
+def test_relaxed_carries_values_to_the_settled_level():
+    levels = [0.5, 0.47, 0.458]
+    value, level = model.relaxed([2 * v for v in levels], levels)
+    assert level == pytest.approx(0.45)
+    assert value == pytest.approx(0.9)
+
+    # rising toward the level works the same way
+    levels = [0.4, 0.43, 0.442]
+    value, level = model.relaxed([3 - v for v in levels], levels)
+    assert level == pytest.approx(0.45)
+    assert value == pytest.approx(2.55)
+
+
+def test_relaxed_keeps_the_last_window_when_the_level_does_not_decay():
+    assert model.relaxed([1.0, 2.0, 3.0], [0.45, 0.45, 0.45]) == (3.0, 0.45)
+    assert model.relaxed([1.0, 2.0, 3.0], [0.44, 0.46, 0.44]) == (3.0, 0.44)
+    with pytest.raises(model.ModelError):
+        model.relaxed([1.0, 2.0], [0.45, 0.45])
+
+
+def write_block_table(path, loads, amplitude, frequency, fine=0.45, columns=None, garble=False):
+    t = np.linspace(0, (model.SETTLE_PERIODS + model.WINDOWS * model.WINDOW_PERIODS + 1) / frequency, 6001)
+    names = ["time"]
+    data = [t]
+    for node in model.driven_nodes():
+        voltage = amplitude * cmath.exp(1j * model.wave_phase(node))
+        drawn = loads[node] * voltage
+        names.append(f"i{node}")
+        data.append(-np.real(drawn * np.exp(2j * math.pi * frequency * t)) - 1e-4)
+    for k in range(line.CELLS):
+        names.append(f"fine{k}")
+        data.append(np.full_like(t, fine))
+    if columns is not None:
+        keep = [k for k, name in enumerate(names) if name in columns]
+        names, data = [names[k] for k in keep], [data[k] for k in keep]
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in np.array(data).T]
+    if garble:
+        rows[40] = rows[40].replace("e", "x", 3)
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_block_run_reads_loads_and_sign(tmp_path):
+    loads = {node: complex(-1e-3 + 1e-4 * (node % 4), 5e-3) for node in model.driven_nodes()}
+    path = tmp_path / "block.txt"
+    write_block_table(path, loads, 0.6, 2.5e9)
+    run = model.read_block_run(path, 0.8, 0.6, 2.5e9)
+    for node, load in loads.items():
+        assert run.admittance[node] == pytest.approx(load, rel=1e-3)
+
+    # the sources deliver 0.1 mA each, and sixteen of them are drive nodes
+    assert run.mean_current_a == pytest.approx(16 * 1e-4, rel=1e-3)
+    assert run.fine_v == pytest.approx(0.45)
+
+
+def test_missing_or_garbled_block_run_fails(tmp_path):
+    loads = {node: complex(-1e-3, 5e-3) for node in model.driven_nodes()}
+    with pytest.raises(model.ModelError):
+        model.read_block_run(tmp_path / "absent.txt", 0.8, 0.6, 2.5e9)
+
+    garbled = tmp_path / "garbled.txt"
+    write_block_table(garbled, loads, 0.6, 2.5e9, garble=True)
+    with pytest.raises(model.ModelError):
+        model.read_block_run(garbled, 0.8, 0.6, 2.5e9)
+
+    short = tmp_path / "short.txt"
+    write_block_table(short, loads, 0.6, 2.5e9, columns={"time", "i0", "i1", "fine0"})
+    with pytest.raises(model.ModelError):
+        model.read_block_run(short, 0.8, 0.6, 2.5e9)
+
+    no_fine = tmp_path / "no_fine.txt"
+    write_block_table(no_fine, loads, 0.6, 2.5e9, columns={"time"} | {f"i{n}" for n in model.driven_nodes()})
+    with pytest.raises(model.ModelError):
+        model.read_block_run(no_fine, 0.8, 0.6, 2.5e9)
+
+
+# the core's netlist
+
+def test_fine_nodes_of_the_extracted_and_schematic_core():
+    extracted = model.fine_nodes(CASES / "core_extracted.spice")
+    assert extracted == [f"n_fine_{k}" for k in range(8)]
+    schematic = model.fine_nodes(CASES / "core_schematic.spice")
+    assert schematic == [f"xvar{k}.fine" for k in range(8)]
+
+
+def test_fine_nodes_count_and_core_must_be_right():
+    with pytest.raises(model.ModelError):
+        model.fine_nodes(CASES / "core_seven_slices.spice")
+    with pytest.raises(model.ModelError):
+        model.fine_nodes(CASES / "no_core.spice")
+
+
+def test_driven_nodes_are_the_drive_and_tap_nodes():
+    nodes = model.driven_nodes()
+    assert len(nodes) == 48
+    assert set(nodes) == {n for n in range(64) if n % 4 != 2}
+    assert "drv_a0" in nodes[0] and "trg_b0" in nodes[63] and "pre_a0" in nodes[25]

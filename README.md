@@ -145,6 +145,11 @@ prints.
 There is no enable or reset. The ring starts by itself once vdd is present, and every state of
 the divider is in its count sequence.
 
+The IP holds no synthesised logic, and the specification asks for none. The divide-by-four is two
+TSPC flip-flops at transistor level, simulated with the ring in every whole-circuit bench and
+judged by the rows divider_ratio and divider_duty at every corner. The project therefore has no
+RTL, no logic testbench, no Icarus reset test and no OpenROAD flow script.
+
 ## Layout of the repository
 
 | path | contents |

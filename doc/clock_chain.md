@@ -2,31 +2,31 @@
 
 ## Design
 
-The clock is taken from line node 0 of conductor A and node 32 of conductor B, which carry complementary sines of about 0.9 V DC and 0.5 to 0.9 V amplitude. tap_stage puts one inverter on each of the two nodes. It sits in slice 0 of the core, and each of the other seven slices carries line_load, which holds exactly the same devices with the pfet drain on vdd and the nfet drain on vss. Every ring position therefore sees the same gate load, and the line loads draw no switching current.
+The clock is taken from line node 0 of conductor A and node 32 of conductor B, which carry complementary waves about a mean level near 0.8 V. The wave is not a pure sine, so the two nodes cross somewhat below their mean. Their levels at each corner are given under "Line level and clock duty in the whole circuit". tap_stage puts one inverter on each of the two nodes. It sits in slice 0 of the core, and each of the other seven slices carries line_load, which holds exactly the same devices with the pfet drain on vdd and the nfet drain on vss. Every ring position therefore sees the same gate load, and the line loads draw no switching current.
 
-The tap stage pfet is wide because the inverter threshold falls well below the line's 0.9 V at the slow corners. A DC sweep of the tap stage puts it at 0.89 V at tt, 0.87 V at ss_hot, 0.81 V at ss_cold and 0.94 V at ff_cold. A larger pfet moves it only a few tens of millivolts, because the shift comes from the thresholds.
+Each tap stage inverter has a pfet 3.75 times as wide as its nfet, which puts its switching threshold at 0.80 to 0.93 V over the corners. A pfet 1.5 times wider raises the threshold by only 13 to 31 mV, because the spread comes from the device thresholds. Both devices were made 1.5 times wider at the same ratio when the core was drawn, because on the first drawn core the tap stage could not drive its output wiring at ss and the buffer stopped (doc/design_failures.md, "The tap stage stopped the buffer at ss").
 
-tap_buffer holds the rest of the chain, three inverters on each side from in_a to clk_p and from in_b to clk_n. The outputs of the first stages (x1_a, x1_b) are joined by a cross-coupled inverter pair of two thirds of the first stage's strength. It pulls both sides to switch together at the crossing of the two line voltages, so the threshold shift of the tap stage does not reach the duty cycle of clk_p and clk_n. clk_p is in phase with line node 0. The divider clock clk_div has its own two inverters from x1_a, so the flip-flop clock load stays off the output stages. A gate-only copy of the branch's first inverter loads x1_b to keep the two sides equal.
+tap_buffer holds the rest of the chain, three inverters on each side from in_a to clk_p and from in_b to clk_n. The outputs of the first stages (x1_a, x1_b) are joined by a cross-coupled inverter pair of two thirds of the first stage's strength. It pulls both sides to switch together near the crossing of the two line voltages. The tap stage's threshold still lies 90 to 160 mV above that crossing, and clk_p and clk_n run below 50 % duty cycle in the whole circuit. clk_p is in phase with line node 0. The divider clock clk_div has its own two inverters from x1_a, so the flip-flop clock load stays off the output stages. A gate-only copy of the branch's first inverter loads x1_b to keep the two sides equal.
 
 The divider is two positive-edge TSPC flip-flops (tspc_dff) in a twisted ring. The first flip-flop's D is the second one's complement (second_qb), which gives a divide-by-four Johnson count with a 50% duty cycle by construction. There is no reset, because all four states of the two flip-flops lie in the count sequence. In the SPICE file the closing net is written on a line of its own. clk_div4 is the second flip-flop's Q through two inverters.
 
-Each tspc_dff has a precharged first stage (node x, pulled up through the data and clock pfets in series), a clocked evaluation stage (node y) and a clocked output stage (node z). z is restored by an inverter to q, and a second inverter gives qb, so both outputs are static. The output stage's nfets are narrower than the evaluation stack to limit the dip of z at the rising clock edge before y falls.
+Each tspc_dff has a first stage (node x, pulled up through the data and clock pfets in series and pulled down by the data nfet), a clocked evaluation stage (node y) and a clocked output stage (node z). z is restored by an inverter to q, and a second inverter gives qb, so both outputs are static. The output stage's nfets are narrower than the evaluation stack to limit the dip of z at the rising clock edge before y falls.
 
 ## Devices
 
-Every device is a 1.8 V device with L = 0.15 um and one finger.
+Every device is a 1.8 V device (pfet_01v8, nfet_01v8) with L = 0.15 um and one finger in the schematics.
 
 | cell | devices | type | W (um) | role |
 |---|---|---|---|---|
-| tap_stage | M1, M3 | pfet | 9 | inverters on line_a and line_b |
-| tap_stage | M2, M4 | nfet | 2.4 | inverters on line_a and line_b |
+| tap_stage | M1, M3 | pfet | 13.5 | inverters on line_a and line_b |
+| tap_stage | M2, M4 | nfet | 3.6 | inverters on line_a and line_b |
 | line_load | M1 to M4 | as tap_stage | as tap_stage | drains on the rails |
-| tap_buffer | first stage | pfet, nfet | 3, 1.2 | drives x1 |
-| tap_buffer | second stage | pfet, nfet | 6, 2.4 | drives x2 |
-| tap_buffer | output stage | pfet, nfet | 11, 4 | drives clk_p or clk_n |
-| tap_buffer | cross-coupled pair | pfet, nfet | 2, 0.8 | between x1_a and x1_b |
-| tap_buffer | divider branch, first | pfet, nfet | 2, 0.8 | x1_a to div_a, and its gate-only copy on x1_b |
-| tap_buffer | divider branch, second | pfet, nfet | 3, 1.2 | div_a to clk_div |
+| tap_buffer | first stage, M1 and M2, M13 and M14 | pfet, nfet | 3, 1.2 | drives x1 |
+| tap_buffer | second stage, M3 and M4, M15 and M16 | pfet, nfet | 6, 2.4 | drives x2 |
+| tap_buffer | output stage, M5 and M6, M17 and M18 | pfet, nfet | 11, 4 | drives clk_p or clk_n |
+| tap_buffer | cross-coupled pair, M11 and M12, M21 and M22 | pfet, nfet | 2, 0.8 | between x1_a and x1_b |
+| tap_buffer | divider branch, first, M7 and M8, copy M19 and M20 | pfet, nfet | 2, 0.8 | x1_a to div_a, and its gate-only copy on x1_b |
+| tap_buffer | divider branch, second, M9 and M10 | pfet, nfet | 3, 1.2 | div_a to clk_div |
 | tspc_dff | M1, M2 | pfet | 1 | data and clock pull-up of x |
 | tspc_dff | M3 | nfet | 0.5 | data pull-down of x |
 | tspc_dff | M4 | pfet | 1 | precharge of y |
@@ -36,6 +36,8 @@ Every device is a 1.8 V device with L = 0.15 um and one finger.
 | tspc_dff | M10 to M13 | pfet, nfet | 1, 0.5 | q and qb inverters |
 | divider | xm1, xm2 | pfet, nfet | 1, 0.5 | first output inverter |
 | divider | xm3, xm4 | pfet, nfet | 3, 1.5 | drives clk_div4 |
+
+In the drawn core each 13.5 um pfet of tap_stage and line_load is three 4.5 um devices in parallel (layout/line_load.tcl), which the extracted netlist holds as one device with nf = 3.
 
 ## Ports
 
@@ -76,6 +78,8 @@ benches/clock_chain.sp drives line_a and line_b with complementary sines (0.9 V 
 | div4_fmax_ghz | highest swept frequency at which every step from 2.2 GHz divided by four |
 
 A stopped divider prints div_ratio = 0 rather than a failed measure, because the clk_div4 edges are counted before any measure is taken.
+
+The measures are kept in benches/clock_chain_measure.inc, which the bench includes after its nominal run. A failed measure keeps its old value, so each measure of clk_p and clk_n is set to 0 before it is taken. If any of them fails, clkp_duty_pct and clkn_duty_pct print as 0 and clk_skew_ps as the run length. A signal that the file reads and the deck lacks ends the run with an error. tests/test_clock_chain.py runs the same file on tests/cases/clock_chain/ideal_chain.sp, where pulse sources of known duty cycle, ratio and timing stand in for the chain, resistors of known current load the supplies and capacitors of 12 to 15 fF load the inputs. In that deck the divided clock divides by three over a chosen band of frequencies, so the tests show that the sweep stops at the first miss even when higher frequencies pass.
 
 The figures below were made with `signoff sim CONFIG clock_chain --corner CORNER -j 1`, where CONFIG includes signoff/rtwo.limits.toml, lists tap_stage, line_load, tap_buffer and tspc_dff as cells with schematic `build/netlist/{cell}.spice`, sets `reltol=1e-4` and names benches/clock_chain.sp as bench clock_chain. Reruns at tt and ss_hot with `method=gear` agreed within 0.01 in every figure shown. The two conductors agree within 0.01 fF and the two clock duty cycles within 0.05%, so one of each is shown.
 

@@ -117,3 +117,15 @@ On the extracted core the coarse step fell to 0.92 to 1.43 % (the plan asks 1.5 
 Cause: the line's loss at a position grows with the position's capacitance at a fixed Q, and the gain of the cells does not, so every femtofarad of fixed capacitance slows the start where the margin is least (ss_hot, code 0, where the start already took 37.4 ns of the 40 ns run).
 
 Fix: none yet. The unit stayed at 2.4 um and the step stays in signoff/pending with the plan's budgets. A larger step needs more cell gain at ss_hot first.
+
+## Ring runs read before the fine-control nodes settle
+
+The first whole-ring run of the model bench read 2.5048 GHz at tt where main reads 2.520 GHz. The swing pumps charge into each slice's fine-control node (the varactors' channel side), and the node relaxes through its 2.5 kohm slice resistor and the bench's 1 kohm source with a time constant of about 15 ns. A 60 ns run from an imposed wave settled at 2.5035 GHz, 0.05 % below its reading at 12 ns. main, which starts from a small kick and reads from 15 to 25 ns, still drifted by about 1 MHz a ns at its end, so its reading lies about 0.6 % above the settled ring. Two copies of the whole-ring deck also read 2.505 and 2.519 GHz because one was run without signoff's start-up file (ngbehavior=hsa), which signoff gives every run.
+
+Fix: the model bench takes its transistor frequency from a wave start read at 15 ns, and its block runs start the fine-control nodes below vtune by what the swing pumps into them and carry the rest of the relaxation to its end. main keeps its window, which the frequency_typical row judges with a margin of 2.3 %.
+
+## Phase steps read from windows drowned in the ring's own drift
+
+The first noise runs read each pulse's phase step from a window before it and one after it, each fitted for its own phase and period. The ring's period still drifted by 1 % over the run from an imposed wave at 0.65 V with the fine-control nodes started low, and by 0.05 % from one at 0.55 V with them started at their operating point, and a period read from 2 ns carried an error that grew over the 8 ns to the next window to about the size of the step. With 1 % of the node's charge swing the steps at the line node were about 1e-3 rad, and the curve of sensitivity against phase scattered by more than its own size at the stack nodes.
+
+Fix: one fit of every crossing of the eight positions in the quiet spans, with a Chebyshev polynomial of degree 12 for the drift, a constant for each position and a jump at every pulse; the residual fell to 5 fs a crossing. The run settles 30 ns before the first pulse, and pulses carry 5 % of their node's swing. The line-node curve from 15 fC and from 77 fC at tt agreed within 2e10 rad/C (about 18 % of its peak of 1.1e11) at fifteen of sixteen phases and within 4e10 at the last; the stack-node curves still scatter by about 3e10 rad/C between neighbouring phases, close to their own size, so the amplifier terms are upper estimates.

@@ -66,7 +66,9 @@ Capacitance and conductance are the in-quadrature and in-phase parts of the fund
 
 The line current holds all four varactors of a conductor, so each device is read from its own gate charge (the model's qg), whose fundamental gives its intrinsic capacitance and loss. The kit's qg leaves out the overlap charge. What the line current holds beyond the four intrinsic parts is shared out in proportion to gate width, which is exact while all four devices have the same channel length. At tt that residual read 79.2 fF at all seven settings on the earlier slice with 2.34 um fine fingers, close to the model's 0.49 fF/um of gate-source plus gate-drain overlap times its total width of 160.8 um (not rerun on the present slice). The qg-based conductances add up to within 6% of the line's own, and the remainder is shared out by width too.
 
-The arithmetic was checked on a plain capacitor and on a series R-C driven the same way. Plain 30, 120 and 270 fF read back within 0.01% with Q above 1e6. With 53.05 ohm in series, Q read 40.00, 10.00 and 4.444 against 40.00, 10.00 and 4.445 from 1/(omega R C), and C read C/(1 + 1/Q^2). Reading 4 ns later raised the fine capacitance at vtune 0.2 V by 0.4 fF, because the fine node settles slowly through its resistor there, and changed nothing else by more than 0.01 fF. A 0.25 ps step ceiling changed no capacitance by more than 0.03 fF and no Q by more than 0.1.
+The arithmetic is kept in benches/varactor_q_measure.inc, which the bench includes once it has copied each device's qg and width into plain vectors. tests/test_varactor_q.py runs the same file on tests/cases/varactor_q/ideal_slices.sp, a copy of the bench in which each device is a series R-C of known Q, whose capacitor charge stands for qg, beside an overlap R-C in proportion to width that no charge holds. Every figure reads back within 0.1% of the value taken from the admittance of the two R-C pairs (the slope within 2 fF/V), with the overlap at a Q of 64, at a Q of about 1e5 and left out. The tests also put the lowest coarse Q at code 0 and at code 7, turn the slope negative and double the slice resistor of the noise check. A missing charge or line node, a time step that is not uniform, a window that is not whole periods and a failed noise run each end the run with an error.
+
+On the kit's slice, reading 4 ns later raised the fine capacitance at vtune 0.2 V by 0.4 fF, because the fine node settles slowly through its resistor there, and changed nothing else by more than 0.01 fF. A 0.25 ps step ceiling changed no capacitance by more than 0.03 fF and no Q by more than 0.1.
 
 The noise check compares the noise density at the fine node with that at the vtune pin, which sees only the 1 kohm source resistor. If the slice resistor were silent in .noise, the two would be equal and the printed resistance would be zero.
 

@@ -1,0 +1,48 @@
+# Frequency model and phase-noise estimate
+
+Both are command benches of `signoff/rtwo.toml` (`model` in rtwo/model.py, `noise` in rtwo/noise.py). Each runs at every locked corner on rtwo_core as signoff simulates it, which is the project's extracted netlist, at the nominal settings (code 4, vtune 0.45 V).
+
+## Frequency model
+
+The model treats the ring as the lumped line of rtwo/line.py loaded at every node by what the core and the tap wires draw from a forward wave. Block runs measure that load.
+
+A block run holds every line node that a core pin or a tap wire hangs on (48 of the 64) with a voltage source carrying the forward wave V_n(t) = V_dc + A cos(wt - pi n / 32). The drive pins connect to their nodes directly and each trigger and precharge pin through its own wire ladder (`tap_wire_trigger`, `tap_wire_precharge` of spice/rtwo_line.spice), so the wires' delay and loss are part of the load. tap_buffer and the divider load the tap stage as in rtwo. vtune is held at its pin, and the coarse pins at the code's levels. The run reads the fundamental of each source's current, and the load of node n is the admittance Y_n = I_n / V_n. It also reads the net DC current that the drive pins sink.
+
+The swing pumps charge into each slice's fine-control node, which then relaxes through the slice resistor for several ns. A block run therefore starts these nodes 0.18 V/V^2 times A^2 below vtune, reads three windows of five periods after three periods of settling, and carries the admittances linearly to the level where the nodes stop moving (Aitken's extrapolation of their mean). The correction is at most a few mV.
+
+Runs are made at amplitudes of 0.45, 0.6 and 0.75 V a conductor and at two DC levels, 0.1 V below the line's level at rest and at that level. At each amplitude the admittances are interpolated to the level where the core sinks no DC current, because the Moebius line has no DC path of its own and the ring settles there. The lap of the loaded loop is computed with ABCD matrices, a series segment (R and L of the line) and a shunt node (the line's capacitance and the measured load) for each of the 64 nodes. For each of the sixteen periods of four nodes, cosh(gamma) = (A + D) / 2, and the sum of gamma over the sixteen periods gives the lap's attenuation (real part) and phase (imaginary part). The loads' susceptance is scaled as a capacitance away from the drive frequency.
+
+The ring runs where the lap neither grows nor decays and turns the wave by 2 pi. The model finds the amplitude where the attenuation crosses zero, by interpolation between the amplitude runs, and then the frequency where the phase is 2 pi, and repeats both until they agree. When the attenuation does not cross zero inside the runs, an amplitude 0.15 V beyond the end is added, down to 0.15 V or up to 1.2 V.
+
+The transistor frequency comes from one whole-circuit run (benches/fixture.sp through rtwo.spice, vtune through 1 kohm) started from a forward wave of 0.55 V and read over its last 1 ns after 15 ns, once the last two 1 ns windows agree within 0.1 %. A 60 ns run at tt settled 0.05 % below its frequency at 12 ns, so this reading is that close to the settled ring. `model.f_error_pct` is the magnitude of 100 (f_model / f_transistor - 1).
+
+The planted fault `coarse_bus_order` exchanges coarse bits 0 and 2 where rtwo connects its pins to the ring, so the core sees code 1 for code 4. The block runs drive the core's pins directly and do not see it.
+
+## Phase-noise estimate
+
+The estimate follows the impulse sensitivity function (ISF) of the ring. A charge q injected at a node at phase theta of the wave moves the phase by h(theta) q, and a noise current of density S at that node gives L(df) = mean over the cycle of h^2 S / (2 (2 pi df)^2). ngspice has no periodic noise analysis and its devices are silent in transient, so h comes from transient pulse injection and S from .noise with the core held at instants of the wave. The result is an estimate.
+
+### Sensitivity
+
+One whole-circuit run, started from a forward wave and left to settle for 30 ns, takes 48 current pulses of 10 ps: sixteen into line node 0, then sixteen into the upper stack node (between the precharge and trigger pfets) and sixteen into the lower stack node of the amplifier on drv_a0. Successive pulses on a node fall 0.382 of a cycle later in the cycle (the golden section), so their phases stay spread over the cycle although the period is known to only about 0.1 % when they are placed. The ring's symmetry gives the sensitivity of every other position and amplifier: a node n of the line sees at phase theta what node 0 sees at theta - pi n / 32. A pulse carries 5 % of its node's charge swing (77 fC at a line node, 5.5 fC at a stack node, from an estimate of 100 fF there), because 1 % left steps of 1e-4 to 1e-3 rad, near the floor of the phase fit, and the stack-node sensitivity then scattered by more than its own size.
+
+Each phase step is read against the run's own free-running phase. Every rising zero crossing of the eight position differentials, outside the time in which the ring relaxes after a pulse, is fitted by one smooth function of the cycle count (Chebyshev polynomial of degree 12 for the slow drift of the period as the fine-control nodes settle), a constant for each position, and a jump at every pulse. The jump at a pulse, in time, is its phase step. The pulses are placed a whole number of periods apart, from the period that a 10 ns run of the same ring heads for, and their phases are read back from the fit.
+
+Pulses are five amplitude relaxation times apart plus 2 ns in which the phase is read. The relaxation time is T / (A d(alpha)/dA), where alpha is the model's lap attenuation, taken from two block runs at the ring's own amplitude and 15 % above it. The bench reads every step a second time with the quiet time after each pulse halved and prints the largest change (`settle_check_pct`).
+
+### Device noise
+
+The core is held at two instants of the settled wave, 1 ns before the first pulse and 1/32 of a period later. At an instant every one of the 48 driven line nodes is held at its voltage in the run, every tap pin is fed through its wire ladder, and the two stack nodes of each of the sixteen amplifiers are held at theirs, so each amplifier device sees its bias at that point of the cycle. The sixteen amplifiers stand at sixteen phases, so two instants give 32 samples of the cycle. A noiseless behavioural source sums the currents of all held nodes, each weighted by its own h at that instant. Its .noise output is then the sum over every noise generator of (h_a - h_b)^2 S, for a generator between nodes a and b, and ngspice lists each generator's share.
+
+The white terms are taken at 2.5 GHz, because white noise reaches the phase near the carrier and its harmonics. The flicker terms are taken at 1 MHz and added coherently: for each kind of device (nfet or pfet, trigger or precharge gate, and so on) the signed products h sqrt(S) of its sixteen copies are averaged over the cycle, because flicker noise reaches the phase through the mean of h over the cycle, not through its mean square.
+
+Terms added outside .noise:
+
+| term | source |
+|---|---|
+| line resistance | each segment's thermal voltage drives 4kTR / (R^2 + (wL)^2) between two neighbouring nodes, weighted by the difference of their h |
+| fine control | the bench's 1 kohm source and one eighth of a slice resistor, through the model's tuning slope at the code and vtune where the model puts 2.5 GHz: L = K^2 S_v / (2 df^2) |
+
+The wires' resistors are the kit's metal resistors and make their own noise in .noise, at the gates and back into the line. The varactors' loss is in .noise as the thermal noise of their series resistances.
+
+## Results
