@@ -115,7 +115,8 @@ extracted one (the core's subcircuit must hold its extracted capacitors), so a r
 schematic core is marked as such. signoff's own notes list the core's leaf cells as schematic in
 the command benches, because they are included beside the extracted core, which does not use them.
 
-All figures in this issue of the datasheet are extracted. The four parts of ``make
+The phase noise and the model's frequency are model figures on the extracted core, and every other
+figure is extracted. The four parts of ``make
 datasheet-runs`` that wrote these tables took 31 minutes and 3,480 core-seconds with two runs at a
 time, on a machine shared with other work, and 3,090 of the core-seconds went to the tuning sweep.
 The target is not part of CI.
@@ -270,11 +271,126 @@ where the crossings are held to one on each side, and it stands in ``signoff/pen
 Phase noise
 -----------
 
-The phase-noise estimate at 1 MHz offset comes from the noise bench (model, on the extracted core)
-and is not given in this issue.
+Model, on the extracted core. Estimate of the single-sideband phase noise at 1 MHz offset at the
+nominal settings, with the fine-control term at the code and vtune where the model puts 2.5 GHz.
+Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise``), which
+``.ci/run`` made on a clean clone of this tree. The method, and what it leaves out, are in
+``doc/model.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term (dBc/Hz at 1 MHz)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - estimate, all terms
+     - -116.7
+     - -113.7
+     - -113.8
+     - -118.1
+   * - fine control (1 kohm source and the slice resistors)
+     - -116.9
+     - -114.1
+     - -113.9
+     - -118.3
+   * - amplifiers, white
+     - -132.0
+     - -125.5
+     - -131.6
+     - -132.7
+   * - amplifiers, flicker
+     - -144.9
+     - -137.0
+     - -139.5
+     - -140.9
+   * - line resistance
+     - -135.0
+     - -131.0
+     - -133.9
+     - -137.0
+   * - tap wires
+     - -142.4
+     - -135.2
+     - -140.3
+     - -145.2
+   * - varactors
+     - -148.7
+     - -143.3
+     - -145.5
+     - -151.7
+   * - fine-control resistors, direct
+     - -154.5
+     - -150.1
+     - -152.2
+     - -156.6
+   * - coarse drivers
+     - -154.4
+     - -149.2
+     - -149.6
+     - -160.5
+   * - model's tuning slope at its trim (MHz/V)
+     - 433
+     - 537
+     - 630
+     - 392
+   * - vtune of that trim at code 4 (V)
+     - 0.419
+     - 0.356
+     - 0.266
+     - 0.516
+
+The specification asks for at most -108 dBc/Hz at the worst corner and sets -112 dBc/Hz at tt as a
+goal; ss_hot is the worst corner at -113.7 dBc/Hz. The fine-control path sets the estimate at every
+corner: the bench's 1 kohm vtune source and one eighth of a 2.2 to 2.9 kohm slice resistor reach the
+phase through a tuning slope of 390 to 630 MHz/V. The line loads, tap buffer and divider add less
+than -160 dBc/Hz. The sensitivity at the stack nodes scatters between neighbouring phases by about
+its own size, so the amplifier terms are upper estimates.
 
 Model agreement
 ---------------
 
-The model's frequency against the transistors comes from the model bench (model against
-extracted) and is not given in this issue.
+Model against extracted. The model predicts the frequency from block runs of the extracted core
+(every line node held on a forward wave, each tap pin through its wire) and the lap of the loaded
+line; the same bench runs the whole circuit for the transistor frequency. Nominal settings. Run:
+``signoff run signoff/rtwo.toml`` (bench ``model``, ``python3 -m rtwo.model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - model frequency (GHz)
+     - 2.5132
+     - 2.5436
+     - 2.6007
+     - 2.4774
+   * - transistor frequency (GHz)
+     - 2.5046
+     - 2.5286
+     - 2.5946
+     - 2.4649
+   * - error (%)
+     - 0.34
+     - 0.59
+     - 0.24
+     - 0.51
+   * - amplitude where the lap balances, a conductor (V)
+     - 0.636
+     - 0.423
+     - 0.542
+     - 0.754
+   * - DC level where the core's current balances (V)
+     - 0.802
+     - 0.785
+     - 0.751
+     - 0.840
+
+The specification allows 1 %. The model runs high at every corner, by 0.24 to 0.59 %. Its amplitude
+lies within 2 % of the ring's fundamental at tt (0.648 V a conductor in the noise bench's run).

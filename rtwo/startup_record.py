@@ -17,6 +17,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"([a-z_]\w*) = ({NUMBER})")
 RUN_FOLDER = re.compile(r"(?P<corner>\w+?)_setting_(?P<setting>[^_]+)_sample_(?P<sample>\d+)")
 SEED = re.compile(r"(?im)^\.options?\b[^\n]*?\bseed\s*=\s*(\d+)")
+BROKEN = re.compile(r"(?m)runs? failed: (?P<reason>.*); see (?P<log>\S+)/run\.log$")
 NOTE = re.compile(r"(?m)^Not a sign-off\. (?:Schematic of (?P<schematic>[^;\n]*)|Configured netlists|Extracted netlists); runs in ")
 
 
@@ -28,10 +29,11 @@ class RecordError(Exception):
 class Sample:
     sample: int
     seed: int
-    forward: int
-    t_start_ns: float
-    reverse_v: float
-    common_mv: float
+    forward: int = None
+    t_start_ns: float = None
+    reverse_v: float = None
+    common_mv: float = None
+    error: str = ""
 
 
 @dataclass
@@ -40,6 +42,7 @@ class Summary:
     samples: list
     forward: list
     failed: list
+    broken: list
     slowest: Sample = None
     fastest: Sample = None
     largest_reverse: Sample = None
@@ -93,8 +96,8 @@ def read_seed(path):
     return int(seeds[0])
 
 
-def read_schematic_cells(path):
-    notes = list(NOTE.finditer(_text(path)))
+def read_schematic_cells(text, path):
+    notes = list(NOTE.finditer(text))
     if len(notes) != 1:
         raise RecordError(f"{path}: expected one closing note of signoff sim, found {len(notes)}")
     listed = notes[0]["schematic"] or ""
@@ -125,17 +128,37 @@ def run_folders(folder):
     return found
 
 
-def read_corner(corner, paths, samples):
+def failure_reasons(text):
+    """signoff's reason for each run folder that it names as failed."""
+    return {Path(match["log"]).name: match["reason"] for match in BROKEN.finditer(text)}
+
+
+def read_broken(path, reasons):
+    lines = [line.strip() for line in _text(path / "run.log").splitlines() if line.strip()]
+    reason = f'signoff reports "{reasons[path.name]}"' if path.name in reasons else "signoff names no reason for it"
+    last = f"The last line of its run.log is `{lines[-1]}`." if lines else "Its run.log is empty."
+    return f"{reason}. {last}"
+
+
+def read_corner(corner, paths, samples, reasons):
     if not paths:
         raise RecordError(f"no runs at {corner}")
     if sorted(paths) != list(range(1, samples + 1)):
         raise RecordError(f"{corner} has {len(paths)} samples numbered {min(paths)} to {max(paths)}, not 1 to {samples}")
     result = []
     for number in sorted(paths):
-        figures = read_figures(paths[number] / "post.log")
+        path = paths[number]
+        seed = read_seed(path / "run.sp")
+
+        # signoff runs post only after a good simulation, so a missing post.log is a failed run
+        if not (path / "post.log").exists():
+            result.append(Sample(number, seed, error=read_broken(path, reasons)))
+            continue
+
+        figures = read_figures(path / "post.log")
         result.append(Sample(
             sample=number,
-            seed=read_seed(paths[number] / "run.sp"),
+            seed=seed,
             forward=int(figures["forward"]),
             t_start_ns=figures["t_start_ns"],
             reverse_v=figures["rev_amp_max"],
@@ -151,23 +174,27 @@ def read_record(folder, samples=SAMPLES):
     command = _text(folder / "command").strip()
     if not command:
         raise RecordError(f"{folder / 'command'} is empty")
-    cells = read_schematic_cells(folder / "sim.log")
+    log = _text(folder / "sim.log")
+    cells = read_schematic_cells(log, folder / "sim.log")
+    reasons = failure_reasons(log)
     found = run_folders(folder)
-    corners = {corner: read_corner(corner, found[corner], samples) for corner in CORNERS}
+    corners = {corner: read_corner(corner, found[corner], samples, reasons) for corner in CORNERS}
     return Record(command, cells, corners)
 
 
 # summary
 
 def summarize(corner, samples):
-    forward = [sample for sample in samples if sample.forward]
-    failed = [sample for sample in samples if not sample.forward]
-    summary = Summary(corner, samples, forward, failed)
+    read = [sample for sample in samples if not sample.error]
+    forward = [sample for sample in read if sample.forward]
+    failed = [sample for sample in read if not sample.forward]
+    summary = Summary(corner, samples, forward, failed, [sample for sample in samples if sample.error])
     if forward:
         summary.slowest = max(forward, key=lambda sample: sample.t_start_ns)
         summary.fastest = min(forward, key=lambda sample: sample.t_start_ns)
-    summary.largest_reverse = max(samples, key=lambda sample: sample.reverse_v)
-    summary.largest_common = max(samples, key=lambda sample: sample.common_mv)
+    if read:
+        summary.largest_reverse = max(read, key=lambda sample: sample.reverse_v)
+        summary.largest_common = max(read, key=lambda sample: sample.common_mv)
     return summary
 
 
@@ -190,15 +217,36 @@ def _names(samples):
 
 
 def summary_row(summary):
+    read = summary.largest_reverse is not None
     return [
         summary.corner,
         f"{len(summary.forward)} of {len(summary.samples)}",
         _time(summary.slowest),
         _time(summary.fastest),
-        f"{summary.largest_reverse.reverse_v:.3f}",
-        _common(summary.largest_common.common_mv),
+        f"{summary.largest_reverse.reverse_v:.3f}" if read else "none",
+        _common(summary.largest_common.common_mv) if read else "none",
         _names(summary.failed),
+        _names(summary.broken),
     ]
+
+
+def sample_row(sample):
+    if sample.error:
+        return [str(sample.sample), str(sample.seed), "no figures", "", "", ""]
+    return [str(sample.sample), str(sample.seed), str(sample.forward), f"{sample.t_start_ns:.2f}",
+            f"{sample.reverse_v:.3f}", _common(sample.common_mv)]
+
+
+def corner_text(summary):
+    lines = []
+    if summary.failed:
+        lines.append(f"Samples not forward: {_names(summary.failed)}.")
+    elif summary.broken:
+        lines.append(f"The {len(summary.samples) - len(summary.broken)} samples that gave figures all started forward.")
+    else:
+        lines.append(f"All {len(summary.samples)} samples started forward.")
+    lines += [f"Sample {sample.sample} gave no figures, and {sample.error}" for sample in summary.broken]
+    return lines
 
 
 def _table(header, rows):
@@ -244,25 +292,22 @@ def document(record):
         "",
         "## Summary",
         "",
-        "The slowest and fastest start-ups are taken over the forward ones.",
+        "The slowest and fastest start-ups are taken over the forward ones. A run without figures is a simulation "
+        "that failed or was stopped before the reader of its waves ran, and counts neither as forward nor as a "
+        "reverse start.",
         "",
     ]
     lines += _table(
         ["corner", "forward", "slowest start (ns)", "fastest start (ns)", "largest reverse reading (V)",
-         "largest common mode (mV)", "samples not forward"],
+         "largest common mode (mV)", "samples not forward", "runs without figures"],
         [summary_row(summary) for summary in summaries],
     )
 
     for summary in summaries:
-        lines += ["", f"## {summary.corner}", ""]
-        if summary.failed:
-            lines += [f"Samples not forward: {_names(summary.failed)}.", ""]
-        else:
-            lines += [f"All {len(summary.samples)} samples started forward.", ""]
+        lines += ["", f"## {summary.corner}", "", " ".join(corner_text(summary)), ""]
         lines += _table(
             ["sample", "seed", "forward", "start-up (ns)", "reverse reading (V)", "common mode (mV)"],
-            [[str(sample.sample), str(sample.seed), str(sample.forward), f"{sample.t_start_ns:.2f}",
-              f"{sample.reverse_v:.3f}", _common(sample.common_mv)] for sample in summary.samples],
+            [sample_row(sample) for sample in summary.samples],
         )
     return "\n".join(lines) + "\n", summaries
 
@@ -280,7 +325,15 @@ def main(argv=None):
     Path(argv[1]).write_text(text)
     for summary in summaries:
         row = summary_row(summary)
-        print(f"{row[0]}: forward {row[1]}, slowest {row[2]}, fastest {row[3]}, not forward: {row[6]}")
+        print(f"{row[0]}: forward {row[1]}, slowest {row[2]}, fastest {row[3]}, not forward: {row[6]}, "
+              f"without figures: {row[7]}")
+
+    # the record is written with its failed runs, and still fails, because it is not complete
+    broken = [f"{summary.corner} sample {sample.sample}" for summary in summaries for sample in summary.broken]
+    if broken:
+        total = sum(len(summary.samples) for summary in summaries)
+        print(f"rtwo.startup_record: {len(broken)} of {total} runs gave no figures ({', '.join(broken)})", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -60,10 +60,10 @@ def test_reads_every_sample(record):
 def test_summary_table(record):
     text, _ = startup_record.document(startup_record.read_record(record, samples=3))
     rows = table_rows(text, "Summary")
-    assert rows["tt"] == ["3 of 3", "7.24 (sample 2)", "5.30 (sample 3)", "0.000", "4.91", "none"]
-    assert rows["ss_hot"] == ["2 of 3", "18.60 (sample 3)", "13.02 (sample 1)", "0.612", "0.62", "2"]
-    assert rows["ss_cold"] == ["3 of 3", "12.41 (sample 1)", "8.80 (sample 2)", "0.000", "1.06", "none"]
-    assert rows["ff_cold"] == ["0 of 3", "none", "none", "0.903", "not read", "1, 2, 3"]
+    assert rows["tt"] == ["3 of 3", "7.24 (sample 2)", "5.30 (sample 3)", "0.000", "4.91", "none", "none"]
+    assert rows["ss_hot"] == ["2 of 3", "18.60 (sample 3)", "13.02 (sample 1)", "0.612", "0.62", "2", "none"]
+    assert rows["ss_cold"] == ["3 of 3", "12.41 (sample 1)", "8.80 (sample 2)", "0.000", "1.06", "none", "none"]
+    assert rows["ff_cold"] == ["0 of 3", "none", "none", "0.903", "not read", "1, 2, 3", "none"]
 
 
 def test_corner_tables_keep_failures(record):
@@ -93,12 +93,16 @@ def test_main_fails_short_of_forty_samples(record, tmp_path, capsys):
     assert not output.exists()
 
 
-def test_forty_samples_by_default(record, tmp_path):
+def fill_to_forty(record):
     for corner in startup_record.CORNERS:
         for number in range(4, 41):
             target = run(record, corner, number)
             shutil.copytree(run(record, corner, 1 + number % 3), target)
             (target / "run.sp").write_text(f"title\n.option seed={number} reltol=1e-3\n")
+
+
+def test_forty_samples_by_default(record, tmp_path):
+    fill_to_forty(record)
     output = tmp_path / "startup_record.md"
     assert startup_record.main([str(record), str(output)]) == 0
     rows = table_rows(output.read_text(), "Summary")
@@ -148,10 +152,60 @@ def test_extra_sample(record):
         startup_record.read_record(record, samples=3)
 
 
-@pytest.mark.parametrize("name", ["post.log", "run.sp"])
-def test_missing_run_file(record, name):
+TIMED_OUT = "ngspice had not finished after 30 minutes (patience = 3 triples every time-out)"
+
+
+def break_run(record, corner, sample, reason=None):
+    folder = run(record, corner, sample)
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+    if reason:
+        with open(record / "sim.log", "a") as log:
+            log.write(f"startup {corner} setting=0.0 mismatch: 1 of 3 runs failed: {reason}; "
+                      f"see build/record_startup/signoff/spec/startup/{folder.name}/run.log\n")
+
+
+def test_failed_run_is_recorded_and_fails(record, tmp_path, capsys):
+    fill_to_forty(record)
+    break_run(record, "ss_cold", 1, TIMED_OUT)
+    output = tmp_path / "startup_record.md"
+    assert startup_record.main([str(record), str(output)]) == 1
+    assert "1 of 160 runs gave no figures (ss_cold sample 1)" in capsys.readouterr().err
+
+    text = output.read_text()
+    assert table_rows(text, "Summary")["ss_cold"][0] == "39 of 40"
+    assert table_rows(text, "Summary")["ss_cold"][-2:] == ["none", "1"]
+    assert table_rows(text, "ss_cold")["1"] == ["1", "no figures", "", "", ""]
+    assert (f'Sample 1 gave no figures, and signoff reports "{TIMED_OUT}". '
+            "The last line of its run.log is `Note: Transient op started`.") in text
+    assert "The 39 samples that gave figures all started forward." in text
+
+
+def test_failed_run_leaves_the_summary_to_the_others(record):
+    break_run(record, "ss_cold", 1, TIMED_OUT)
+    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
+    assert table_rows(text, "Summary")["ss_cold"] == [
+        "2 of 3", "10.09 (sample 3)", "8.80 (sample 2)", "0.000", "1.06", "none", "1"]
+
+
+def test_failed_run_without_a_reason(record):
+    break_run(record, "tt", 2)
+    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
+    assert "Sample 2 gave no figures, and signoff names no reason for it." in text
+    assert table_rows(text, "Summary")["tt"][:3] == ["2 of 3", "6.18 (sample 1)", "5.30 (sample 3)"]
+
+
+def test_corner_without_any_figures(record):
+    for number in (1, 2, 3):
+        break_run(record, "ss_hot", number, TIMED_OUT)
+    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
+    assert table_rows(text, "Summary")["ss_hot"] == ["0 of 3", "none", "none", "none", "none", "none", "1, 2, 3"]
+
+
+@pytest.mark.parametrize("name, message", [("post.log", "run.log is missing"), ("run.sp", "run.sp is missing")])
+def test_missing_run_file(record, name, message):
     (run(record, "ss_hot", 3) / name).unlink()
-    with pytest.raises(RecordError, match="is missing"):
+    with pytest.raises(RecordError, match=message):
         startup_record.read_record(record, samples=3)
 
 

@@ -111,7 +111,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -190 0 0 {name=l29 lab=z}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l30 lab=y}
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l31 lab=single pull-down, kept small to load d little}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l31 lab=pull_down}
 C {devices/lab_pin.sym} 820 -160 0 0 {name=l32 lab=vss}
 T {weaker than the evaluation stack to limit the dip of z before y falls} 860 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=M9
@@ -122,7 +122,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -90 0 0 {name=l33 lab=single pull-down, kept small to load d little}
+C {devices/lab_pin.sym} 820 -90 0 0 {name=l33 lab=pull_down}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l34 lab=clk}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l36 lab=vss}

@@ -2,9 +2,9 @@
 
 ## Design
 
-The clock is taken from line node 0 of conductor A and node 32 of conductor B, which carry complementary waves about a mean level near 0.8 V. The wave is not a pure sine, so the two nodes cross somewhat below their mean. Their levels at each corner are given under "Line level and clock duty in the whole circuit". tap_stage puts one inverter on each of the two nodes. It sits in slice 0 of the core, and each of the other seven slices carries line_load, which holds exactly the same devices with the pfet drain on vdd and the nfet drain on vss. Every ring position therefore sees the same gate load, and the line loads draw no switching current.
+The clock is taken from line node 0 of conductor A and node 32 of conductor B, which carry complementary waves. The wave is not a pure sine, so the two nodes cross below their mean level. Both levels are given for each corner under "Line level and clock duty in the whole circuit". tap_stage puts one inverter on each of the two nodes. It sits in slice 0 of the core, and each of the other seven slices carries line_load, which holds exactly the same devices with the pfet drain on vdd and the nfet drain on vss. Every ring position therefore sees the same gate load, and the line loads draw no switching current.
 
-Each tap stage inverter has a pfet 3.75 times as wide as its nfet, which puts its switching threshold at 0.80 to 0.93 V over the corners. A pfet 1.5 times wider raises the threshold by only 13 to 31 mV, because the spread comes from the device thresholds. Both devices were made 1.5 times wider at the same ratio when the core was drawn, because on the first drawn core the tap stage could not drive its output wiring at ss and the buffer stopped (doc/design_failures.md, "The tap stage stopped the buffer at ss").
+Each tap stage inverter has a pfet 3.75 times as wide as its nfet. A pfet 1.5 times wider would raise the switching threshold by only 13 to 31 mV, because its spread over the corners comes from the device thresholds. Both devices were made 1.5 times wider at the same ratio when the core was drawn, because on the first drawn core the tap stage could not drive its output wiring at ss and the buffer stopped (doc/design_failures.md, "The tap stage stopped the buffer at ss").
 
 tap_buffer holds the rest of the chain, three inverters on each side from in_a to clk_p and from in_b to clk_n. The outputs of the first stages (x1_a, x1_b) are joined by a cross-coupled inverter pair of two thirds of the first stage's strength. It pulls both sides to switch together near the crossing of the two line voltages. The tap stage's threshold still lies 90 to 160 mV above that crossing, and clk_p and clk_n run below 50 % duty cycle in the whole circuit. clk_p is in phase with line node 0. The divider clock clk_div has its own two inverters from x1_a, so the flip-flop clock load stays off the output stages. A gate-only copy of the branch's first inverter loads x1_b to keep the two sides equal.
 
@@ -81,38 +81,55 @@ A stopped divider prints div_ratio = 0 rather than a failed measure, because the
 
 The measures are kept in benches/clock_chain_measure.inc, which the bench includes after its nominal run. A failed measure keeps its old value, so each measure of clk_p and clk_n is set to 0 before it is taken. If any of them fails, clkp_duty_pct and clkn_duty_pct print as 0 and clk_skew_ps as the run length. A signal that the file reads and the deck lacks ends the run with an error. tests/test_clock_chain.py runs the same file on tests/cases/clock_chain/ideal_chain.sp, where pulse sources of known duty cycle, ratio and timing stand in for the chain, resistors of known current load the supplies and capacitors of 12 to 15 fF load the inputs. In that deck the divided clock divides by three over a chosen band of frequencies, so the tests show that the sweep stops at the first miss even when higher frequencies pass.
 
-The figures below were made with `signoff sim CONFIG clock_chain --corner CORNER -j 1`, where CONFIG includes signoff/rtwo.limits.toml, lists tap_stage, line_load, tap_buffer and tspc_dff as cells with schematic `build/netlist/{cell}.spice`, sets `reltol=1e-4` and names benches/clock_chain.sp as bench clock_chain. Reruns at tt and ss_hot with `method=gear` agreed within 0.01 in every figure shown. The two conductors agree within 0.01 fF and the two clock duty cycles within 0.05%, so one of each is shown.
+The figures below come from the schematics. The bench simulates tap_stage, line_load, tap_buffer and tspc_dff from their xschem netlists and the divider from spice/divider.spice. They were made with `signoff sim signoff/rtwo.toml clock_chain --corner CORNER -j 1` at each corner, with each corner in its own `--out` folder, under the configuration's trap integration with reltol 1e-3 and the deck's 1 ps step ceiling. A run took 86 to 124 s of CPU. A rerun at tt and ss_hot under a scratch configuration with gear and reltol 1e-4 agreed within 0.01 in every figure shown. The two conductors agree within 0.01 fF and the two clock duty cycles within 0.05 points, so one of each is shown.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | div_ratio | 4.000 | 4.000 | 4.000 | 4.000 |
 | div_duty_pct | 50.35 | 50.87 | 49.80 | 50.19 |
-| clkp_duty_pct | 49.43 | 51.09 | 49.90 | 47.65 |
-| clk_skew_ps | 2.3 | -4.4 | 0.4 | 9.5 |
-| idd_buffer_ma | 1.364 | 1.290 | 1.256 | 1.457 |
+| clkp_duty_pct | 49.64 | 51.35 | 49.78 | 47.97 |
+| clk_skew_ps | 1.4 | -5.4 | 0.8 | 8.2 |
+| idd_buffer_ma | 1.400 | 1.327 | 1.291 | 1.506 |
 | idd_divider_ma | 0.122 | 0.118 | 0.115 | 0.127 |
-| cin_a_ff, tap_stage | 13.84 | 13.02 | 11.91 | 14.66 |
-| cin_a_load_ff, line_load | 13.04 | 12.71 | 11.67 | 13.68 |
-| div4_fmax_ghz | 4.8 | 3.8 | 3.6 | 5.8 |
+| cin_a_ff, tap_stage | 21.30 | 20.19 | 18.48 | 22.37 |
+| cin_a_load_ff, line_load | 19.56 | 19.08 | 17.52 | 20.52 |
+| div4_fmax_ghz | 5.0 | 3.8 | 3.8 | 6.0 |
 
-The supply current of one line_load is under 0.01 uA at every corner. The tap stage loads the line by 0.2 to 1.0 fF more than a line load, because its output swings against its input through the gate-drain capacitance.
+At ff_cold every step of the sweep divided by four, so 6.0 GHz is the top of the sweep and not a measured limit. The supply current of one line_load is under 0.01 uA at every corner. The tap stage loads the line by 1.0 to 1.9 fF more than a line load, because its output swings against its input through the gate-drain capacitance.
 
-The amplitude was varied with `--at amplitude=0.5,0.9` on the same deck without the frequency sweep, at 2.5 GHz. The sweep was rerun at 0.5 V amplitude at ss_hot and ss_cold with `signoff sim CONFIG clock_chain --corner CORNER --at amplitude=0.5`.
+The amplitude was varied with `signoff sim signoff/rtwo.toml clock_chain --corner CORNER --at amplitude=0.5,0.9 -j 1` at 2.5 GHz, with the frequency sweep at each amplitude.
 
 | figure | amplitude | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | div_ratio | 0.5 V and 0.9 V | 4.000 | 4.000 | 4.000 | 4.000 |
-| div_duty_pct | 0.5 V | 50.35 | 50.87 | 49.78 | 50.19 |
+| div_duty_pct | 0.5 V | 50.35 | 50.86 | 49.79 | 50.19 |
 | div_duty_pct | 0.9 V | 50.35 | 50.87 | 49.80 | 50.19 |
-| clkp_duty_pct | 0.5 V | 49.47 | 51.32 | 51.43 | 47.49 |
-| clkp_duty_pct | 0.9 V | 49.42 | 50.87 | 48.91 | 47.90 |
-| idd_buffer_ma | 0.5 V | 1.366 | 1.289 | 1.251 | 1.469 |
-| div4_fmax_ghz | 0.5 V | not run | 3.8 | 3.2 | not run |
+| clkp_duty_pct | 0.5 V | 49.70 | 51.54 | 50.56 | 47.87 |
+| clkp_duty_pct | 0.9 V | 49.59 | 51.12 | 49.03 | 48.12 |
+| idd_buffer_ma | 0.5 V | 1.404 | 1.328 | 1.291 | 1.527 |
+| div4_fmax_ghz | 0.5 V | 5.0 | 3.8 | 3.6 | 5.8 |
+| div4_fmax_ghz | 0.9 V | 5.0 | 3.8 | 3.8 | 6.0 |
 
-Six mismatch samples at ss_hot (`--samples 6`, through two rows with samples = 6 in a separate configuration, on the deck without the sweep) gave a clk_p duty cycle of 49.98 to 52.00% and a clk_div4 duty cycle of 49.99 to 51.55%, with div_ratio 4 in every sample.
+Six mismatch samples at ss_hot gave a clk_p duty cycle of 50.32 to 52.20 % and a clk_div4 duty cycle of 49.98 to 51.55 %, with div_ratio 4 and div4_fmax_ghz 3.8 in every sample. They were run with `signoff sim CONFIG clock_chain --samples 6 -j 1`, where CONFIG is a scratch configuration with the library and options of signoff/rtwo.toml and three rows with samples = 6 at ss_hot on clkp_duty_pct, div_duty_pct and div_ratio.
 
-With the ring closed from second_q instead of second_qb, the two flip-flops hold their state and div_ratio is 0 at all four corners.
+With tests/faults/divider_from_q.patch applied to a copy of the divider, so that the ring is closed from second_q instead of second_qb, the two flip-flops hold their state, and div_ratio and div4_fmax_ghz are 0 at all four corners.
+
+## Line level and clock duty in the whole circuit
+
+The bench's sources swing about 0.9 V, while the line in the whole circuit sits lower. The figures below were read from the main bench at each corner, which simulates the extracted core with the line, the buffer and the divider from their schematics. A copy of benches/main.sp that also writes clk_p and clk_n was run with `signoff sim CONFIG main --corner CORNER -j 1` under a scratch configuration with the library, cells and options of signoff/rtwo.toml, and the last 10 ns of its wave.txt were read by a script. Neither the copy nor the script is kept in the repository. The switching threshold is where the output of tap_stage equals its input, from a DC sweep of both inputs from 0 to 1.9 V in 0.5 mV steps (`signoff sim` of a scratch deck, at the same corners and options). The same deck swept an inverter with a pfet 1.5 times wider, for the 13 to 31 mV quoted above. The last two rows rerun benches/clock_chain.sp, without its frequency sweep, at 2.5 GHz with the sources moved to the whole circuit's mean or crossing level and amplitude. In the whole-circuit runs the ring ran at 2.475 to 2.608 GHz.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mean of line nodes 0 and 32 (V) | 0.79 to 0.80 | 0.78 to 0.79 | 0.74 to 0.75 | 0.83 to 0.84 |
+| level where nodes 0 and 32 cross (V) | 0.745 | 0.769 | 0.711 | 0.767 |
+| amplitude of each node (V) | 0.58 | 0.41 | 0.51 | 0.69 |
+| tap_stage switching threshold (V) | 0.88 | 0.86 | 0.80 | 0.93 |
+| clk_p duty cycle, whole circuit (%) | 46.61 | 42.56 | 43.44 | 46.50 |
+| clkp_duty_pct, bench at the mean level (%) | 47.88 | 47.54 | 45.94 | 47.21 |
+| clkp_duty_pct, bench at the crossing level (%) | 46.75 | 46.77 | 44.61 | 46.08 |
+
+The bench levels were 0.80, 0.785, 0.745 and 0.84 V for the mean and 0.745, 0.77, 0.71 and 0.77 V for the crossing. In the whole circuit clk_n agrees with clk_p within 0.06 points, and the clk_div4 duty cycle is held by the row divider_duty. Moved to the crossing level, the bench comes within 1.2 points of the whole circuit except at ss_hot, where it still reads 4.2 points higher. That remainder was not traced. No row of the specification limits the duty cycle of clk_p and clk_n.
 
 ## Limits of these figures
 
-The figures come from this bench alone, with ideal sine sources through 40 ohm in place of the line. The whole-circuit benches give the figures that the specification judges. The wiring capacitances are estimates until the core is drawn. The frequency sweep has a 0.2 GHz step. At ff_cold the first miss came at 6.0 GHz, the last step of the sweep. The divider was not started from each of its four states by initial conditions, and no jitter or noise estimate was made for the chain.
+The block figures come from this bench alone, with ideal sine sources through 40 ohm in place of the line. Its sources sit at 0.9 V, above the whole circuit's line, and its clk_p and clk_n duty cycles read 1.5 to 8.8 points higher than the whole circuit's. The wiring on out_a, out_b and clk_div is the estimate of spice/rtwo.spice, and the tap stage's own wiring in the drawn core is not in the bench. The frequency sweep has a 0.2 GHz step and ends at 6.0 GHz. The divider was not started from each of its four states by initial conditions, and no jitter or noise estimate was made for the chain.

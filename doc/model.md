@@ -46,3 +46,23 @@ Terms added outside .noise:
 The wires' resistors are the kit's metal resistors and make their own noise in .noise, at the gates and back into the line. The varactors' loss is in .noise as the thermal noise of their series resistances.
 
 ## Results
+
+The estimate and the model's frequency at every corner are in the datasheet (doc/datasheet.rst, sections Phase noise and Model agreement) and in the README's table. They come from `signoff run signoff/rtwo.toml` in `.ci/run` on a clean clone of this tree. The same run printed these figures of the method itself:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| amplitude relaxation time (ns) | 0.52 | 1.36 | 0.71 | 0.39 |
+| pulse spacing (ns) | 5.59 | 9.51 | 6.18 | 4.86 |
+| rms residual of the phase fit (fs) | 5.4 | 4.2 | 3.9 | 7.4 |
+| largest change of a step with half the quiet time (% of the largest step) | 7.9 | 24.6 | 9.6 | 8.4 |
+| rms sensitivity of line node 0 (1e10 rad/C) | 5.42 | 9.11 | 7.81 | 4.10 |
+
+At ss_hot a step still changes by a quarter of the largest step between 2.5 and 5 relaxation times after its pulse, so the relaxation there is slower than the model's lap gives, or the quiet time is too short for the stack nodes' small steps. The estimate was not repeated with a longer spacing.
+
+What the estimate leaves out:
+
+- The stack nodes' sensitivity scatters between neighbouring phases by about its own size (about 3e10 rad/C), because their steps are near the floor of the fit. The amplifier terms weigh this scatter as if it were sensitivity, so they are upper estimates.
+- The line's tap nodes (every node that is not a position) take the sensitivity of node 0 shifted by their phase; no pulse was injected there.
+- The white terms use the densities at 2.5 GHz for every harmonic of the cycle. The wire resistors' noise at the gates is filtered by the wires above a few GHz, so these terms are slightly high.
+- The swing pumps charge into the fine-control nodes, which settle over about 15 ns. A pulse's change of amplitude therefore moves the frequency a little for longer than the quiet time after it. That part of the phase response is not in the steps.
+- The crossed corners were not run with either bench.
