@@ -1,5 +1,5 @@
 clock chain from the line tap to the divided output
-.param amplitude=0.6 freq=2.5g
+.param level=0.754 amplitude=0.6 freq=2.5g
 .include ../spice/divider.spice
 
 * supplies
@@ -7,9 +7,15 @@ vbuffer vdd_buffer 0 {vdd}
 vdivider vdd_divider 0 {vdd}
 vload vdd_load 0 {vdd}
 
+* line level
+* The sources sit where line nodes 0 and 32 cross in main, fitted in vdd and temperature over the
+* four corners to within 9 mV of each. A .param cannot read the temperature, hence the B source.
+* The amplitude stays at 0.6 V, main's 0.58 V at tt, AMPLITUDE_NOTE
+blevel level 0 v = {level} + 0.30 * ({vdd} - 1.8) + 0.67m * (temper - 27)
+
 * line nodes 0 and 32 through 40 ohm
-vsource_a source_a 0 sin(0.9 {amplitude} {freq})
-vsource_b source_b 0 sin(0.9 {-amplitude} {freq})
+vsource_a source_a level sin(0 {amplitude} {freq})
+vsource_b source_b level sin(0 {-amplitude} {freq})
 rline_a source_a line_a 40
 rline_b source_b line_b 40
 vprobe_a line_a tap_a 0
@@ -17,8 +23,8 @@ vprobe_b line_b tap_b 0
 xtap vdd_buffer 0 tap_a tap_b out_a out_b tap_stage
 
 * one line load on its own copy of the drive
-vsource_a_load source_a_load 0 sin(0.9 {amplitude} {freq})
-vsource_b_load source_b_load 0 sin(0.9 {-amplitude} {freq})
+vsource_a_load source_a_load level sin(0 {amplitude} {freq})
+vsource_b_load source_b_load level sin(0 {-amplitude} {freq})
 rline_a_load source_a_load line_a_load 40
 rline_b_load source_b_load line_b_load 40
 vprobe_a_load line_a_load load_a 0
@@ -39,7 +45,7 @@ cclk_div4 clk_div4 0 50f
 
 .control
 set num_threads=1
-save v(line_a) v(line_b) v(line_a_load) v(line_b_load) v(clk_p) v(clk_n) v(clk_div4) v(vdd_buffer)
+save v(level) v(line_a) v(line_b) v(line_a_load) v(line_b_load) v(clk_p) v(clk_n) v(clk_div4) v(vdd_buffer)
 + i(vbuffer) i(vdivider) i(vload) i(vprobe_a) i(vprobe_b) i(vprobe_a_load) i(vprobe_b_load)
 
 * nominal run, 12 periods to settle and 40 to measure
@@ -47,6 +53,8 @@ let f = @vsource_a[sin][2]
 let start = 12 / f
 let stop = 52 / f
 tran 0.5p $&stop 0 1p
+let line_level = v(level)[0]
+echo "line_level_v = $&line_level"
 .include clock_chain_measure.inc
 .endc
 .end

@@ -23,8 +23,8 @@ case that held, its fix, and the test or run that now covers it.
      - MOSFET varactors, model split into a short frequency bench and a noise bench, phase read
        against the run's own free-running phase, tune runs started from a wave, faults aimed at
        the short main bench.
-     - ``doc/runtime.md``: one whole-circuit transient timed and one whole ``signoff run`` timed,
-       with the CI sum redone from the measured rate.
+     - ``doc/runtime.md``: one whole-circuit transient timed, each bench's core-seconds, and
+       ``.ci/run`` with the model and noise benches timed on eight cores and on two.
    * - 2
      - 260 fF of fine varactor tunes 18 to 24 % with a slope over 370 MHz/V, so control-path noise
        breaks the phase-noise row.
@@ -163,7 +163,8 @@ case that held, its fix, and the test or run that now covers it.
      - serious
      - trap with reltol 1e-3 and a 3 ps ceiling, chosen by measurement; reversal runs 52 ns; each
        bench budgeted in core-seconds.
-     - ``doc/runtime.md``: the settings measurement, the budget and the timed runs.
+     - ``doc/runtime.md``: the settings measurement, the budget with the model and noise
+       benches, and the timed runs on eight and two cores.
    * - 19
      - The sign-off tool's own extraction writes one device a finger and would run about 100 times
        slower.

@@ -80,6 +80,15 @@ def core_ports():
     return CORE_PORTS_FIXED + [f"{pin}{cell}" for cell in range(CELLS) for pin in SLICE_PINS]
 
 
+def core_nets(t=TRIGGER_OFFSET, p=PRECHARGE_OFFSET):
+    """Net of every port of rtwo_core in the ring: a drive pin on its line node, a tap pin on the
+    far end of its wire (w<pin>), the rest on nets of their own name.
+    """
+    pins = tap_map(t, p)
+    return [f"l{pins[name]}" if name.startswith("drv") else f"w{name}" if name in pins else name
+            for name in core_ports()]
+
+
 # geometry
 
 def position_segment(node):
@@ -215,17 +224,9 @@ def wire_instance(pin):
 
 def ring_netlist(t=TRIGGER_OFFSET, p=PRECHARGE_OFFSET):
     pins = tap_map(t, p)
-    mapped = []
-    for name in core_ports():
-        if name.startswith("drv"):
-            mapped.append(f"l{pins[name]}")
-        elif name in pins:
-            mapped.append(f"w{name}")
-        else:
-            mapped.append(name)
     nodes = " ".join(f"l{n}" for n in range(NODES))
     lines = [f".subckt rtwo_ring vdd vss vtune coarse0 coarse1 coarse2 tap_a tap_b {nodes}"]
-    lines.append("xcore " + " ".join(mapped) + " rtwo_core")
+    lines.append("xcore " + " ".join(core_nets(t, p)) + " rtwo_core")
     lines.append(f"xline {nodes} vss rtwo_line")
     for name in core_ports():
         if name in pins and not name.startswith("drv"):

@@ -12,8 +12,8 @@ import numpy as np
 
 from rtwo import line, ringrun, waves
 
-# block runs: traveling waves below the line's level at rest, in volts a conductor; the
-# amplitudes grow by a step either way until the balance lies inside them
+# block runs: traveling waves at the line's level at rest and 0.1 V below it, in volts a
+# conductor; the amplitudes grow by a step either way until the balance lies inside them
 AMPLITUDES_V = (0.45, 0.6, 0.75)
 AMPLITUDE_STEP_V = 0.15
 AMPLITUDE_LIMITS_V = (0.15, 1.2)
@@ -34,7 +34,6 @@ RING_NS = 15
 
 PERIOD_NODES = line.SPACING
 PERIODS = line.NODES // PERIOD_NODES
-PHASE_PER_PERIOD = 2 * math.pi / PERIODS
 
 
 class ModelError(ValueError):
@@ -233,7 +232,8 @@ def lap_frequency(loads, guess=line.FREQUENCY_HZ, **line_values):
 
 # balance
 
-def _loads(run):
+def run_loads(run):
+    """A run's admittances with the frequency they were measured at, as the lap takes them."""
     loads = dict(run.admittance)
     loads["frequency_hz"] = run.frequency_hz
     return loads
@@ -259,7 +259,7 @@ def dc_balance(low, high):
         raise ModelError("the core's DC current does not change with the level")
     level = low.dc_v - low.mean_current_a / slope
     weight = (level - low.dc_v) / (high.dc_v - low.dc_v)
-    return level, _blend(_loads(low), _loads(high), weight)
+    return level, _blend(run_loads(low), run_loads(high), weight)
 
 
 @dataclass
@@ -371,18 +371,44 @@ def fine_nodes(netlist):
     return nodes
 
 
-def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
-    """rtwo_core with every driven node held on a forward wave, each tap pin through its wire."""
+def core_includes():
+    """Models and cells from signoff, and the levels of the project that the core's benches need."""
     netlist = ringrun.environment("SIGNOFF_NETLIST")
     includes = [ringrun.environment("SIGNOFF_HEADER"), netlist]
     supplied = ringrun.supplied_cells(netlist)
     for level in ("spice/rtwo_line.spice", "spice/divider.spice"):
         if not ringrun.supplied_cells(ringrun.ROOT / level) & supplied:
             includes.append(str(ringrun.ROOT / level))
+    return [f".include {path}" for path in includes]
 
+
+def core_rows():
+    """rtwo_core with its drive pins on line nodes l<n>, each tap pin through its wire from its tap
+    node, and the tap buffer and divider as its load, as in rtwo.
+    """
     pins = line.tap_map()
-    rows = [f"{name}: rtwo_core on a forward wave of {amplitude_v} V at {dc_v:.4f} V"]
-    rows += [f".include {path}" for path in includes]
+    rows = []
+    for pin, node in pins.items():
+        if not pin.startswith("drv"):
+            rows.append(f"xw{pin} l{node} w{pin} 0 tap_wire_{line.WIRE_KINDS[pin[:3]]}")
+    rows.append("xcore " + " ".join("0" if net == "vss" else net for net in line.core_nets()) + " rtwo_core")
+    rows += [
+        "cw_tap_a tap_a 0 10f",
+        "cw_tap_b tap_b 0 10f",
+        "xbuffer vdd 0 tap_a tap_b clk_p clk_n clk_div tap_buffer",
+        "cw_clk_div clk_div 0 5f",
+        "xdivider vdd 0 clk_div clk_div4 divider",
+        "cload_p clk_p 0 50f",
+        "cload_n clk_n 0 50f",
+        "cload_div clk_div4 0 50f",
+    ]
+    return rows
+
+
+def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
+    """rtwo_core with every driven node held on a forward wave, each tap pin through its wire."""
+    netlist = ringrun.environment("SIGNOFF_NETLIST")
+    rows = [f"{name}: rtwo_core on a forward wave of {amplitude_v} V at {dc_v:.4f} V"] + core_includes()
     rows += [
         settings.params(),
         "vsupply supply 0 {vdd}",
@@ -398,33 +424,8 @@ def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
     for node in driven_nodes():
         phase_deg = 90 + math.degrees(wave_phase(node))
         rows.append(f"vl{node} l{node} 0 sin({dc_v:.6f} {amplitude_v} {frequency_hz:.6g} 0 0 {phase_deg:.4f})")
-    for pin, node in pins.items():
-        if not pin.startswith("drv"):
-            rows.append(f"xw{pin} l{node} w{pin} 0 tap_wire_{line.WIRE_KINDS[pin[:3]]}")
+    rows += core_rows()
 
-    ports = []
-    for port in line.core_ports():
-        if port in ("vss",):
-            ports.append("0")
-        elif port.startswith("drv"):
-            ports.append(f"l{pins[port]}")
-        elif port in pins:
-            ports.append(f"w{port}")
-        else:
-            ports.append(port)
-    rows.append("xcore " + " ".join(ports) + " rtwo_core")
-
-    # tap buffer and divider as the core's load
-    rows += [
-        "cw_tap_a tap_a 0 10f",
-        "cw_tap_b tap_b 0 10f",
-        "xbuffer vdd 0 tap_a tap_b clk_p clk_n clk_div tap_buffer",
-        "cw_clk_div clk_div 0 5f",
-        "xdivider vdd 0 clk_div clk_div4 divider",
-        "cload_p clk_p 0 50f",
-        "cload_n clk_n 0 50f",
-        "cload_div clk_div4 0 50f",
-    ]
     # fine-control nodes start below vtune by what the swing will pump into them
     fine = fine_nodes(netlist)
     start = settings.tune_volts - PUMP_V_PER_V2 * amplitude_v ** 2
@@ -459,15 +460,19 @@ def line_level(settings, folder):
     return sum(levels) / len(levels)
 
 
+def block_run(settings, folder, name, dc, amplitude, frequency_hz=DRIVE_HZ):
+    """One block run, simulated and read."""
+    stop = (SETTLE_PERIODS + WINDOWS * WINDOW_PERIODS) / frequency_hz
+    ringrun.run_ngspice(block_deck(settings, dc, amplitude, frequency_hz, name, stop), folder, name)
+    return read_block_run(Path(folder) / f"{name}.txt", dc, amplitude, frequency_hz)
+
+
 def block_pair(settings, folder, level, amplitude, frequency_hz=DRIVE_HZ):
     """Block runs at one amplitude and every DC level."""
-    stop = (SETTLE_PERIODS + WINDOWS * WINDOW_PERIODS) / frequency_hz
     runs = []
     for offset in DC_OFFSETS_V:
-        dc = level + offset
         name = f"block_a{int(round(amplitude * 1000))}_d{int(round(offset * 1000)):+d}".replace("+", "p").replace("-", "m")
-        ringrun.run_ngspice(block_deck(settings, dc, amplitude, frequency_hz, name, stop), folder, name)
-        runs.append(read_block_run(Path(folder) / f"{name}.txt", dc, amplitude, frequency_hz))
+        runs.append(block_run(settings, folder, name, level + offset, amplitude, frequency_hz))
     return runs
 
 

@@ -17,17 +17,10 @@ from rtwo import line, model, ringrun, waves
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 
-# injection runs: pulses of charge at sixteen phases, five amplitude relaxation times apart and
-# a quiet span after that in which the phase is read
+# injection run: settling, then pulses of charge at sixteen phases a node, five amplitude
+# relaxation times apart and a quiet span after that in which the phase is read
 PULSES = 16
 PRERUN_NS = 10.0
-
-# Successive pulses on a node advance 0.382 of a cycle (the golden section), so the sixteen
-# phases stay spread over the cycle although the ring's period is known to only about 0.1 %
-# (0.014 of a cycle over the 14 periods between pulses) when they are placed; the phases are
-# read back from the run.
-ADVANCE = (3 - math.sqrt(5)) / 2
-LARGEST_GAP = 3 / PULSES
 SETTLE_NS = 30.0
 QUIET_NS = 2.0
 RELAXATION_TIMES = 5
@@ -35,6 +28,14 @@ PULSE_PS = 10.0
 RING_AMPLITUDE_V = 0.55
 WINDOW_NS = 2.0
 GUARD_NS = 0.05
+INSTANTS = 2
+
+# Successive pulses on a node advance 0.382 of a cycle (the golden section), so the sixteen
+# phases stay spread over the cycle although the ring's period is known to only about 0.1 %
+# (0.014 of a cycle over the 14 periods between pulses) when they are placed; the phases are
+# read back from the run.
+ADVANCE = (3 - math.sqrt(5)) / 2
+LARGEST_GAP = 3 / PULSES
 
 # Pulses carry 5 % of the node's charge swing (a position's loaded capacitance, or about 100 fF
 # of gates and drains at a stack node, times a swing of 1.1 V), because 1 % left steps of 1e-4
@@ -42,7 +43,7 @@ GUARD_NS = 0.05
 LINE_CHARGE_C = 0.05 * ringrun.C_POSITION_F * 2 * RING_AMPLITUDE_V
 STACK_CHARGE_C = 0.05 * 100e-15 * 2 * RING_AMPLITUDE_V
 
-# bench source of vtune, and the fine-control resistor of a slice
+# bench source of vtune
 TUNE_SOURCE_OHM = 1e3
 
 
@@ -415,9 +416,6 @@ def stack_nodes(devices):
 
 # runs
 
-INSTANTS = 2
-
-
 def measured_vectors(drive_nodes, stacks):
     vectors = [f"v(xdut.l{node})" for node in drive_nodes]
     for upper, lower in stacks.values():
@@ -466,9 +464,7 @@ def pulse_source(node, charge, settle_s, spacing_s, period_s, count=PULSES, widt
 
 
 def free_running(settings, folder):
-    """Period, fundamental amplitude and mean of position 0 at the end of a run of PRERUN_NS.
-
-    """
+    """Period, fundamental amplitude and mean of position 0 at the end of a run of PRERUN_NS."""
     table = ringrun.wave_run(settings, folder, "free_running", RING_AMPLITUDE_V, 1, PRERUN_NS)
     t = waves.column(table, "time")
     window = WINDOW_NS * 1e-9
@@ -489,12 +485,7 @@ def relaxation_time(folder, settings, amplitude, level, period):
     attenuation = []
     amplitudes = (amplitude, 1.15 * amplitude)
     for value in amplitudes:
-        name = f"relax_a{int(round(value * 1000))}"
-        stop = (model.SETTLE_PERIODS + model.WINDOWS * model.WINDOW_PERIODS) / model.DRIVE_HZ
-        ringrun.run_ngspice(model.block_deck(settings, level, value, model.DRIVE_HZ, name, stop), folder, name)
-        run = model.read_block_run(Path(folder) / f"{name}.txt", level, value, model.DRIVE_HZ)
-        loads = dict(run.admittance)
-        loads["frequency_hz"] = run.frequency_hz
+        loads = model.run_loads(model.block_run(settings, folder, f"relax_a{int(round(value * 1000))}", level, value))
         attenuation.append(model.lap_propagation(loads, model.lap_frequency(loads)).real)
     slope = abs(attenuation[1] - attenuation[0]) / (amplitudes[1] - amplitudes[0])
     if not slope > 0:
@@ -533,14 +524,7 @@ def noise_deck(settings, name, values, weights, stacks, instant, extra=(), secti
     analysis differently after an operating point that needed gmin stepping.
     """
     frequency = {"carrier": line.FREQUENCY_HZ, "offset": OFFSET_HZ}[section] if frequency is None else frequency
-    netlist = ringrun.environment("SIGNOFF_NETLIST")
-    includes = [ringrun.environment("SIGNOFF_HEADER"), netlist]
-    supplied = ringrun.supplied_cells(netlist)
-    for level in ("spice/rtwo_line.spice", "spice/divider.spice"):
-        if not ringrun.supplied_cells(ringrun.ROOT / level) & supplied:
-            includes.append(str(ringrun.ROOT / level))
-    pins = line.tap_map()
-    rows = [f"{name}: rtwo_core held at instant {instant}"] + [f".include {path}" for path in includes]
+    rows = [f"{name}: rtwo_core held at instant {instant}"] + model.core_includes()
     rows += [settings.params(), "vsupply vdd 0 {vdd}", "vtune_source vtune 0 {tune_volts}"]
     rows += [f"vcoarse{bit} coarse{bit} 0 {{bit{bit}*vdd}}" for bit in range(3)]
 
@@ -548,30 +532,12 @@ def noise_deck(settings, name, values, weights, stacks, instant, extra=(), secti
     for node in model.driven_nodes():
         rows.append(f"vl{node} l{node} 0 {values[f'm{instant}_l{node}']:.9g}")
         terms.append(f"{weights[('line', node)]:.9e}*i(vl{node})")
-    for pin, node in pins.items():
-        if not pin.startswith("drv"):
-            rows.append(f"xw{pin} l{node} w{pin} 0 tap_wire_{line.WIRE_KINDS[pin[:3]]}")
     for drive, (upper, lower) in stacks.items():
         for side, inner in (("p", upper), ("n", lower)):
             rows.append(f"vs_{drive}_{side} xcore.{inner} 0 {values[f'm{instant}_{drive}_{side}']:.9g}")
             terms.append(f"{weights[(side, drive)]:.9e}*i(vs_{drive}_{side})")
-
-    ports = []
-    for port in line.core_ports():
-        if port == "vss":
-            ports.append("0")
-        elif port.startswith("drv"):
-            ports.append(f"l{pins[port]}")
-        elif port in pins:
-            ports.append(f"w{port}")
-        else:
-            ports.append(port)
-    rows.append("xcore " + " ".join(ports) + " rtwo_core")
+    rows += model.core_rows()
     rows += [
-        "cw_tap_a tap_a 0 10f", "cw_tap_b tap_b 0 10f",
-        "xbuffer vdd 0 tap_a tap_b clk_p clk_n clk_div tap_buffer",
-        "cw_clk_div clk_div 0 5f", "xdivider vdd 0 clk_div clk_div4 divider",
-        "cload_p clk_p 0 50f", "cload_n clk_n 0 50f", "cload_div clk_div4 0 50f",
         "bphase rate 0 v = " + " + ".join(terms),
         "vreference reference 0 dc 0 ac 1",
         "rreference reference 0 1",
@@ -755,14 +721,9 @@ SLOPE_STEP_V = 0.05
 
 def model_frequency(folder, code, volts, amplitude, level):
     """Lap frequency of the core's block run at one setting, on the ring's own amplitude and level."""
-    settings = ringrun.Settings(code, volts)
-    name = f"slope_c{code}_v{int(round(volts * 1000))}"
-    stop = (model.SETTLE_PERIODS + model.WINDOWS * model.WINDOW_PERIODS) / model.DRIVE_HZ
-    ringrun.run_ngspice(model.block_deck(settings, level, amplitude, model.DRIVE_HZ, name, stop), folder, name)
-    run = model.read_block_run(Path(folder) / f"{name}.txt", level, amplitude, model.DRIVE_HZ)
-    loads = dict(run.admittance)
-    loads["frequency_hz"] = run.frequency_hz
-    return model.lap_frequency(loads, model.DRIVE_HZ)
+    run = model.block_run(ringrun.Settings(code, volts), folder, f"slope_c{code}_v{int(round(volts * 1000))}",
+                          level, amplitude)
+    return model.lap_frequency(model.run_loads(run), model.DRIVE_HZ)
 
 
 def trimmed_slope(folder, amplitude, level, target=line.FREQUENCY_HZ):

@@ -31,6 +31,9 @@ node 0 into a CMOS clock, and two TSPC flip-flops divide it by four.
 
 ## Results
 
+The datasheet, with tuning curves at every corner and code, start-up and reversal waveforms,
+supply current, the phase-noise estimate and the model's agreement, is doc/datasheet.rst.
+
 Each figure below names the netlist it comes from. "Extracted" is the drawn core simulated from its
 extracted netlist (`doc/layout.md`), with the line and its tap wires, the buffer and the divider
 from their schematics; it is what `signoff run signoff/rtwo.toml` judges. "Schematic" is the same

@@ -46,23 +46,25 @@ The extracted core runs within 5 % of the schematic, well inside the 1.5 times a
 
 ## Budget
 
-Each CI run simulates the following on the extracted core. The core-seconds come from the clean-clone run on eight cores below, where eight runs shared the eight cores, as the time from the first to the last file of each run's folder. The faults' share is their wall time times the eight runs they make at once.
+Each CI run simulates the following on the extracted core. The core-seconds of the first five rows come from a clean-clone run on eight cores before the model and noise benches existed, where eight runs shared the eight cores, as the time from the first to the last file of each run's folder; those of model and noise come the same way from the clean-clone run of this tree on eight cores below. The faults' share is their wall time times the runs they make at once.
 
 | bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
 |---|---|---|---|---|---|---|
-| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 2913 | 61 | 57 % |
-| reversal, three settings at four corners | 12 | 52 | 624 | 742 | 62 | 15 % |
-| tune, 9 or 10 runs a corner | 38 | 10 | 380 | 771 | 193 a corner | 15 % |
-| faults, main at four corners for each of two faults | 8 | 25 | 200 | about 470 | 59 | 9 % |
-| main, four corners | 4 | 25 | 100 | 166 | 42 | 3 % |
-| total | 110 | | 3224 | about 5060 | | |
+| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 2913 | 61 | 35 % |
+| noise, one bench run a corner | 4 | about 370 | about 1480 | 2461 | 564 to 726 | 29 % |
+| reversal, three settings at four corners | 12 | 52 | 624 | 742 | 62 | 9 % |
+| tune, 9 or 10 runs a corner | 38 | 10 | 380 | 771 | 193 a corner | 9 % |
+| model, one bench run a corner | 4 | about 60 | about 240 | 581 | 118 to 169 | 7 % |
+| faults, main at four corners for each of two faults and model at four corners for the third | 12 | 25 or 60 | 440 | 731 | 28 to 142 | 9 % |
+| main, four corners | 4 | 25 | 100 | 166 | 42 | 2 % |
 
-That is about 1.5 core-s a simulated ns, deck loading and operating points included, at a load of eight runs on eight cores. The core's own checks (`signoff/rtwo_core.toml`: DRC, LVS, extraction, core_cap at three corners and the layout fault) took 57 s of wall time in a separate run on this tree, and drawing and extracting the core about 11 s. The noise and model benches still to come add about 1,150 and 200 simulated ns a CI run, about 2,000 core-s at the same rate, which would bring the eight-core run from 13 to about 18 minutes.
+A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.9 to 9.5 ns, so 263 to 487 ns), two .noise decks at each of two instants and four to six block runs for the tuning slope. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. Both were budgeted before they were added at about 1,350 simulated ns together, about 2,000 core-s; they came to about 1,700 ns and 3,040 core-s, because the injection run at ss_hot spaces its pulses 9.5 ns apart (its relaxation time is 1.36 ns). The faults took 287 s of wall time together. The rows add up to about 8,400 core-s against 7,915 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core.
 
 ## Whole runs
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of 9f7b04c, empty HOME, with the model and noise benches | 8 cores, the start-up record (three runs at a time) beside it for its first 17 minutes | 26 min 0 s | 7915 core-s |
 | `.ci/run` on a clean clone, empty HOME, extracted core | 8 cores, nothing else running | 13 min 5 s | 4936 core-s |
 | `.ci/run` on a clean clone, empty HOME, extracted core, `taskset -c 0,1` | 2 cores, nothing else running on them | 36 min 44 s | 4226 core-s |
 | `signoff run signoff/rtwo.toml` alone on the extracted core | 8 cores, nothing else running | 9 min 18 s | 4020 core-s |
