@@ -54,17 +54,24 @@ def record_paths(folder, bench, corner):
 
 # runs
 
+def run_logged(command, log):
+    """Exit status of a command run from the project's root with its output in log, 127 when it
+    cannot start.
+    """
+    with open(log, "w") as output:
+        try:
+            return subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT).returncode
+        except OSError as error:
+            output.write(f"could not start {command[0]}: {error}\n")
+            return 127
+
+
 def run_one(config, folder, bench, corner):
     log, status = record_paths(folder, bench, corner)
     command = SIGNOFF + ["sim", str(config), bench, "--corner", corner, "-j", "1",
                          "--out", str(Path(folder) / "runs" / f"{bench}.{corner}")]
     started = time.monotonic()
-    with open(log, "w") as output:
-        try:
-            code = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT).returncode
-        except OSError as error:
-            output.write(f"could not start {command[0]}: {error}\n")
-            code = 127
+    code = run_logged(command, log)
     status.write_text(f"{code}\n")
     print(f"{bench} {corner}: exit status {code}, {time.monotonic() - started:.0f} s", flush=True)
 

@@ -6,7 +6,6 @@ import json
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -405,12 +404,7 @@ def simulate(build, part):
     status.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    with open(log, "w") as output:
-        try:
-            code = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT).returncode
-        except OSError as error:
-            output.write(f"could not start {command[0]}: {error}\n")
-            code = 127
+    code = crossings.run_logged(command, log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     status.write_text(f"{code}\n")
