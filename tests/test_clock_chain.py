@@ -7,8 +7,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "clock_chain" / "ideal_chain.sp"
+BENCH = ROOT / "benches" / "clock_chain.sp"
 PERIOD_PS = 400.0
 SWEEP = [round(2.2 + 0.2 * step, 1) for step in range(20)]
+
+# vdd, temperature, and where line nodes 0 and 32 cross in main with their amplitude
+MAIN_LINE = {
+    "tt": (1.80, 27, 0.745, 0.58),
+    "ss_hot": (1.71, 85, 0.769, 0.41),
+    "ss_cold": (1.71, 0, 0.711, 0.51),
+    "ff_cold": (1.89, 0, 0.767, 0.69),
+}
 
 
 def run_deck(tmp_path, replace=None, **params):
@@ -129,3 +138,37 @@ def test_missing_signal_fails(tmp_path, replace):
     assert result.returncode != 0
     assert "inputs missing" in result.stdout
     assert not figures
+
+
+def drive(tmp_path, bench_text, vdd, temp):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = [line for line in bench_text.splitlines() if line.startswith((".param", "blevel ", "bswing "))]
+    assert len(lines) == 3, lines
+    deck = ["bench drive", f".temp {temp}", f".param vdd={vdd}", *lines, ".control", "op", "print v(level) v(swing)", ".endc", ".end"]
+    (tmp_path / "drive.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values = dict(re.findall(r"^v\((level|swing)\) = (\S+)$", result.stdout, re.M))
+    return float(values["level"]), float(values["swing"])
+
+
+@pytest.mark.parametrize("corner", MAIN_LINE)
+def test_drive_follows_the_line_in_main(tmp_path, corner):
+    # ss_hot and ss_cold differ only in temperature, 58 mV apart in level
+    vdd, temp, level, amplitude = MAIN_LINE[corner]
+    read_level, read_amplitude = drive(tmp_path, BENCH.read_text(), vdd, temp)
+    assert read_level == pytest.approx(level, abs=0.01)
+    assert read_amplitude == pytest.approx(amplitude, abs=0.01)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("bswing swing", "* bswing swing"),
+    ("(temper - 27)", "(temper - 27"),
+])
+def test_broken_drive_fails(tmp_path, old, new):
+    text = BENCH.read_text()
+    assert old in text
+    with pytest.raises(AssertionError):
+        drive(tmp_path, text.replace(old, new), 1.8, 27)
+

@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l21 lab=clk_p}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l22 lab=x2_a}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l24 lab=vss}
-T {p/n 2.75 centres the clk_p duty cycle over corners} 860 -210 0 0 0.2 0.2 {}
+T {p/n 2.75} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M7
 W=2
 L=0.15
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l69 lab=clk_n}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l70 lab=x2_b}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l72 lab=vss}
-T {p/n 2.75 centres the clk_p duty cycle over corners} 860 290 0 0 0.2 0.2 {}
+T {p/n 2.75} 860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=M19
 W=2
 L=0.15

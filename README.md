@@ -129,14 +129,15 @@ behind them.
 | fine varactor at vtune 0.2 / 0.9 / 1.6 V (fF) | 550 / 262 / 238 | 555 / 266 / 233 | 531 / 255 / 236 | 554 / 263 / 242 | | varactor_q |
 | fine varactor Q at vtune 0.9 V | 34 | 36 | 32 | 34 | at least 15 | varactor_q |
 | lowest coarse varactor Q | 97 | 99 | 89 | 91 | at least 15 | varactor_q |
-| clk_p duty cycle (%) | 49.6 | 51.3 | 49.8 | 48.0 | | clock_chain |
-| highest divide-by-4 input frequency (GHz) | 5.0 | 3.8 | 3.8 | 6.0 | | clock_chain |
+| clk_p duty cycle (%) | 46.9 | 46.6 | 44.6 | 46.0 | | clock_chain |
+| highest divide-by-4 input frequency (GHz) | 4.2 | 3.0 | 3.2 | 5.4 | | clock_chain |
 
-The clock_chain bench drives the tap stage about 0.9 V, above the 0.71 to 0.77 V where the line
-crosses in the whole circuit, so its clk_p duty cycle is higher than the whole circuit's, which is
-46.6, 42.6, 43.4 and 46.5 % at tt, ss_hot, ss_cold and ff_cold (doc/clock_chain.md). No row limits
-it. At ff_cold every step of its frequency sweep divided by four, so 6.0 GHz is the top of the
-sweep, not a measured limit.
+The clock_chain bench drives the tap stage with sines at the level and swing of line nodes 0 and
+32 in main, fitted over the four corners. Its clk_p duty cycle lies within 0.6 points of the whole
+circuit's at tt and ff_cold and 1.2 and 4.1 points above it at ss_cold and ss_hot, where the whole
+circuit reads 43.4 and 42.6 % (doc/clock_chain.md). No row limits it. The bench leaves out the tap
+stage's own wiring in the drawn core, so its highest divide-by-4 frequency is a limit of the sine
+drive, not of the whole circuit, which divides by four at every corner.
 
 The budgets in the last table are the plan's, not the specification's. Those missed stand in
 `signoff/pending`. The reverse current exceeds the plan's 0.8 at small signal, yet an imposed

@@ -39,6 +39,8 @@ The figures below come from one `make crossings` on this tree, with the drawn co
 | clock_chain: divide ratio, duty (%) | 4, 50.2 | 4, 50.6 | 4, 49.7 | 4, 50.1 | 4, 50.7 | 4, 51.4 | 4, 49.8 | 4, 50.2 |
 | clock_chain: clk_p duty cycle (%) | 49.1 | 49.6 | 47.9 | 49.3 | 49.9 | 52.1 | 49.8 | 48.0 |
 
+The clock_chain rows above were made when the bench drove the tap stage at 0.9 V with 0.6 V of swing, before it followed the line's level and swing in main (doc/clock_chain.md), and were not run again.
+
 One crossing missed: ss_cold_rc_low trims at code 0, so it keeps no code to spare below, where the crossings are held to one on each side. Its fine range at code 0 (2.361 to 2.590 GHz) still covers 2.425 to 2.575 GHz, and it stands in signoff/pending. ss with low resistance and capacitance runs fastest (2.633 GHz at the nominal settings), because its varactor thresholds are high and its wires light, and the coarse step there is only 0.89 %, so the eight codes span too little to bring it down with a code left over. A larger coarse unit, which would widen the span, slowed the start at ss_hot (doc/design_failures.md).
 
 Every other figure held. Every crossing started forward from the bench's kick, divided by four with its duty within 45 to 55 %, and covered the band at its trimmed code, with at least two codes to spare on each side. No block stopped working. The supply current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit (it gives the current at typical). The plan's budgets missed at the locked corners are missed here too (the reverse current above 0.8 of the loss at small signal, the tuning slope above 300 MHz/V, the coarse step under 1.5 %), and stand in signoff/pending.
