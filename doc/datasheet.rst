@@ -257,8 +257,46 @@ corners, and ff_cold draws 16.15 mA.
 Start-up record
 ---------------
 
-``make startup-record`` runs 40 mismatch start-ups at every corner on the extracted core and
-records every one, failures included, in ``doc/startup_record.md``.
+Extracted. ``make startup-record`` runs 40 mismatch start-ups at every corner at the nominal
+settings, each 40 ns from a seeded kick, and records every one, failures included, in
+``doc/startup_record.md``. Run: ``make startup-record`` on this tree, 160 runs in 45 minutes with
+three at a time on six cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Corner
+     - Forward
+     - Slowest start (ns)
+     - Fastest start (ns)
+     - Reverse windows
+   * - tt
+     - 40 of 40
+     - 7.76
+     - 5.09
+     - none
+   * - ss_hot
+     - 40 of 40
+     - 19.95
+     - 12.35
+     - none
+   * - ss_cold
+     - 40 of 40
+     - 13.27
+     - 8.40
+     - none
+   * - ff_cold
+     - 40 of 40
+     - 4.92
+     - 3.54
+     - none
+
+Every start-up ran forward and none read a reverse window. Seed 35 gives the slowest start at tt,
+ss_hot and ss_cold. At ff_cold its operating point failed every stepping method, and an earlier
+record stopped there, because ngspice's fallback, a transient of 10 us on the oscillating ring, ran
+past signoff's 30-minute limit; benches/startup.sp now bounds that fallback at 2 ns, and the run
+started forward in 4.74 ns. The fallback also served ss_cold seed 30, which started forward.
 
 Crossed corners
 ---------------

@@ -21,7 +21,7 @@ The slowest and fastest start-ups are taken over the forward ones. A run without
 | tt | 40 of 40 | 7.76 (sample 35) | 5.09 (sample 39) | 0.000 | 4.96 | none | none |
 | ss_hot | 40 of 40 | 19.95 (sample 35) | 12.35 (sample 18) | 0.000 | 0.66 | none | none |
 | ss_cold | 40 of 40 | 13.27 (sample 35) | 8.40 (sample 39) | 0.000 | 1.06 | none | none |
-| ff_cold | 39 of 40 | 4.92 (sample 2) | 3.54 (sample 39) | 0.000 | 10.46 | none | 35 |
+| ff_cold | 40 of 40 | 4.92 (sample 2) | 3.54 (sample 39) | 0.000 | 10.46 | none | none |
 
 ## tt
 
@@ -152,7 +152,7 @@ All 40 samples started forward.
 | 27 | 27 | 1 | 10.43 | 0.000 | 1.00 |
 | 28 | 28 | 1 | 10.97 | 0.000 | 1.01 |
 | 29 | 29 | 1 | 8.66 | 0.000 | 0.97 |
-| 30 | 30 | 1 | 10.92 | 0.000 | 1.02 |
+| 30 | 30 | 1 | 11.34 | 0.000 | 0.94 |
 | 31 | 31 | 1 | 10.41 | 0.000 | 1.01 |
 | 32 | 32 | 1 | 9.48 | 0.000 | 0.98 |
 | 33 | 33 | 1 | 11.34 | 0.000 | 1.03 |
@@ -166,7 +166,7 @@ All 40 samples started forward.
 
 ## ff_cold
 
-The 39 samples that gave figures all started forward. Sample 35 gave no figures, and signoff reports "ngspice had not finished after 30 minutes (patience = 3 triples every time-out)". The last line of its run.log is `Note: Transient op started`.
+All 40 samples started forward.
 
 | sample | seed | forward | start-up (ns) | reverse reading (V) | common mode (mV) |
 |---|---|---|---|---|---|
@@ -204,7 +204,7 @@ The 39 samples that gave figures all started forward. Sample 35 gave no figures,
 | 32 | 32 | 1 | 3.89 | 0.000 | 10.38 |
 | 33 | 33 | 1 | 4.63 | 0.000 | 10.40 |
 | 34 | 34 | 1 | 3.94 | 0.000 | 10.39 |
-| 35 | 35 | no figures |  |  |  |
+| 35 | 35 | 1 | 4.74 | 0.000 | 10.38 |
 | 36 | 36 | 1 | 4.07 | 0.000 | 10.38 |
 | 37 | 37 | 1 | 3.57 | 0.000 | 10.35 |
 | 38 | 38 | 1 | 4.18 | 0.000 | 10.36 |
