@@ -311,8 +311,8 @@ Phase noise
 
 Model, on the extracted core. Estimate of the single-sideband phase noise at 1 MHz offset at the
 nominal settings, with the fine-control term at the code and vtune where the model puts 2.5 GHz.
-Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise``), which
-``.ci/run`` made on a clean clone of this tree. The method, and what it leaves out, are in
+Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise``) in
+``.ci/run`` on a clean clone of 9f7b04c. The method, and what it leaves out, are in
 ``doc/model.md``.
 
 .. list-table::
@@ -385,7 +385,8 @@ goal; ss_hot is the worst corner at -113.7 dBc/Hz. The fine-control path sets th
 corner: the bench's 1 kohm vtune source and one eighth of a 2.2 to 2.9 kohm slice resistor reach the
 phase through a tuning slope of 390 to 630 MHz/V. The line loads, tap buffer and divider add less
 than -160 dBc/Hz. The sensitivity at the stack nodes scatters between neighbouring phases by about
-its own size, so the amplifier terms are upper estimates.
+its own size, so the amplifier terms are upper estimates, and a second clean-clone run moved them by
+up to 3 dB (white) and 6 dB (flicker) and the estimate by at most 0.13 dB.
 
 Model agreement
 ---------------
@@ -393,7 +394,8 @@ Model agreement
 Model against extracted. The model predicts the frequency from block runs of the extracted core
 (every line node held on a forward wave, each tap pin through its wire) and the lap of the loaded
 line; the same bench runs the whole circuit for the transistor frequency. Nominal settings. Run:
-``signoff run signoff/rtwo.toml`` (bench ``model``, ``python3 -m rtwo.model``).
+``signoff run signoff/rtwo.toml`` (bench ``model``, ``python3 -m rtwo.model``) in ``.ci/run`` on a
+clean clone of 9f7b04c.
 
 .. list-table::
    :header-rows: 1

@@ -80,7 +80,12 @@ the fine range. Each cell gives extracted / schematic.
 The phase noise is the noise bench's estimate from the frequency and noise model on the extracted
 core (doc/model.md), and the model's frequency comes from block runs of the extracted core; both
 are marked "model" in the datasheet. The schematic comparison run was made before these benches
-existed, so their schematic cells are "not run". The model bench's transistor frequency is read
+existed, so their schematic cells are "not run". The noise and model figures are those of `.ci/run`
+on a clean clone of 9f7b04c. A second clean-clone run (of 13cb0f7, on two cores), whose extracted
+netlist lists the same capacitors in another order, gave the same model figures to 0.0001 % and an
+estimate within 0.13 dB at every corner, while its amplifier terms moved by up to 3 dB (white) and
+6 dB (flicker), because the stack nodes' sensitivity is read near the floor of the phase fit
+(doc/model.md). The model bench's transistor frequency is read
 from a run started from a forward wave at 15 ns, within 0.05 % of the settled ring; main reads 15
 to 25 ns after a small kick, while the fine-control nodes still settle, and lies about 0.6 % above
 it at tt (doc/design_failures.md).

@@ -47,7 +47,7 @@ The wires' resistors are the kit's metal resistors and make their own noise in .
 
 ## Results
 
-The estimate and the model's frequency at every corner are in the datasheet (doc/datasheet.rst, sections Phase noise and Model agreement) and in the README's table. They come from `signoff run signoff/rtwo.toml` in `.ci/run` on a clean clone of this tree. The same run printed these figures of the method itself:
+The estimate and the model's frequency at every corner are in the datasheet (doc/datasheet.rst, sections Phase noise and Model agreement) and in the README's table. They come from `signoff run signoff/rtwo.toml` in `.ci/run` on a clean clone of 9f7b04c. The same run printed these figures of the method itself:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ At ss_hot a step still changes by a quarter of the largest step between 2.5 and 
 
 What the estimate leaves out:
 
-- The stack nodes' sensitivity scatters between neighbouring phases by about its own size (about 3e10 rad/C), because their steps are near the floor of the fit. The amplifier terms weigh this scatter as if it were sensitivity, so they are upper estimates.
+- The stack nodes' sensitivity scatters between neighbouring phases by about its own size (about 3e10 rad/C), because their steps are near the floor of the fit. The amplifier terms weigh this scatter as if it were sensitivity, so they are upper estimates. A second clean-clone run, whose extracted netlist lists the same capacitors in another order, moved the amplifier terms by up to 3 dB (white, tt) and 6 dB (flicker, ff_cold) and the estimate by at most 0.13 dB.
 - The line's tap nodes (every node that is not a position) take the sensitivity of node 0 shifted by their phase; no pulse was injected there.
 - The white terms use the densities at 2.5 GHz for every harmonic of the cycle. The wire resistors' noise at the gates is filtered by the wires above a few GHz, so these terms are slightly high.
 - The swing pumps charge into the fine-control nodes, which settle over about 15 ns. A pulse's change of amplitude therefore moves the frequency a little for longer than the quiet time after it. That part of the phase response is not in the steps.

@@ -65,6 +65,7 @@ A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for t
 | run | machine | wall time | CPU |
 |---|---|---|---|
 | `.ci/run` on a clean clone of 9f7b04c, empty HOME, with the model and noise benches | 8 cores, the start-up record (three runs at a time) beside it for its first 17 minutes | 26 min 0 s | 7915 core-s |
+| `.ci/run` on a clean clone of 13cb0f7, empty HOME, with the model and noise benches, `taskset -c 0,1` | 2 cores, other work on the six others | 66 min 34 s | 7320 core-s |
 | `.ci/run` on a clean clone, empty HOME, extracted core | 8 cores, nothing else running | 13 min 5 s | 4936 core-s |
 | `.ci/run` on a clean clone, empty HOME, extracted core, `taskset -c 0,1` | 2 cores, nothing else running on them | 36 min 44 s | 4226 core-s |
 | `signoff run signoff/rtwo.toml` alone on the extracted core | 8 cores, nothing else running | 9 min 18 s | 4020 core-s |
@@ -72,4 +73,4 @@ A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for t
 | `.ci/run` on a clean clone of the schematic before the core was drawn | 8 cores | 13 min 43 s to 21 min 35 s | 6020 to 8993 core-s |
 | the same, `taskset -c 0,1` | 2 cores | 48 min 23 s | 5694 core-s |
 
-The CPU is the user time of the whole command, pip, netlists, layout and pytest included. The two clean-clone runs of the extracted core printed the same figures to within 0.01 %. This CI took less CPU than the schematic's earlier runs, although every ring run now holds the extracted core: a start-up run took 61 core-s here against 72 to 120 core-s then, when the machine's own speed varied by 1.5 times from hour to hour. At the slower rate the present CI would take about 55 minutes on two cores, and the noise and model benches (about 2,000 core-s more) would bring it to about 80, inside the 100 minutes allowed. On two cores signoff ran two simulations at a time, and each start-up run took 49 s against 61 s on eight, so contention on the full machine costs about a fifth.
+The CPU is the user time of the whole command, pip, netlists, layout and pytest included. The two clean-clone runs of the extracted core printed the same figures to within 0.01 %. This CI took less CPU than the schematic's earlier runs, although every ring run now holds the extracted core: a start-up run took 61 core-s here against 72 to 120 core-s then, when the machine's own speed varied by 1.5 times from hour to hour. With the model and noise benches the two-core run took 66.5 minutes, inside the 100 minutes allowed; at the machine's slower rate of 1.5 times it would take about 100, so the next bench needs room made first. In that run signoff's spec check took 3,222 s and its faults 606 s. On two cores signoff ran two simulations at a time, and each start-up run took 49 s against 61 s on eight, so contention on the full machine costs about a fifth.
