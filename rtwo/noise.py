@@ -487,10 +487,15 @@ def relaxation_time(folder, settings, amplitude, level, period):
     for value in amplitudes:
         loads = model.run_loads(model.block_run(settings, folder, f"relax_a{int(round(value * 1000))}", level, value))
         attenuation.append(model.lap_propagation(loads, model.lap_frequency(loads)).real)
+    return relaxation_from_lap(period, amplitudes, attenuation)
+
+
+def relaxation_from_lap(period, amplitudes, attenuation):
+    """T / (A d(alpha)/dA) from the lap's attenuation at two amplitudes, the first the ring's own."""
     slope = abs(attenuation[1] - attenuation[0]) / (amplitudes[1] - amplitudes[0])
     if not slope > 0:
         raise NoiseError("the lap's attenuation does not change with amplitude")
-    return period / (amplitude * slope)
+    return period / (amplitudes[0] * slope)
 
 
 def whole_periods(spacing_s, period_s):
@@ -728,10 +733,20 @@ def model_frequency(folder, code, volts, amplitude, level):
 
 def trimmed_slope(folder, amplitude, level, target=line.FREQUENCY_HZ):
     """Code and vtune where the model puts the target, and the model's tuning slope there (Hz/V)."""
+    return trim(lambda code, volts: model_frequency(folder, code, volts, amplitude, level), target)
+
+
+def trim(frequency_at, target=line.FREQUENCY_HZ):
+    """Code and vtune where frequency_at(code, volts) gives the target, and the slope there (Hz/V).
+
+    The code moves from the nominal one, at most three times, until the target lies between the
+    frequencies at the ends of the fine control; vtune is then interpolated between them, and the
+    slope is read over SLOPE_STEP_V from there toward the target.
+    """
     code = ringrun.NOMINAL_CODE
     for _ in range(3):
-        low = model_frequency(folder, code, TRIM_ENDS_V[0], amplitude, level)
-        high = model_frequency(folder, code, TRIM_ENDS_V[1], amplitude, level)
+        low = frequency_at(code, TRIM_ENDS_V[0])
+        high = frequency_at(code, TRIM_ENDS_V[1])
         if low <= target <= high:
             break
         step = -1 if low > target else 1
@@ -742,9 +757,9 @@ def trimmed_slope(folder, amplitude, level, target=line.FREQUENCY_HZ):
         raise NoiseError(f"the model finds no code for {target:g} Hz in three tries")
     first = TRIM_ENDS_V[0] + (target - low) / (high - low) * (TRIM_ENDS_V[1] - TRIM_ENDS_V[0])
     first = round(first, 3)
-    f_first = model_frequency(folder, code, first, amplitude, level)
+    f_first = frequency_at(code, first)
     second = round(first + (SLOPE_STEP_V if f_first < target else -SLOPE_STEP_V), 3)
-    f_second = model_frequency(folder, code, second, amplitude, level)
+    f_second = frequency_at(code, second)
     slope = (f_second - f_first) / (second - first)
     if not slope > 0:
         raise NoiseError(f"the model's tuning slope near {first} V is not positive")

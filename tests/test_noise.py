@@ -296,3 +296,56 @@ def test_phases_with_a_gap_fail():
         noise.periodic(steps)
     spread = [noise.Step(2 * math.pi * k / 16, 1e-15, 1e-3) for k in range(16)]
     assert noise.periodic(spread)(1.0) == pytest.approx(1e12)
+
+
+# relaxation time and trim
+
+def test_relaxation_from_a_known_lap():
+    # alpha = 2 (A - 0.6) per lap: a departure d decays by exp(-2 A d) a period
+    attenuation = [2 * (0.6 - 0.6), 2 * (0.69 - 0.6)]
+    tau = noise.relaxation_from_lap(0.4e-9, (0.6, 0.69), attenuation)
+    assert tau == pytest.approx(0.4e-9 / (0.6 * 2.0))
+    # the sign of alpha does not matter, only its slope
+    assert noise.relaxation_from_lap(0.4e-9, (0.6, 0.69), [-a for a in attenuation]) == pytest.approx(tau)
+    with pytest.raises(noise.NoiseError):
+        noise.relaxation_from_lap(0.4e-9, (0.6, 0.69), [0.1, 0.1])
+
+
+def linear_ring(step=0.01, slope=400e6, centre=2.55e9):
+    """f = centre + slope (V - 0.45) + step (code - 4) centre, a ring with a straight fine control."""
+    calls = []
+
+    def frequency_at(code, volts):
+        calls.append((code, volts))
+        return centre + slope * (volts - 0.45) + step * (code - 4) * centre
+
+    return frequency_at, calls
+
+
+def test_trim_of_a_straight_ring_by_hand():
+    frequency_at, calls = linear_ring()
+    code, volts, slope = noise.trim(frequency_at)
+    assert code == 4
+    assert volts == pytest.approx(0.45 - 0.05e9 / 400e6)
+    assert slope == pytest.approx(400e6)
+    assert len(calls) == 4
+
+
+def test_trim_moves_the_code_both_ways():
+    low, _ = linear_ring(centre=2.56e9, slope=100e6)
+    code, volts, _ = noise.trim(low)
+    assert code == 2
+    assert low(code, volts) == pytest.approx(2.5e9)
+    high, _ = linear_ring(centre=2.44e9, slope=100e6)
+    code, volts, _ = noise.trim(high)
+    assert code == 5
+    assert high(code, volts) == pytest.approx(2.5e9)
+
+
+def test_trim_out_of_reach_fails():
+    far, _ = linear_ring(centre=4e9)
+    with pytest.raises(noise.NoiseError):
+        noise.trim(far)
+    falling, _ = linear_ring(slope=-400e6)
+    with pytest.raises(noise.NoiseError):
+        noise.trim(falling)
