@@ -249,3 +249,16 @@ def test_driven_nodes_are_the_drive_and_tap_nodes():
     assert len(nodes) == 48
     assert set(nodes) == {n for n in range(64) if n % 4 != 2}
     assert "drv_a0" in nodes[0] and "trg_b0" in nodes[63] and "pre_a0" in nodes[25]
+
+
+def test_core_rows_hang_every_pin_on_its_node():
+    rows = model.core_rows()
+    wires = [row for row in rows if row.startswith("xw")]
+    assert len(wires) == 32
+    assert "xwtrg_a0 l31 wtrg_a0 0 tap_wire_trigger" in wires
+    assert "xwpre_b0 l57 wpre_b0 0 tap_wire_precharge" in wires
+    core = next(row for row in rows if row.startswith("xcore ")).split()
+    assert core[-1] == "rtwo_core" and len(core) == 2 + len(line.core_ports())
+    assert core[1:3] == ["vdd", "0"]
+    assert core[1 + line.core_ports().index("drv_b3")] == "l44"
+    assert core[1 + line.core_ports().index("trg_b3")] == "wtrg_b3"

@@ -349,3 +349,16 @@ def test_trim_out_of_reach_fails():
     falling, _ = linear_ring(slope=-400e6)
     with pytest.raises(noise.NoiseError):
         noise.trim(falling)
+
+
+def test_measures_of_the_injection_run():
+    rows = noise.measure_rows([29e-9], [0, 1], {"drv_a0": ("n_up", "n_dn")})
+    assert rows[0] == ".meas tran m0_l0 find v(xdut.l0) at=2.900000e-08"
+    assert rows[-1] == ".meas tran m0_drv_a0_n find v(xdut.xring.xcore.n_dn) at=2.900000e-08"
+    names = [row.split()[2] for row in rows]
+    log = "\n".join(f"{name} = {0.1 * k:.6e}" for k, name in enumerate(names))
+    assert noise.read_measures(log, names)["m0_l1"] == pytest.approx(0.1)
+    with pytest.raises(noise.NoiseError):
+        noise.read_measures(log.replace("m0_l1 =", "m0_lx ="), names)
+    with pytest.raises(noise.NoiseError):
+        noise.read_measures(log.replace("1.000000e-01", "failed"), names)
