@@ -40,7 +40,7 @@ ikick60 0 xdut.l60 pulse(0 {0.3m*kick60} 0.2n 20p 20p 50p 1)
 
 .control
 * a failed operating point falls back to a transient one, 10 us by default, which an oscillating
-* ring turns into a run of half an hour; 2 ns of it is enough to settle the supplies
+* ring turns into a run of half an hour, so the fallback is cut to 2 ns
 optran 1 1 1 10p 2n 0
 save v(xdut.l0) v(xdut.l32) v(xdut.l4) v(xdut.l36) v(xdut.l8) v(xdut.l40) v(xdut.l12) v(xdut.l44) v(xdut.l16) v(xdut.l48) v(xdut.l20) v(xdut.l52) v(xdut.l24) v(xdut.l56) v(xdut.l28) v(xdut.l60)
 tran 1p 40n 0 3p

@@ -234,12 +234,11 @@ def initial_conditions(op, nodes):
 
 
 def wave_run(settings, folder, name, amplitude, direction, stop_ns, step_ps=1, ceiling_ps=3, extra=(), probes=None,
-             start=None, keep=()):
+             keep=()):
     """Run the ring from an imposed wave and return the table of the sixteen position nodes.
 
     extra holds more deck rows (sources on inner nodes), probes more columns of the table, as name
-    and ngspice expression, start the initial voltages of inner nodes that should not start at
-    the operating point, and keep vectors that the deck's own .meas rows read.
+    and ngspice expression, and keep vectors that the deck's own .meas rows read.
     """
     probes = dict(probes or {})
     op = operating_point(settings, folder, f"{name}_op")
@@ -247,7 +246,7 @@ def wave_run(settings, folder, name, amplitude, direction, stop_ns, step_ps=1, c
     wire_nodes, wire_currents = ladder_state(op, nodes, amplitude, direction, cap_scale())
 
     # the last .ic of a node wins, so the wave overrides the operating point on the line
-    conditions = initial_conditions(op, {**nodes, **wire_nodes, **dict(start or {})})
+    conditions = initial_conditions(op, {**nodes, **wire_nodes})
     alters = [f"alter @l.xdut.xring.xline.ll{n}[ic]={value:.9g}" for n, value in currents.items()]
     alters += [f"alter @{name}[ic]={value:.9g}" for name, value in wire_currents.items()]
     saves = " ".join([f"v(xdut.l{n})" for n in POSITION_NODES] + list(probes.values()) + list(keep))

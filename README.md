@@ -63,7 +63,7 @@ the fine range. Each cell gives extracted / schematic.
 | fine range (% of 2.5 GHz) | 10.49 / 11.65 | 12.09 / 13.76 | 9.48 / not read | 10.33 / 11.37 |  | tune |
 | coarse step (%) | 0.92 / 1.33 | 1.00 / 1.44 | 0.92 / not read | 1.43 / 1.31 |  | tune |
 | vtune where 2.5 GHz falls (V) | 0.44 / 0.32 | 0.41 / 0.33 | 0.38 / not read | 0.51 / 0.37 |  | tune |
-| tuning slope there, and the largest (MHz/V) | 471, 560 / 641, 641 | 538, 718 / 822, 822 | 688, 688 / not read | 432, 481 / 538, 538 |  | tune |
+| tuning slope there, and the largest (MHz/V) | 471, 560 / 641, 641 | 538, 718 / 822, 822 | 689, 689 / not read | 432, 481 / 538, 538 |  | tune |
 | start-ups forward, nominal (of 8 seeds) | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 | startup |
 | start-up time, nominal (ns) | 5.3 to 7.2 / 4.7 to 6.3 | 13.0 to 18.6 / 11.2 to 16.4 | 8.8 to 12.4 / 7.4 to 10.6 | 3.6 to 4.9 / 3.3 to 4.2 |  | startup |
 | start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 / 2 | 4 / 2 | 4 / 2 | 4 / 4 | 4 | startup |

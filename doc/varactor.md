@@ -80,6 +80,6 @@ The bench holds each bus through 1 kohm, so the second harmonic of one slice rip
 
 The capacitance depends on the swing. At tt, the first cut's 40-finger fine varactor at vtune 0.9 V read 116, 122, 126 and 131 fF at line amplitudes of 0.5, 0.7, 0.8 and 0.9 V (not rerun on the 65-finger device). At 0.5 V amplitude it is almost off above 0.9 V (C(0.9) - C(1.6) is 3 fF), so nearly all of the fine range is below 0.9 V.
 
-The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, the first cut's 40-finger device at tt read 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V, so the steep part of the curve lies where the ring runs. The tune bench reads 432 to 688 MHz/V where 2.5 GHz falls on the extracted core, against the plan's 300 MHz/V, which is listed in signoff/pending. An lvt device moves the curve up by only about 0.1 V.
+The slope is low at 0.9 V only because 0.9 V lies on the flat end of the curve. With the bench's vtune points moved, the first cut's 40-finger device at tt read 265, 241, 163 and 74 fF/V at vtune 0.3, 0.5, 0.7 and 0.9 V, so the steep part of the curve lies where the ring runs. The tune bench reads 432 to 689 MHz/V where 2.5 GHz falls on the extracted core, against the plan's 300 MHz/V, which is listed in signoff/pending. An lvt device moves the curve up by only about 0.1 V.
 
 The coarse unit has a ratio of 2.8 between its levels rather than 5 (17.6 and 49.4 fF for the 6-finger unit), because the overlap and depletion capacitance stay on with the bus at vdd. The bank at code 4 is therefore 219 fF, and the segment length of the line is chosen with it in place (`doc/ring.md`).
