@@ -29,11 +29,13 @@ xcell vdd 0 out_a out_b trg_a trg_b pre_a pre_b phased_cell
 
 .control
 * tank loss at one position and conductor without the wires: line at Q of 10 and varactors 0.2 mS
-* the line's share follows the position's capacitance: 1392 fF nominal, 1622 fF at code 0 with 0.2 V,
-* 1087 fF at code 7 with 1.6 V (rtwo/ringrun.py estimates)
-let loss_tank = 2.187e-3 + 0.2e-3
-let loss_tank_code7 = 1.708e-3 + 0.2e-3
-let loss_tank_code0 = 2.548e-3 + 0.2e-3
+* the line's share follows the position's capacitance: 1360 fF nominal (code 4, 0.8 V), 1629 fF at
+* code 0 with 0.2 V, 1116 fF at code 7 with 1.6 V (rtwo/ringrun.py estimates)
+* The varactors' share is the budgeted 0.2 mS, not varactor_q's 0.053 mS at most, because the kit's
+* MOSFETs hold no channel resistance and the simulated loss is a lower bound.
+let loss_tank = 2.136e-3 + 0.2e-3
+let loss_tank_code7 = 1.753e-3 + 0.2e-3
+let loss_tank_code0 = 2.558e-3 + 0.2e-3
 let worst_forward = 1e9
 let worst_reverse = -1e9
 let worst_reverse_code7 = -1e9

@@ -1,16 +1,17 @@
 main: whole rtwo at the nominal settings from a small fixed kick
-.param tune_volts=0.45 bit0=0 bit1=0 bit2=1
+.param tune_volts=0.8 bit0=0 bit1=0 bit2=1
 .include fixture.sp
 
 * kick: one 50 ps current pulse into line node 0, which favours neither direction
 ikick 0 xdut.l0 pulse(0 2m 0.2n 20p 20p 50p 1)
 
 .control
-save v(xdut.l0) v(xdut.l32) v(xdut.l4) v(xdut.l36) v(xdut.l8) v(xdut.l40) v(xdut.l12) v(xdut.l44) v(xdut.l16) v(xdut.l48) v(xdut.l20) v(xdut.l52) v(xdut.l24) v(xdut.l56) v(xdut.l28) v(xdut.l60) v(clk_div4) v(clk_p) i(vsupply)
+save v(xdut.l0) v(xdut.l32) v(xdut.l4) v(xdut.l36) v(xdut.l8) v(xdut.l40) v(xdut.l12) v(xdut.l44) v(xdut.l16) v(xdut.l48) v(xdut.l20) v(xdut.l52) v(xdut.l24) v(xdut.l56) v(xdut.l28) v(xdut.l60) v(clk_div4) v(clk_p) i(vsupply) v(vdd)
 tran 1p 25n 0 3p
 meas tran idd_avg avg i(vsupply) from=15n to=25n
 let idd_ma = -idd_avg*1000
 echo "idd_ma = $&idd_ma"
+meas tran vdd_pin_v avg v(vdd) from=15n to=25n
 let l0 = v(xdut.l0)
 let l32 = v(xdut.l32)
 let l4 = v(xdut.l4)

@@ -33,7 +33,9 @@ Ports
      - coarse code, a higher code gives a higher frequency. The pins drive gates only.
    * - vtune
      - input, analog
-     - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency.
+     - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency. The ring tunes
+       between 0.2 and 0.6 V at tt, ss_hot and ss_cold and between 0.2 and 0.9 V at ff_cold
+       (Frequency tuning). Above 0.9 V the frequency barely moves.
    * - clk_p, clk_n
      - output
      - 2.5 GHz CMOS clock, each pin loaded with 50 fF
@@ -49,7 +51,9 @@ Operating conditions
 
 Every figure below was taken with vdd fed through 1 ohm to the IP's own 20 pF of decoupling, vtune
 driven through 1 kohm, the coarse pins driven through 1 kohm with 20 ps edges, and the outputs
-loaded as in the port table. The nominal settings are code 4 and vtune 0.45 V.
+loaded as in the port table. The nominal settings are code 4 and vtune 0.45 V. The vdd of a
+corner is the supply ahead of the 1 ohm, so the IP's pins see it less the drop of the supply
+current (Supply current): 1.787, 1.701, 1.700 and 1.874 V at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +106,12 @@ Each figure is marked with the netlist that it comes from.
    * - model
      - The Python model of frequency and phase noise.
 
-The tables behind the tuning and current figures are in ``doc/datasheet/``. ``make datasheet-runs`` writes them with
+The tables behind the tuning, current and noise figures are in ``doc/datasheet/``. ``make datasheet-runs`` writes them with
 ``python3 -m rtwo.datasheet runs``, which runs ``signoff sim`` on
 ``signoff/datasheet/rtwo_datasheet.toml`` (main and reversal as in ``signoff/rtwo.toml`` but
 without rows, and a tuning bench) and on ``signoff/rtwo.toml`` for the start-up, because device
-mismatch is drawn only for a row with samples. The runs keep no waveform
+mismatch is drawn only for a row with samples, and for the noise estimate at every corner
+(``noise.csv``), from which with ``current.csv`` it computes the figure of merit (``merit.csv``). The runs keep no waveform
 file in the repository. Each waveform is stored as an envelope of at most 300 points, the wave's
 direction period by period, and short stretches resampled at 150 points, in ``build/ds_runs/``,
 and only its plot is kept. ``make datasheet-plots`` draws the figures from those tables and
@@ -119,7 +124,8 @@ The phase noise and the model's frequency are model figures on the extracted cor
 figure is extracted. The four parts of ``make
 datasheet-runs`` that wrote these tables took 31 minutes and 3,480 core-seconds with two runs at a
 time, on a machine shared with other work, and 3,090 of the core-seconds went to the tuning sweep.
-The target is not part of CI.
+The noise part, added since, runs the noise bench once at each corner, about 2,600 core-seconds
+more (``doc/runtime.md`` and the tt run of the Phase noise section). The target is not part of CI.
 
 Frequency tuning
 ----------------
@@ -170,10 +176,49 @@ cross and left out of its curve.
 
 A code covers the band when its frequency at 0.2 V is at most 2.425 GHz and at 1.6 V at least
 2.575 GHz. Every corner has such a code, and the trimmed code that the tune bench chooses is one of
-them. The fine varactor does its tuning between 0.2 and 0.9 V (``doc/varactor.md``). Above 0.9 V
-the frequency rises by less than 11 MHz, and between 0.2 and 0.4 V the slope at code 4 is 480 to
-720 MHz/V. At 0.6 V the coarse steps alternate between about 0.9 and 1.6 %, because bit 1 weighs
+them. At 0.6 V the coarse steps alternate between about 0.9 and 1.6 %, because bit 1 weighs
 less than twice bit 0.
+
+.. figure:: datasheet/slope.png
+   :width: 100%
+
+   Extracted. Tuning slope between adjacent points of the sweep at every coarse code and corner,
+   drawn at the middle of each interval, with the vtune range that tunes at every code shaded.
+   Run and table as for the tuning figure.
+
+The slope of an interval is the change of the settled frequency over the change of vtune between
+two adjacent points of the sweep, so it reads the grid that ``tuning.csv`` holds. At a corner and
+code, the range that tunes is the run of intervals around the steepest one in which each slope is
+at least a third of the steepest. The fine varactor does its tuning at the bottom of the control
+range (``doc/varactor.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Steepest slope, any code (MHz/V)
+     - Slope at code 4, 0.2 to 0.4 V / 0.9 to 1.2 V (MHz/V)
+     - Range that tunes at every code (V)
+   * - tt
+     - 609
+     - 560 / 16
+     - 0.2 to 0.6
+   * - ss_hot
+     - 765
+     - 718 / 14
+     - 0.2 to 0.6
+   * - ss_cold
+     - 727
+     - 669 / 4
+     - 0.2 to 0.6
+   * - ff_cold
+     - 508
+     - 481 / 31
+     - 0.2 to 0.9
+
+Above 0.9 V the slope is at most 34 MHz/V at every corner and code, so a control loop that drives
+vtune there sees its gain fall by more than ten times.
 
 Start-up
 --------
@@ -223,36 +268,45 @@ Supply current
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 17 17 17 17
 
    * - Corner
      - Supply current (mA)
+     - vdd at the IP's pins (V)
      - Frequency (GHz)
      - Differential swing, position 0 (V)
      - Forward wave
    * - tt
      - 13.14
+     - 1.787
      - 2.520
      - 1.146
      - yes
    * - ss_hot
      - 9.10
+     - 1.701
      - 2.550
      - 0.802
      - yes
    * - ss_cold
      - 9.85
+     - 1.700
      - 2.608
      - 1.010
      - yes
    * - ff_cold
      - 16.15
+     - 1.874
      - 2.475
      - 1.365
      - yes
 
 The specification sets at most 14 mA at typical, which tt meets. It sets no limit at the other
-corners, and ff_cold draws 16.15 mA.
+corners, and ff_cold draws 16.15 mA. The pin voltage is the mean of v(vdd) at the IP's pins over
+the same window (``vdd_pin_v`` of main), 9 to 16 mV below the corner's supply. Its column was
+added by a run of the main part alone (``signoff sim signoff/datasheet/rtwo_datasheet.toml main
+--corner tt,ss_hot,ss_cold,ff_cold -j 1``), which printed the other figures of the table
+unchanged.
 
 Start-up record
 ---------------
@@ -380,13 +434,89 @@ Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise
      - 0.266
      - 0.516
 
+In this run the fine-control term went through the model's 50 mV chord at its trim. The noise bench
+now reads that slope from two whole-ring runs at the same code, 50 mV below and above the same
+vtune, and also prints the estimate with vtune held by a noiseless source, which leaves only the
+slice resistors in the fine-control term (``doc/model.md``). At tt it printed the following. Run:
+``signoff sim signoff/rtwo.toml noise --corner tt`` on the extracted core of this tree, with the
+two slope runs started with the fine-control nodes at vtune.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Figure at tt
+     - Value
+   * - tuning slope at the trim (code 4, 0.419 V), transistors / model's chord (MHz/V)
+     - 541 / 433
+   * - fine control, 1 kohm source and slice resistors (dBc/Hz)
+     - -115.0
+   * - fine control, slice resistors only (dBc/Hz)
+     - -121.2
+   * - estimate, all terms, vtune through 1 kohm (dBc/Hz)
+     - -114.8
+   * - estimate, all terms, vtune from a noiseless source (dBc/Hz)
+     - -120.4
+
+The transistors' slope is 25 % above the model's chord, so the fine-control term reads 1.9 dB
+higher (20 log10 of 541 / 433). The bench with the model's chord, run the same way on this tree,
+printed -116.9 dBc/Hz for that term, an estimate of -116.6 dBc/Hz, and every other term the same
+as the run above to 0.01 dB.
+
 The specification asks for at most -108 dBc/Hz at the worst corner and sets -112 dBc/Hz at tt as a
-goal; ss_hot is the worst corner at -113.7 dBc/Hz. The fine-control path sets the estimate at every
-corner: the bench's 1 kohm vtune source and one eighth of a 2.2 to 2.9 kohm slice resistor reach the
-phase through a tuning slope of 390 to 630 MHz/V. The line loads, tap buffer and divider add less
+goal; ss_hot is the worst corner at -113.7 dBc/Hz. ``signoff/rtwo.toml`` holds two goals of the
+project beyond the specification, at every corner: the fine-control term at most -122 dBc/Hz
+(``fine_control_noise``) and the estimate at most -120 dBc/Hz (``phase_noise_goal``), both with
+vtune through 1 kohm. At tt the run above misses them, at -115.0 and -114.8 dBc/Hz. The
+fine-control path sets the estimate at every corner: the bench's 1 kohm vtune source and one eighth
+of a 2.2 to 2.9 kohm slice resistor reach the phase through the model's tuning slope of 390 to
+630 MHz/V in the clean-clone run. The line loads, tap buffer and divider add less
 than -160 dBc/Hz. The sensitivity at the stack nodes scatters between neighbouring phases by about
 its own size, so the amplifier terms are upper estimates, and a second clean-clone run moved them by
 up to 3 dB (white) and 6 dB (flicker) and the estimate by at most 0.13 dB.
+
+Figure of merit
+---------------
+
+Model and extracted. FoM = L - 20 log10(f / df) + 10 log10(P / 1 mW) at df = 1 MHz, with L the
+estimate above, f the ring's frequency in main at the nominal settings and P main's supply current
+times the corner's supply voltage ahead of the bench's 1 ohm (Supply current). Counting the pin
+voltage instead would lower P by at most 1 % (0.04 dB). ``python3 -m rtwo.datasheet`` computes it
+(``merit.csv``) from ``noise.csv`` and ``current.csv``; the figures below were computed by its
+``figure_of_merit`` from the estimate of the clean-clone run of 9f7b04c and ``current.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - L at 1 MHz (dBc/Hz), vtune through 1 kohm
+     - -116.7
+     - -113.7
+     - -113.8
+     - -118.1
+   * - supply voltage (V)
+     - 1.80
+     - 1.71
+     - 1.71
+     - 1.89
+   * - power (mW)
+     - 23.65
+     - 15.56
+     - 16.85
+     - 30.52
+   * - FoM (dB)
+     - -171.0
+     - -169.9
+     - -169.9
+     - -171.1
+
+With the transistors' tuning slope, the tt run of the Phase noise section gives a FoM of -169.0 dB
+with vtune through 1 kohm and -174.7 dB with vtune held by a noiseless source, the IP's own.
 
 Model agreement
 ---------------

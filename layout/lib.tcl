@@ -87,19 +87,27 @@ proc lay::mos {name type x y w l nf} {
     lay::box $x $y $x $y
     magic::gencell sky130::$type $name w $w l $l nf $nf viagb 100
 
+    # the thick-oxide generator puts its stripes 0.1 um further right and 0.18 um higher, with
+    # the same pitch, as measured on nfet_03v3_nvt
+    set thick [string match *_03v3_* $type]
+    set shift [expr {$thick ? 0.1 : 0.0}]
+    set lift [expr {$thick ? 0.18 : 0.0}]
+    set x0 $x
+    set x [expr {$x + $shift}]
+
     set pitch [expr {max($l + 0.29, 0.48)}]
-    set base [expr {$pmos ? 0.83 : 0.785}]
+    set base [expr {($pmos ? 0.83 : 0.785) + $lift}]
     set top_gap [expr {$pmos ? 0.205 : 0.16}]
     set stripe_bottom [expr {$y + $base}]
     set stripe_top [expr {$y + $base + $w}]
-    set ring_right [expr {$x + 0.455 + $nf * $pitch + 0.23 + 0.54}]
+    set ring_right [expr {$x + 0.455 + $nf * $pitch + 0.23 + 0.54 + $shift}]
 
     # gate pads: at the bottom of every gate, or alternately bottom and top at the shortest length
     set alternate [expr {$l < 0.2 && $nf > 1}]
     set first_gate [expr {$x + 0.685 + ($pitch - 0.23) / 2.0}]
     set last_gate [expr {$first_gate + ($nf - 1) * $pitch}]
-    set bottom_y1 [expr {$y + 0.395}]
-    set bottom_y2 [expr {$y + 0.625}]
+    set bottom_y1 [expr {$y + 0.395 + $lift}]
+    set bottom_y2 [expr {$y + 0.625 + $lift}]
     set top_y1 [expr {$stripe_top + $top_gap}]
     set top_y2 [expr {$top_y1 + 0.23}]
     lay::rect m1 [expr {$first_gate - 0.2}] $bottom_y1 [expr {$last_gate + 0.2}] $bottom_y2
@@ -140,10 +148,10 @@ proc lay::mos {name type x y w l nf} {
         lay::rect m1 [expr {$cx - 0.13}] [expr {$vy - 0.19}] [expr {$cx + 0.13}] [expr {$vy + 0.19}]
     }
 
-    set body [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$ring_right}] [expr {$y + 0.085}]]
+    set body [list [expr {$x0 - 0.085}] [expr {$y - 0.085}] [expr {$ring_right}] [expr {$y + 0.085}]]
     return [dict create g $gate s [list $left $source_y1 $right $source_y2] \
         d [list $left $drain_y1 $right $drain_y2] b $body \
-        bbox [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$ring_right + 0.6}] [expr {$top_y2 + 0.5}]]]
+        bbox [list [expr {$x0 - 0.3}] [expr {$y - 0.3}] [expr {$ring_right + 0.6}] [expr {$top_y2 + 0.5}]]]
 }
 
 # A poly resistor from the kit's generator, without a guard ring. Returns its end pads (a at

@@ -4,10 +4,12 @@ import csv
 import io
 import json
 import math
+import os
 import re
 import resource
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,10 +26,10 @@ GENERATOR = "python3 -m rtwo.datasheet runs (make datasheet-runs)"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CODES = tuple(range(8))
-SWEEP_V = (0.2, 0.4, 0.6, 0.9, 1.2, 1.6)
+SWEEP_V = tuple(round(0.2 + 0.1 * k, 1) for k in range(15))
 BAND_GHZ = tune.BAND_GHZ
 SUPPLY_LIMIT_MA = 14
-JOBS = 2
+JOBS = os.cpu_count() or 2
 
 # d_0 and d_4 are a quarter period apart on a forward wave
 POSITIONS = (0, 4)
@@ -39,9 +41,20 @@ DETAIL_POINTS = 150
 MIN_EXTRACTED_CAPACITORS = 400
 
 TUNING_COLUMNS = ["corner", "code", "vtune_v", "f_ghz", "settled", "amplitude_v", "netlist"]
-CURRENT_COLUMNS = ["corner", "idd_ma", "f_ghz", "forward", "amp_pos0_v", "netlist"]
-CURRENT_FIGURES = {"idd_ma": "idd_ma", "f_ghz": "f_ghz", "forward": "forward", "amp_pos0_v": "amp_pos0"}
+CURRENT_COLUMNS = ["corner", "idd_ma", "f_ghz", "forward", "amp_pos0_v", "vdd_pin_v", "netlist"]
+CURRENT_FIGURES = {"idd_ma": "idd_ma", "f_ghz": "f_ghz", "forward": "forward", "amp_pos0_v": "amp_pos0",
+                   "vdd_pin_v": "vdd_pin_v"}
+NOISE_COLUMNS = ["corner", "pn_1mhz_dbc", "pn_quiet_1mhz_dbc", "pn_fine_control_dbc", "slope_trim_mhz_per_v",
+                 "trim_code", "trim_vtune_v"]
+MERIT_COLUMNS = ["corner", "pn_1mhz_dbc", "pn_quiet_1mhz_dbc", "f_ghz", "idd_ma", "vdd_v", "power_mw", "fom_db",
+                 "fom_quiet_db"]
 NETLISTS = ("extracted", "schematic")
+
+# figure of merit at the noise bench's offset
+OFFSET_HZ = 1e6
+
+# a vtune interval tunes when its slope is at least a third of the steepest at its corner and code
+TUNING_FRACTION = 1 / 3
 
 
 class DatasheetError(Exception):
@@ -59,6 +72,7 @@ PARTS = {
     "main": _sim([CONFIG, "main", "--corner", ",".join(CORNERS)]),
     "startup": _sim([LOCKED, "startup", "--corner", "tt", "--samples", "2", "--at", "setting=0"]),
     "reversal": _sim([CONFIG, "reversal", "--corner", "tt"]),
+    "noise": _sim([LOCKED, "noise", "--corner", ",".join(CORNERS)]),
 }
 
 
@@ -183,8 +197,14 @@ def tuning_rows(points):
              int(p.settled), f"{p.amplitude_v:.4f}", p.netlist] for p in points]
 
 
-def complete_grid(points, corners=CORNERS, codes=CODES, volts=SWEEP_V):
-    """The points ordered by corner, code and vtune; every one must be there exactly once."""
+def complete_grid(points, corners=CORNERS, codes=CODES, volts=None):
+    """The points ordered by corner, code and vtune; every one must be there exactly once.
+
+    Without volts, the grid is every vtune that the points hold, and every corner and code must
+    hold all of it.
+    """
+    if volts is None:
+        volts = sorted({round(point.vtune_v, 3) for point in points})
     found = {}
     for point in points:
         key = (point.corner, point.code, round(point.vtune_v, 3))
@@ -208,6 +228,43 @@ def tuning_curve(points, corner, code):
     return [v for v, _ in curve], [f for _, f in curve]
 
 
+def tuning_slopes(volts, ghz):
+    """Middle (V) and slope (MHz/V) of every interval between adjacent points of a curve."""
+    if len(volts) != len(ghz) or len(volts) < 2:
+        raise DatasheetError(f"a slope needs two points or more, not {len(volts)}")
+    middles, slopes = [], []
+    for v0, f0, v1, f1 in zip(volts, ghz, volts[1:], ghz[1:]):
+        if not v1 > v0:
+            raise DatasheetError(f"vtune does not rise from {v0} V to {v1} V")
+        middles.append((v0 + v1) / 2)
+        slopes.append(1000 * (f1 - f0) / (v1 - v0))
+    return middles, slopes
+
+
+def tuning_range(volts, ghz, fraction=TUNING_FRACTION):
+    """vtune span (V) that tunes: the run of intervals around the steepest whose slope is at least
+    fraction of the steepest one.
+    """
+    _, slopes = tuning_slopes(volts, ghz)
+    steepest = max(range(len(slopes)), key=lambda k: slopes[k])
+    if not slopes[steepest] > 0:
+        raise DatasheetError("the curve does not rise")
+    floor = fraction * slopes[steepest]
+    first = last = steepest
+    while first > 0 and slopes[first - 1] >= floor:
+        first -= 1
+    while last < len(slopes) - 1 and slopes[last + 1] >= floor:
+        last += 1
+    return volts[first], volts[last + 1]
+
+
+def common_range(points, corner, codes=CODES):
+    """vtune span that tunes at every code of a corner; None when the codes' spans do not overlap."""
+    spans = [tuning_range(*tuning_curve(points, corner, code)) for code in codes]
+    low, high = max(low for low, _ in spans), min(high for _, high in spans)
+    return (low, high) if high > low else None
+
+
 def read_current(path):
     table = {}
     for where, row in _csv_rows(path, CURRENT_COLUMNS):
@@ -216,8 +273,61 @@ def read_current(path):
         figures = {name: _number(row[name], name, where) for name in CURRENT_FIGURES}
         if figures["idd_ma"] <= 0:
             raise DatasheetError(f"{where}: idd_ma must be positive")
+        if figures["vdd_pin_v"] <= 0:
+            raise DatasheetError(f"{where}: vdd_pin_v must be positive")
         table[row["corner"]] = {**figures, "netlist": _netlist(row["netlist"], where)}
     return table
+
+
+def read_noise(path):
+    table = {}
+    for where, row in _csv_rows(path, NOISE_COLUMNS):
+        if row["corner"] in table:
+            raise DatasheetError(f"{where}: corner {row['corner']} appears twice")
+        figures = {name: _number(row[name], name, where) for name in NOISE_COLUMNS[1:]}
+        for name in ("pn_1mhz_dbc", "pn_quiet_1mhz_dbc", "pn_fine_control_dbc"):
+            if figures[name] >= 0:
+                raise DatasheetError(f"{where}: {name} must be negative")
+        if figures["slope_trim_mhz_per_v"] <= 0:
+            raise DatasheetError(f"{where}: slope_trim_mhz_per_v must be positive")
+        figures["trim_code"] = _code(row["trim_code"], where)
+        table[row["corner"]] = figures
+    return table
+
+
+# figure of merit
+
+def figure_of_merit(l_dbc, f_hz, power_w, offset_hz=OFFSET_HZ):
+    """FoM = L - 20 log10(f / df) + 10 log10(P / 1 mW), in dB."""
+    for value, what in ((f_hz, "frequency"), (power_w, "power"), (offset_hz, "offset")):
+        if not value > 0:
+            raise DatasheetError(f"the {what} must be positive, not {value}")
+    return l_dbc - 20 * math.log10(f_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)
+
+
+def corner_supply(config=CONFIG):
+    """vdd of every corner of a configuration, as its supply source sets it (V)."""
+    with open(ROOT / config, "rb") as stream:
+        corners = tomllib.load(stream).get("corner", [])
+    return {corner["name"]: float(corner["vdd"]) for corner in corners}
+
+
+def merit_rows(noise, current, supply, corners=CORNERS):
+    """Figure of merit at every corner from the noise estimate, main's ring frequency and supply
+    current, and the corner's supply voltage ahead of the bench's 1 ohm.
+    """
+    rows = []
+    for corner in corners:
+        for table, what in ((noise, "noise"), (current, "supply current"), (supply, "supply voltage")):
+            if corner not in table:
+                raise DatasheetError(f"the {what} table has no {corner}")
+        f_hz = 1e9 * current[corner]["f_ghz"]
+        power_w = 1e-3 * current[corner]["idd_ma"] * supply[corner]
+        loud, quiet = noise[corner]["pn_1mhz_dbc"], noise[corner]["pn_quiet_1mhz_dbc"]
+        rows.append([corner, f"{loud:.2f}", f"{quiet:.2f}", f"{current[corner]['f_ghz']:.4f}",
+                     f"{current[corner]['idd_ma']:.3f}", f"{supply[corner]:.2f}", f"{1e3 * power_w:.2f}",
+                     f"{figure_of_merit(loud, f_hz, power_w):.1f}", f"{figure_of_merit(quiet, f_hz, power_w):.1f}"])
+    return rows
 
 
 # waveforms
@@ -436,7 +546,7 @@ def collect_tuning(build):
     files = sorted((build / "tuning" / "spec" / "tuning").glob("*/tuning.csv"))
     if not files:
         raise DatasheetError(f"no tuning.csv under {build / 'tuning'}")
-    points = complete_grid([point for path in files for point in read_tuning(path)])
+    points = complete_grid([point for path in files for point in read_tuning(path)], volts=SWEEP_V)
     return points
 
 
@@ -460,6 +570,24 @@ def collect_current(build):
     return rows
 
 
+def collect_noise(build):
+    log = _succeeded(build, "noise")
+    rows = []
+    for corner in CORNERS:
+        summary = crossings.summary_line(log, "noise", corner)
+        if summary is None:
+            raise DatasheetError(f"noise: no figures printed at {corner}")
+        try:
+            printed, _ = crossings.read_figures(summary, f"noise at {corner}")
+        except crossings.RecordError as error:
+            raise DatasheetError(str(error)) from None
+        missing = [name for name in NOISE_COLUMNS[1:] if name not in printed]
+        if missing:
+            raise DatasheetError(f"noise at {corner}: {', '.join(missing)} not printed")
+        rows.append([corner, *(f"{_number(printed[name], name, f'noise at {corner}'):g}" for name in NOISE_COLUMNS[1:])])
+    return rows
+
+
 def collect_waveform(build, part):
     _succeeded(build, part)
     if part == "startup":
@@ -468,14 +596,14 @@ def collect_waveform(build, part):
         figures = dict(post.startup_figures(table))
         end = waves.column(table, "time")[-1]
         windows = [(end - DETAIL_NS * 1e-9, end)]
-        run = "tt, nominal settings (code 4, vtune 0.45 V), mismatch sample 1"
+        run = f"tt, nominal settings (code {ringrun.NOMINAL_CODE}, vtune {ringrun.NOMINAL_VOLTS:g} V), mismatch sample 1"
     else:
         folder = _folders(build, part, "reversal", "tt*")
         table = waves.load_table(folder / "reversal.txt")
         figures = dict(post.reversal_figures(table, 2 * reversal.AMPLITUDE))
         time_axis = waves.column(table, "time")
         windows = [(time_axis[0], time_axis[0] + DETAIL_NS * 1e-9), (time_axis[-1] - DETAIL_NS * 1e-9, time_axis[-1])]
-        run = "tt, nominal settings (code 4, vtune 0.45 V), reverse wave imposed"
+        run = f"tt, nominal settings (code {ringrun.NOMINAL_CODE}, vtune {ringrun.NOMINAL_VOLTS:g} V), reverse wave imposed"
     source = {"run": run, "command": command_text(part), "netlist": run_netlist(folder)}
     return waveform_record(table, windows, {name: float(value) for name, value in figures.items()}, source)
 
@@ -485,6 +613,7 @@ def collect(build=BUILD, output=OUTPUT):
     build, output = ROOT / build, ROOT / output
     points = collect_tuning(build)
     current = collect_current(build)
+    noise = collect_noise(build)
     records = {part: collect_waveform(build, part) for part in ("startup", "reversal")}
 
     output.mkdir(parents=True, exist_ok=True)
@@ -493,11 +622,19 @@ def collect(build=BUILD, output=OUTPUT):
               "settled frequency of the last 1 ns of a 10 ns run started from a forward wave (rtwo.tune)")
     write_csv(output / "current.csv", CURRENT_COLUMNS, current,
               f"written by {GENERATOR} from\n{command_text('main')}\n"
-              "supply current averaged over 15 to 25 ns at the nominal settings (code 4, vtune 0.45 V)")
+              "supply current and the mean of vdd at the IP's pins over 15 to 25 ns at the nominal settings")
+    write_csv(output / "noise.csv", NOISE_COLUMNS, noise,
+              f"written by {GENERATOR} from\n{command_text('noise')}\n"
+              "phase-noise estimate at 1 MHz from the frequency and noise model (rtwo.noise)")
+    merit = merit_rows(read_noise(output / "noise.csv"), read_current(output / "current.csv"), corner_supply())
+    write_csv(output / "merit.csv", MERIT_COLUMNS, merit,
+              f"written by {GENERATOR} from noise.csv and current.csv\n"
+              "FoM = L - 20 log10(f / 1 MHz) + 10 log10(idd vdd / 1 mW), vdd the corner's supply ahead of the bench's 1 ohm")
     # the waveform records stay in the build folder: the repository keeps their plots only
     for part, record in records.items():
         (build / f"{part}.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"{output}: tuning.csv ({len(points)} points), current.csv; {build}: startup.json, reversal.json")
+    print(f"{output}: tuning.csv ({len(points)} points), current.csv, noise.csv, merit.csv; "
+          f"{build}: startup.json, reversal.json")
 
 
 def runs(build=BUILD, output=OUTPUT, parts=tuple(PARTS)):
@@ -556,6 +693,39 @@ def plot_tuning(points, path):
     figure.suptitle(f"Frequency against vtune at every coarse code ({', '.join(netlists)} core)", fontsize=10)
     _figure_note(figure, "tuning.csv", command_text("tuning"))
     figure.tight_layout(rect=(0, 0.04, 0.86, 1))
+    _save(figure, path)
+
+
+def plot_slope(points, path):
+    import matplotlib.pyplot as plt
+
+    netlists = sorted({p.netlist for p in points})
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5.6), sharex=True, sharey=True)
+    colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, len(CODES)))
+    for axis, corner in zip(axes.flat, CORNERS):
+        for code, colour in zip(CODES, colours):
+            volts, ghz = tuning_curve(points, corner, code)
+            if len(volts) < 2:
+                continue
+            middles, slopes = tuning_slopes(volts, ghz)
+            axis.plot(middles, slopes, "o-", color=colour, markersize=2.5, linewidth=1, label=f"code {code}")
+        span = common_range(points, corner)
+        if span is not None:
+            axis.axvspan(*span, color="0.9", zorder=0, label="tunes at every code")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    for axis in axes[1]:
+        axis.set_xlabel("vtune, middle of the interval (V)", fontsize=8)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("tuning slope (MHz/V)", fontsize=8)
+    entries = {}
+    for axis in axes.flat:
+        entries.update(zip(*reversed(axis.get_legend_handles_labels())))
+    figure.legend(list(entries.values()), list(entries), fontsize=7, loc="center right")
+    figure.suptitle(f"Tuning slope between adjacent points of the sweep ({', '.join(netlists)} core)", fontsize=10)
+    _figure_note(figure, "tuning.csv", command_text("tuning"))
+    figure.tight_layout(rect=(0, 0.04, 0.84, 1))
     _save(figure, path)
 
 
@@ -673,11 +843,12 @@ def plots(output=OUTPUT, build=BUILD):
     turned = read_waveform(build / "reversal.json")
 
     plot_tuning(points, output / "tuning.png")
+    plot_slope(points, output / "slope.png")
     plot_current(current, output / "current.png")
     plot_waveform(startup, output / "startup.png", "Start-up from a seeded kick", ("t_start_ns", "started"), "startup.json")
     plot_waveform(turned, output / "reversal.png", "Reverse wave imposed at t = 0", ("t_forward_ns", "forward"),
                   "reversal.json")
-    print(f"{output}: tuning.png, current.png, startup.png, reversal.png")
+    print(f"{output}: tuning.png, slope.png, current.png, startup.png, reversal.png")
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ PRECHARGE_OFFSET = 6
 # line per um of length: 250 pH and 40 fF in 470 um, 3.16 ps a segment unloaded
 LINE_L_PER_UM = 250e-12 / 470
 LINE_C_PER_UM = 40e-15 / 470
-SEGMENT_UM = 211.0
+SEGMENT_UM = 216.0
 
 FREQUENCY_HZ = 2.5e9
 Q_LINE = 10.0

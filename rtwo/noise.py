@@ -1,6 +1,7 @@
 """Phase-noise estimate of the ring: impulse sensitivity from pulse injection, device densities from .noise.
 
-`python3 -m rtwo.noise` in a signoff command bench; prints pn_1mhz_dbc and each contribution.
+`python3 -m rtwo.noise` in a signoff command bench; prints pn_1mhz_dbc, the same with a noiseless vtune
+source (pn_quiet_1mhz_dbc) and each contribution.
 The result is an estimate: ngspice has no periodic noise analysis, so the densities come from
 .noise with the core frozen at instants of a forward wave.
 """
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rtwo import line, model, ringrun, waves
+from rtwo import line, model, ringrun, tune, waves
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
@@ -277,6 +278,16 @@ def power_sum_dbc(terms):
     return 10 * math.log10(sum(10 ** (term / 10) for term in terms))
 
 
+def estimates(terms, fine, quiet):
+    """The estimate with the bench's vtune source (fine-control term fine) and with a noiseless one
+    (quiet), over the other terms (dBc/Hz by name, without the fine-control term).
+    """
+    if "pn_fine_control_dbc" in terms:
+        raise NoiseError("the other terms already hold the fine-control term")
+    others = list(terms.values())
+    return power_sum_dbc(others + [fine]), power_sum_dbc(others + [quiet])
+
+
 def line_resistance_density(sensitivity, frequency, temperature_k, resistance=line.R_SEGMENT_OHM,
                             inductance=line.L_SEGMENT_H):
     """Cycle mean of h^2 S of the line's series resistors.
@@ -299,12 +310,19 @@ def node_phase(node):
     return math.pi * node / (line.NODES // 2)
 
 
-def fine_control_density(temperature_k, slice_ohm):
-    """Voltage noise that the varactors of the ring see together from the fine control: the bench's
+def fine_control_density(temperature_k, slice_ohm, source_ohm=TUNE_SOURCE_OHM):
+    """Voltage noise that the varactors of the ring see together from the fine control: the
     source is common to all slices, and the eight slice resistors are independent, so each counts
-    an eighth.
+    an eighth. A noiseless source is source_ohm = 0.
     """
-    return 4 * BOLTZMANN * temperature_k * (TUNE_SOURCE_OHM + slice_ohm / line.CELLS)
+    return 4 * BOLTZMANN * temperature_k * (source_ohm + slice_ohm / line.CELLS)
+
+
+def fine_control_dbc(slope_hz_per_v, temperature_k, slice_ohm, source_ohm=TUNE_SOURCE_OHM):
+    """Fine-control term at OFFSET_HZ through the ring's tuning slope; a missing or falling slope fails."""
+    if slope_hz_per_v is None or not slope_hz_per_v > 0:
+        raise NoiseError(f"the tuning slope is not positive: {slope_hz_per_v}")
+    return fm_dbc(slope_hz_per_v, fine_control_density(temperature_k, slice_ohm, source_ohm))
 
 
 # the core's devices
@@ -563,8 +581,20 @@ print all
     return "\n".join(rows)
 
 
-def read_noise(text):
-    """Per-generator output densities (squared) of the two noise sections of a log."""
+def shorted_channels(devices):
+    """Instance paths, as a noise log names them, of the core's transistors whose drain and source
+    are one net (the varactors).
+    """
+    return {f"xcore.{device.path}" for device in devices if device.kind != "res" and device.nets[0] == device.nets[2]}
+
+
+def read_noise(text, shorted=frozenset()):
+    """Per-generator output densities (squared) of the two noise sections of a log.
+
+    The native varactors' channel term (.id) reads nan at some instants. A channel whose drain and
+    source are one net drives its noise current from that net back into it, so such a term of a
+    path in shorted is taken as zero, which is what ngspice's own device and section totals hold.
+    """
     sections = {}
     current = None
     for row in text.splitlines():
@@ -579,9 +609,12 @@ def read_noise(text):
                 value = float(match[2])
             except ValueError:
                 raise NoiseError(f"unreadable noise density: {stripped!r}") from None
+            key = match[1].lower()
+            if math.isnan(value) and key.endswith(".id") and _is_generator(key) and generator_owner(key)[0] in shorted:
+                value = 0.0
             if not math.isfinite(value) or value < 0:
                 raise NoiseError(f"noise density is not a finite positive number: {stripped!r}")
-            sections[current][match[1].lower()] = value ** 2
+            sections[current][key] = value ** 2
     for name in ("offset", "carrier"):
         if name not in sections or "onoise_spectrum" not in sections[name]:
             raise NoiseError(f"no {name} noise section with a total")
@@ -718,52 +751,51 @@ def net_weights(weights, stacks):
     return nets
 
 
-# fine-control slope from the frequency model
+# trimmed operating point, on the transistors
 
-TRIM_ENDS_V = (0.2, 0.9)
-SLOPE_STEP_V = 0.05
+def trim_point(runs):
+    """Trimmed code, chosen as tune chooses it, and the vtune where the ring gives 2.5 GHz there.
 
-
-def model_frequency(folder, code, volts, amplitude, level):
-    """Lap frequency of the core's block run at one setting, on the ring's own amplitude and level."""
-    run = model.block_run(ringrun.Settings(code, volts), folder, f"slope_c{code}_v{int(round(volts * 1000))}",
-                          level, amplitude)
-    return model.lap_frequency(model.run_loads(run), model.DRIVE_HZ)
-
-
-def trimmed_slope(folder, amplitude, level, target=line.FREQUENCY_HZ):
-    """Code and vtune where the model puts the target, and the model's tuning slope there (Hz/V)."""
-    return trim(lambda code, volts: model_frequency(folder, code, volts, amplitude, level), target)
-
-
-def trim(frequency_at, target=line.FREQUENCY_HZ):
-    """Code and vtune where frequency_at(code, volts) gives the target, and the slope there (Hz/V).
-
-    The code moves from the nominal one, at most three times, until the target lies between the
-    frequencies at the ends of the fine control; vtune is then interpolated between them, and the
-    slope is read over SLOPE_STEP_V from there toward the target.
+    runs is a tune.Search. The vtune is interpolated on the nominal code's measured points,
+    shifted by the measured coarse step a code, as tune predicts the other codes.
     """
-    code = ringrun.NOMINAL_CODE
-    for _ in range(3):
-        low = frequency_at(code, TRIM_ENDS_V[0])
-        high = frequency_at(code, TRIM_ENDS_V[1])
-        if low <= target <= high:
-            break
-        step = -1 if low > target else 1
-        if not 0 <= code + step <= 7:
-            raise NoiseError(f"the model finds no code for {target:g} Hz")
-        code += step
-    else:
-        raise NoiseError(f"the model finds no code for {target:g} Hz in three tries")
-    first = TRIM_ENDS_V[0] + (target - low) / (high - low) * (TRIM_ENDS_V[1] - TRIM_ENDS_V[0])
-    first = round(first, 3)
-    f_first = frequency_at(code, first)
-    second = round(first + (SLOPE_STEP_V if f_first < target else -SLOPE_STEP_V), 3)
-    f_second = frequency_at(code, second)
-    slope = (f_second - f_first) / (second - first)
+    found = tune.search(runs)
+    if found is None:
+        raise NoiseError("a run of the code search did not settle")
+    code, _, step = found
+    base = sorted((volts, f) for (at, volts), f in runs.results.items() if at == ringrun.NOMINAL_CODE)
+    if any(f is None for _, f in base):
+        raise NoiseError(f"an unsettled run at code {ringrun.NOMINAL_CODE}")
+    shifted = [(volts, f + (code - ringrun.NOMINAL_CODE) * step) for volts, f in base]
+    try:
+        return code, tune.target_volts(shifted)
+    except (tune.NoCrossing, ValueError) as error:
+        raise NoiseError(f"no vtune for 2.5 GHz at code {code}: {error}") from None
+
+
+# fine-control slope from the transistors
+
+TUNE_RANGE_V = (0.2, 1.6)
+TRANSISTOR_STEP_V = 0.05
+
+
+def transistor_slope(frequency_at, code, volts, step=TRANSISTOR_STEP_V):
+    """Tuning slope (Hz/V) of the whole ring at code, from runs at volts - step and volts + step
+    clipped to the control's range; frequency_at(code, volts) gives the settled frequency in GHz,
+    or None for a run that did not settle.
+    """
+    low = round(max(TUNE_RANGE_V[0], volts - step), 3)
+    high = round(min(TUNE_RANGE_V[1], volts + step), 3)
+    if not high > low:
+        raise NoiseError(f"no span of vtune around {volts} V")
+    f_low, f_high = frequency_at(code, low), frequency_at(code, high)
+    for value, f_ghz in ((low, f_low), (high, f_high)):
+        if f_ghz is None:
+            raise NoiseError(f"the ring at code {code} and vtune {value} V did not settle")
+    slope = 1e9 * (f_high - f_low) / (high - low)
     if not slope > 0:
-        raise NoiseError(f"the model's tuning slope near {first} V is not positive")
-    return code, first + (target - f_first) / slope, slope
+        raise NoiseError(f"the ring's tuning slope at code {code} from {low} to {high} V is not positive")
+    return slope
 
 
 # bench
@@ -824,28 +856,33 @@ def main():
                 name = f"frozen_{k}_{section}"
                 deck = noise_deck(settings, name, values, node_h, stacks, k, fine_resistance_rows(devices), section)
                 text += ringrun.run_ngspice(deck, folder, name)
-            sections.append(read_noise(text))
+            sections.append(read_noise(text, shorted_channels(devices)))
             weights.append(net_weights(node_h, stacks))
         white, flicker = contributions(sections, devices, weights)
 
         # line resistance and fine control
         white["line"] = line_resistance_density(sensitivities[0], 1 / period, temperature_k)
-        code, volts, slope = trimmed_slope(folder, amplitude, level)
+        runs = tune.Search(folder)
+        code, volts = trim_point(runs)
+        slope = transistor_slope(runs.frequency, code, volts)
         slice_ohm = read_fine_resistance(text)
-        fine = fm_dbc(slope, fine_control_density(temperature_k, slice_ohm))
+        fine = fine_control_dbc(slope, temperature_k, slice_ohm)
+        quiet = fine_control_dbc(slope, temperature_k, slice_ohm, source_ohm=0.0)
     except (NoiseError, model.ModelError, ringrun.RunError, waves.WaveError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
         return 1
 
     terms = {f"pn_{group}_dbc": white_dbc(value) for group, value in sorted(white.items()) if value > 0}
     terms.update({f"pn_{group}_flicker_dbc": white_dbc(value) for group, value in sorted(flicker.items()) if value > 0})
+    total, quiet_total = estimates(terms, fine, quiet)
     terms["pn_fine_control_dbc"] = fine
-    total = power_sum_dbc(terms.values())
     print("noise: estimate from pulse injection and from .noise with the core held at two instants",
           file=sys.stderr)
     print(f"pn_1mhz_dbc = {total:.2f}")
+    print(f"pn_quiet_1mhz_dbc = {quiet_total:.2f}")
     for name, value in terms.items():
         print(f"{name} = {value:.2f}")
+    print(f"pn_fine_quiet_dbc = {quiet:.2f}")
     print(f"slope_trim_mhz_per_v = {slope / 1e6:.1f}")
     print(f"trim_code = {code}")
     print(f"trim_vtune_v = {volts:.3f}")

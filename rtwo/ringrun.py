@@ -22,13 +22,14 @@ C_POSITION_F = (1 / (2 * line.CELLS * line.FREQUENCY_HZ)) ** 2 / L_POSITION_H
 Z_LINE_OHM = math.sqrt(L_POSITION_H / C_POSITION_F)
 
 # varactor_q at tt: coarse step per code, and the fine varactor against vtune
-C_CODE_STEP_F = 31.8e-15
-C_FINE_F = [(0.2, 550.1e-15), (0.9, 262.3e-15), (1.6, 237.8e-15)]
+C_CODE_STEP_F = 37.2e-15
+C_FINE_F = [(0.2, 440.8e-15), (0.4, 408.0e-15), (0.6, 366.0e-15), (0.8, 321.0e-15), (1.0, 280.3e-15),
+            (1.2, 244.6e-15), (1.4, 213.1e-15), (1.6, 188.8e-15)]
 
 
 # nominal settings: code 4 and the middle of the fine range
 NOMINAL_CODE = 4
-NOMINAL_VOLTS = 0.45
+NOMINAL_VOLTS = 0.8
 EXTREMES = {-1: (0, 0.2), 0: (NOMINAL_CODE, NOMINAL_VOLTS), 1: (7, 1.6)}
 
 
@@ -90,8 +91,22 @@ def environment(name):
 
 
 def fixture_body():
+    """The whole-circuit fixture without its includes, with every coarse pin at its code from t = 0.
+
+    The fixture's coarse pins step from 0 V at t = 0, so an operating point would be solved at code 0
+    and the buses would switch under the imposed wave, leaving each code's fine-control nodes to
+    relax differently.
+    """
     text = (ROOT / "benches" / "fixture.sp").read_text()
-    return "\n".join(row for row in text.splitlines() if not row.lower().startswith(".include"))
+    rows = [row for row in text.splitlines() if not row.lower().startswith(".include")]
+    held = 0
+    for k, row in enumerate(rows):
+        changed = re.sub(r"pulse\(0 (\{bit\d\*vdd\}) ", r"pulse(\1 \1 ", row)
+        held += changed != row
+        rows[k] = changed
+    if held != 3:
+        raise RunError(f"benches/fixture.sp: {held} coarse pin sources held at their code, not 3")
+    return "\n".join(rows)
 
 
 def supplied_cells(netlist):

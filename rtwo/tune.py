@@ -1,13 +1,16 @@
-"""Trim search: the coarse code for 2.5 GHz at this corner, and the fine range there.
+"""Trim search: the coarse code for 2.5 GHz at this corner, the fine range there, and what a PLL
+needs of the tuning curve.
 
-`python3 -m rtwo.tune` in a signoff command bench. Every run starts from a forward wave and its
-frequency counts only once it has settled; an unsettled run prints a failing value. The code is
-chosen from four runs, and vtune is then swept at that code, so a corner takes at most eleven runs.
+`python3 -m rtwo.tune` in a signoff command bench. Every run starts from a forward wave on the
+operating point at its own code, and its frequency counts only once it has settled; an unsettled
+run prints a failing value. The code is chosen from six runs, vtune is then swept at that code,
+and the coarse steps are read at the nominal vtune on either side of it, so a corner takes at most
+fifteen runs, and nine when the nominal code is the trimmed one.
 """
 import math
 import sys
 
-from rtwo import ringrun, waves
+from rtwo import model, ringrun, waves
 
 TARGET_GHZ = 2.5
 BAND_GHZ = (2.425, 2.575)
@@ -16,7 +19,15 @@ RUN_NS = 10
 CODES = range(8)
 
 # vtune sweep at the chosen code, whose ends are the edges of the fine range
-SWEEP_V = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
+SWEEP_V = (0.2, 0.3, 0.5, 0.8, 1.0, 1.2, 1.6)
+
+# the span of even slope, whose ends hold a PLL's headroom
+RATIO_SPAN_V = (0.3, 1.2)
+HEADROOM_PCT = 2.5
+
+# A code must cover the specification's band with this much to spare by prediction, because the
+# prediction shifts the nominal code's curve by one measured step a code.
+GUARD_GHZ = 0.00625
 
 # printed in place of a figure that cannot be read; each fails its limit
 UNSETTLED_LOW_GHZ = 99.0
@@ -24,10 +35,17 @@ UNSETTLED_HIGH_GHZ = 0.0
 UNREAD_CODE = -1
 UNREAD_VOLTS = -1.0
 UNREAD_SLOPE_MHZ_PER_V = 1e6
+UNREAD_RATIO = 1e6
+UNREAD_PCT = -100.0
+UNREAD_MONOTONIC = 0
 
 
 class NoCrossing(ValueError):
     """A vtune sweep that does not rise through the target frequency exactly once."""
+
+
+class NoRatio(ValueError):
+    """Slopes or steps whose ratio means nothing, because one of them does not rise."""
 
 
 # sweep arithmetic
@@ -118,6 +136,79 @@ def target_volts(points, target=TARGET_GHZ):
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
+def monotonic(points):
+    """1 when the frequency rises over every interval of the sweep, else 0."""
+    return int(all(slope > 0 for slope in slopes(points)))
+
+
+def _span_points(points, span):
+    points = _sweep(points)
+    grid = [v for v, _ in points]
+    for volts in span:
+        if volts not in grid:
+            raise ValueError(f"{volts} V is not a point of the sweep, {grid}")
+    inside = [(v, f) for v, f in points if span[0] <= v <= span[1]]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} sweep points from {span[0]} to {span[1]} V give fewer than two chords")
+    return inside
+
+
+def chords(points, span=RATIO_SPAN_V):
+    """Slopes of the intervals between sweep points from span[0] to span[1] V (MHz/V)."""
+    return slopes(_span_points(points, span))
+
+
+def ratio(values, what):
+    """Largest over smallest of values, each of which must be positive."""
+    values = [_finite(value, what) for value in values]
+    if len(values) < 2:
+        raise ValueError(f"a ratio of {what} needs two values or more, not {len(values)}")
+    if min(values) <= 0:
+        raise NoRatio(f"{what} of {min(values):.4g} does not rise")
+    return max(values) / min(values)
+
+
+def slope_ratio(points, span=RATIO_SPAN_V):
+    """Largest over smallest chord slope from span[0] to span[1] V."""
+    return ratio(chords(points, span), "chord slope")
+
+
+def margins(points, span=RATIO_SPAN_V, target=TARGET_GHZ):
+    """How far the frequency at span[0] lies below target and at span[1] above it (% of target)."""
+    inside = _span_points(points, span)
+    target = _finite(target, "target")
+    low, high = inside[0][1], inside[-1][1]
+    return 100 * (target - low) / target, 100 * (high - target) / target
+
+
+def step_codes(code):
+    """Three adjacent codes around code, shifted into the bank at its ends."""
+    spare_codes(code)
+    first = min(max(code - 1, CODES[0]), CODES[-1] - 2)
+    return [first, first + 1, first + 2]
+
+
+def coarse_steps(frequencies):
+    """Steps between adjacent codes (% of the lower code's frequency), from (code, GHz) pairs."""
+    if frequencies is None or isinstance(frequencies, str):
+        raise ValueError(f"no coarse frequencies: {frequencies!r}")
+    checked = []
+    for pair in frequencies:
+        try:
+            code, ghz = pair
+        except (TypeError, ValueError):
+            raise ValueError(f"coarse point {pair!r} is not a (code, frequency) pair") from None
+        checked.append((code, _finite(ghz, f"frequency at code {code}")))
+    if len(checked) < 2:
+        raise ValueError(f"coarse steps need two codes or more, not {len(checked)}")
+    for (c0, f0), (c1, _) in zip(checked, checked[1:]):
+        if c1 != c0 + 1:
+            raise ValueError(f"codes {c0} and {c1} are not adjacent")
+        if f0 <= 0:
+            raise ValueError(f"frequency at code {c0} is not positive: {f0}")
+    return [100 * (f1 / f0 - 1) for (_, f0), (_, f1) in zip(checked, checked[1:])]
+
+
 def spare_codes(code):
     """Codes left below and above code in the bank."""
     if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
@@ -132,14 +223,59 @@ def margin(low, high):
     return min(BAND_GHZ[0] - low, high - BAND_GHZ[1])
 
 
-def choose_code(step, low, high, measured_code=4):
-    """Code whose fine range, predicted from the one measured at measured_code, best covers the band."""
+def headroom(at_low, at_high):
+    """How far the ends of a PLL's span reach past 2.5 GHz +-HEADROOM_PCT on the narrower side (GHz)."""
+    spread = TARGET_GHZ * HEADROOM_PCT / 100
+    return min(TARGET_GHZ - spread - at_low, at_high - TARGET_GHZ - spread)
+
+
+def choose_code(step, curve, measured_code=4):
+    """Code for the trim, from curve, the frequency at the ends of the fine range and of the PLL's
+    span at measured_code, shifted by step a code.
+
+    Among the codes whose predicted fine range covers the band with GUARD_GHZ to spare, the one
+    with the most headroom at the ends of the span wins, so 2.5 GHz falls near its middle. Where no
+    code covers the band so well, the one that covers it best wins.
+    """
     if step <= 0:
         raise ValueError(f"coarse step of {step:g} GHz does not raise the frequency")
-    return max(CODES, key=lambda c: margin(low + (c - measured_code) * step, high + (c - measured_code) * step))
+    ends = [SWEEP_V[0], RATIO_SPAN_V[0], RATIO_SPAN_V[1], SWEEP_V[-1]]
+    missing = [volts for volts in ends if volts not in curve]
+    if missing:
+        raise ValueError(f"no frequency at {', '.join(f'{v} V' for v in missing)} for the code choice")
+
+    def shifted(code, volts):
+        return _finite(curve[volts], f"frequency at {volts} V") + (code - measured_code) * step
+
+    def cover(code):
+        return margin(shifted(code, SWEEP_V[0]), shifted(code, SWEEP_V[-1]))
+
+    covering = [code for code in CODES if cover(code) >= GUARD_GHZ]
+    if not covering:
+        return max(CODES, key=cover)
+    return max(covering, key=lambda code: headroom(shifted(code, RATIO_SPAN_V[0]), shifted(code, RATIO_SPAN_V[1])))
 
 
 # runs
+
+def fine_drift(t, levels, window_s=1e-9):
+    """Largest change of a fine-control node's mean level between the last two windows (V)."""
+    t = [_finite(value, "time") for value in t]
+    if len(t) < 2 or t[-1] - t[0] < 2 * window_s:
+        raise ValueError(f"a run of {t[-1] - t[0] if t else 0:g} s holds no two windows of {window_s:g} s")
+    if not levels:
+        raise ValueError("no fine-control node in the run")
+    last = [k for k, value in enumerate(t) if value >= t[-1] - window_s]
+    before = [k for k, value in enumerate(t) if t[-1] - 2 * window_s <= value < t[-1] - window_s]
+    drift = 0.0
+    for name, column in levels.items():
+        if len(column) != len(t):
+            raise ValueError(f"{name} holds {len(column)} points against {len(t)} times")
+        values = [_finite(value, name) for value in column]
+        change = sum(values[k] for k in last) / len(last) - sum(values[k] for k in before) / len(before)
+        drift = max(drift, abs(change))
+    return drift
+
 
 class Search:
     """Settled ring frequencies by (code, vtune), each setting run once."""
@@ -149,12 +285,23 @@ class Search:
         self.results = {}
         self.drift = 0.0
         self.amplitude = None
+        self.fine = None
+        self.fine_drift = 0.0
+
+    def probes(self):
+        """The slices' fine-control nodes, whose drift each run prints."""
+        if self.fine is None:
+            nodes = model.fine_nodes(ringrun.environment("SIGNOFF_NETLIST"))
+            self.fine = {f"fine{k}": f"v(xdut.xring.xcore.{node})" for k, node in enumerate(nodes)}
+        return self.fine
 
     def measure(self, code, volts):
         """One ring run: frequency (Hz, None without oscillation), drift, settled, amplitude (V)."""
         name = f"tune_c{code}_v{int(round(volts * 1000))}"
-        table = ringrun.wave_run(ringrun.Settings(code, volts), self.folder, name, AMPLITUDE, 1, RUN_NS)
+        table = ringrun.wave_run(ringrun.Settings(code, volts), self.folder, name, AMPLITUDE, 1, RUN_NS,
+                                 probes=self.probes())
         t = waves.column(table, "time")
+        self.fine_drift = max(self.fine_drift, fine_drift(t, {k: waves.column(table, k) for k in self.probes()}))
         d0 = waves.differentials(table)[0]
         try:
             f, drift, settled = waves.settled_frequency(t, d0)
@@ -177,12 +324,12 @@ class Search:
 
 
 def search(runs):
-    """Pick the code whose predicted fine range overlaps the band most evenly.
+    """Pick the code that covers the band and centres 2.5 GHz in the PLL's span.
 
-    The fine range is not centred on the nominal vtune, so the code is chosen from the range
-    measured at the nominal code, shifted by the measured coarse step, and then measured at the
-    chosen code. Returns the code, the nominal frequency and the coarse step (GHz), or None when
-    a run did not settle.
+    The curve is measured at the nominal code at the ends of the fine range and of the span, the
+    coarse step at the nominal vtune, and every other code is predicted by shifting the curve a
+    step a code. Returns the code, the nominal frequency and the coarse step (GHz), or None when a
+    run did not settle.
     """
     code, volts = ringrun.NOMINAL_CODE, ringrun.NOMINAL_VOLTS
     nominal = runs.frequency(code, volts)
@@ -190,12 +337,79 @@ def search(runs):
         return None
     neighbour = code - 1 if (nominal > TARGET_GHZ and code > CODES[0]) or code == CODES[-1] else code + 1
     other = runs.frequency(neighbour, volts)
-    low = runs.frequency(code, SWEEP_V[0])
-    high = runs.frequency(code, SWEEP_V[-1])
-    if None in (other, low, high):
+    ends = (SWEEP_V[0], RATIO_SPAN_V[0], RATIO_SPAN_V[1], SWEEP_V[-1])
+    curve = {end: runs.frequency(code, end) for end in ends}
+    if other is None or None in curve.values():
         return None
     step = (nominal - other) / (code - neighbour)
-    return choose_code(step, low, high, code), nominal, step
+    return choose_code(step, curve, code), nominal, step
+
+
+def _unread_lines():
+    return [
+        f"vtune_target_v = {UNREAD_VOLTS}",
+        f"slope_target_mhz_per_v = {UNREAD_SLOPE_MHZ_PER_V:g}",
+        f"slope_max_mhz_per_v = {UNREAD_SLOPE_MHZ_PER_V:g}",
+        f"monotonic = {UNREAD_MONOTONIC}",
+        f"slope_ratio = {UNREAD_RATIO:g}",
+        f"margin_low_pct = {UNREAD_PCT}",
+        f"margin_high_pct = {UNREAD_PCT}",
+        f"step_pct = {UNREAD_PCT}",
+        f"step_ratio = {UNREAD_RATIO:g}",
+    ]
+
+
+def curve_lines(sweep, code):
+    """Figures of the vtune sweep at the trimmed code, with a failing value for each one not read."""
+    unsettled = [volts for volts, f in sweep if f is None]
+    if unsettled:
+        print(f"tune: sweep at code {code} did not settle at {', '.join(f'{v} V' for v in unsettled)}", file=sys.stderr)
+        return [line for line in _unread_lines() if not line.startswith("step_")]
+
+    target, slope_target = UNREAD_VOLTS, UNREAD_SLOPE_MHZ_PER_V
+    try:
+        target = target_volts(sweep)
+        slope_target = slope_at(sweep, target)
+    except NoCrossing as error:
+        print(f"tune: no vtune for {TARGET_GHZ} GHz at code {code}: {error}", file=sys.stderr)
+    try:
+        even = f"{slope_ratio(sweep):.3f}"
+    except NoRatio as error:
+        print(f"tune: no slope ratio at code {code}: {error}", file=sys.stderr)
+        even = f"{UNREAD_RATIO:g}"
+    below, above = margins(sweep)
+    print(f"tune: chords from {RATIO_SPAN_V[0]} to {RATIO_SPAN_V[1]} V at code {code}: "
+          f"{', '.join(f'{slope:.1f}' for slope in chords(sweep))} MHz/V", file=sys.stderr)
+    return [
+        f"slope_mhz_per_v = {slope_at(sweep, ringrun.NOMINAL_VOLTS):.1f}",
+        f"vtune_target_v = {target:.4f}",
+        f"slope_target_mhz_per_v = {slope_target:.1f}",
+        f"slope_max_mhz_per_v = {max_slope(sweep):.1f}",
+        f"monotonic = {monotonic(sweep)}",
+        f"slope_ratio = {even}",
+        f"margin_low_pct = {below:.3f}",
+        f"margin_high_pct = {above:.3f}",
+    ]
+
+
+def step_lines(runs, code):
+    """Coarse steps at the nominal vtune on either side of code, and the ratio of the largest to the smallest."""
+    volts = ringrun.NOMINAL_VOLTS
+    frequencies = [(c, runs.frequency(c, volts)) for c in step_codes(code)]
+    unsettled = [c for c, f in frequencies if f is None]
+    if unsettled:
+        print(f"tune: code {', '.join(map(str, unsettled))} at {volts} V did not settle", file=sys.stderr)
+        return [f"step_pct = {UNREAD_PCT}", f"step_ratio = {UNREAD_RATIO:g}"]
+
+    steps = coarse_steps(frequencies)
+    print(f"tune: coarse steps at {volts} V over codes {frequencies[0][0]} to {frequencies[-1][0]}: "
+          f"{', '.join(f'{step:.3f}' for step in steps)} %", file=sys.stderr)
+    try:
+        spread = f"{ratio(steps, 'coarse step'):.3f}"
+    except NoRatio as error:
+        print(f"tune: no step ratio at code {code}: {error}", file=sys.stderr)
+        spread = f"{UNREAD_RATIO:g}"
+    return [f"step_pct = {step:.3f}" for step in steps] + [f"step_ratio = {spread}"]
 
 
 def report(runs):
@@ -209,10 +423,8 @@ def report(runs):
             f"f_high_ghz = {UNSETTLED_HIGH_GHZ}",
             f"spare_below = {UNREAD_CODE}",
             f"spare_above = {UNREAD_CODE}",
-            f"vtune_target_v = {UNREAD_VOLTS}",
-            f"slope_target_mhz_per_v = {UNREAD_SLOPE_MHZ_PER_V:g}",
-            f"slope_max_mhz_per_v = {UNREAD_SLOPE_MHZ_PER_V:g}",
-        ]
+            f"fine_range_pct = {UNREAD_PCT}",
+        ] + _unread_lines()
 
     code, nominal, step = found
     sweep = [(volts, runs.frequency(code, volts)) for volts in SWEEP_V]
@@ -225,28 +437,14 @@ def report(runs):
         f"spare_below = {spare_below}",
         f"spare_above = {spare_above}",
         f"f_code4_ghz = {nominal:.5f}",
-        f"step_pct = {100 * step / nominal:.3f}",
+        f"step_code4_pct = {100 * step / nominal:.3f}",
+        f"fine_range_pct = {UNREAD_PCT if None in (low, high) else round(100 * (high - low) / TARGET_GHZ, 3)}",
     ]
-    if low is not None and high is not None:
-        lines.append(f"fine_range_pct = {100 * (high - low) / TARGET_GHZ:.3f}")
-
-    target, slope_target, steepest = UNREAD_VOLTS, UNREAD_SLOPE_MHZ_PER_V, UNREAD_SLOPE_MHZ_PER_V
-    unsettled = [volts for volts, f in sweep if f is None]
-    if unsettled:
-        print(f"tune: sweep at code {code} did not settle at {', '.join(f'{v} V' for v in unsettled)}", file=sys.stderr)
-    else:
-        lines.append(f"slope_mhz_per_v = {slope_at(sweep, ringrun.NOMINAL_VOLTS):.1f}")
-        steepest = max_slope(sweep)
-        try:
-            target = target_volts(sweep)
-            slope_target = slope_at(sweep, target)
-        except NoCrossing as error:
-            print(f"tune: no vtune for {TARGET_GHZ} GHz at code {code}: {error}", file=sys.stderr)
+    lines += curve_lines(sweep, code)
+    lines += step_lines(runs, code)
     lines += [
-        f"vtune_target_v = {target:.4f}",
-        f"slope_target_mhz_per_v = {slope_target:.1f}",
-        f"slope_max_mhz_per_v = {steepest:.1f}",
         f"drift_max_pct = {100 * runs.drift:.4f}",
+        f"fine_drift_max_mv = {1000 * runs.fine_drift:.2f}",
         f"amp_min_v = {runs.amplitude:.4f}",
     ]
     return lines

@@ -10,9 +10,9 @@ from rtwo import line
 ROOT = Path(__file__).resolve().parent.parent
 
 # tank loss without the wires, nominal, code 7 and code 0, as the bench states them
-LOSS = 2.387e-3
-LOSS_CODE7 = 1.908e-3
-LOSS_CODE0 = 2.748e-3
+LOSS = 2.336e-3
+LOSS_CODE7 = 1.953e-3
+LOSS_CODE0 = 2.758e-3
 
 # stand-in cells with a known in-phase current at out_a, for the bench's arithmetic
 CELLS = {

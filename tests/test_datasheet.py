@@ -42,7 +42,7 @@ def test_parts_name_benches_of_their_configuration():
     for part, command in datasheet.PARTS.items():
         config, bench = command[2], command[3]
         assert bench in {entry["name"] for entry in load(ROOT / config)["bench"]}, part
-        assert command[command.index("-j") + 1] == "2"
+        assert command[command.index("-j") + 1] == str(datasheet.JOBS)
     locked = {bench["name"]: bench for bench in load(ROOT / datasheet.LOCKED)["bench"]}
     sheet = {bench["name"]: bench for bench in load(ROOT / datasheet.CONFIG)["bench"]}
     assert sheet["main"] == locked["main"]
@@ -139,6 +139,67 @@ def test_code_from_the_environment():
             datasheet._code(text, "code")
 
 
+def test_grid_is_read_from_the_points():
+    points = [datasheet.TuningPoint(corner, code, round(0.2 + 0.1 * k, 1), 2.3 + 0.2 * k / 14, True, 1.1, "extracted")
+              for corner in ("tt", "ff_cold") for code in (0, 1) for k in range(15)]
+    grid = datasheet.complete_grid(points, ("tt", "ff_cold"), (0, 1))
+    assert len(grid) == 60
+    assert [p.vtune_v for p in grid[:15]] == pytest.approx([0.2 + 0.1 * k for k in range(15)])
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.complete_grid(points[:-1], ("tt", "ff_cold"), (0, 1))
+    # the sweep's own grid must be there when it is asked for
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.complete_grid(points, ("tt", "ff_cold"), (0, 1), (0.2, 0.25))
+
+
+# tuning slope and the range that tunes
+
+def test_slopes_of_a_known_curve():
+    middles, slopes = datasheet.tuning_slopes([0.2, 0.4, 0.5], [2.3, 2.4, 2.38])
+    assert middles == pytest.approx([0.3, 0.45])
+    assert slopes == pytest.approx([500.0, -200.0])
+    for volts, ghz in (([0.2], [2.3]), ([0.2, 0.2], [2.3, 2.4]), ([0.4, 0.2], [2.3, 2.4]), ([0.2, 0.4], [2.3])):
+        with pytest.raises(DatasheetError):
+            datasheet.tuning_slopes(volts, ghz)
+
+
+def curve(slopes, start=0.2, step=0.1, ghz=2.3):
+    """Points of a curve that rises by slopes[k] MHz/V over its k-th interval."""
+    volts, values = [start], [ghz]
+    for slope in slopes:
+        volts.append(round(volts[-1] + step, 3))
+        values.append(values[-1] + slope * step / 1000)
+    return volts, values
+
+
+def test_range_that_tunes_stops_where_the_slope_falls_below_a_third():
+    # 600 MHz/V to 0.8 V, then 100 MHz/V: the upper half does not tune
+    assert datasheet.tuning_range(*curve([600] * 6 + [100] * 8)) == pytest.approx((0.2, 0.8))
+    # a flat start and a flat end around a steep middle, in both orders of the ends' sizes
+    assert datasheet.tuning_range(*curve([50, 50, 500, 400, 200, 10])) == pytest.approx((0.4, 0.7))
+    assert datasheet.tuning_range(*curve([10, 200, 400, 500, 50, 50])) == pytest.approx((0.3, 0.6))
+    # just above a third of the steepest still tunes, just below does not
+    assert datasheet.tuning_range(*curve([300, 101, 101, 99])) == pytest.approx((0.2, 0.5))
+
+
+def test_range_of_a_falling_curve_fails():
+    with pytest.raises(DatasheetError, match="does not rise"):
+        datasheet.tuning_range(*curve([-100, -200]))
+
+
+def test_common_range_of_the_codes():
+    points = []
+    for code, slopes in ((0, [600] * 6 + [100] * 8), (1, [100] + [600] * 7 + [100] * 6)):
+        volts, ghz = curve(slopes)
+        points += [datasheet.TuningPoint("tt", code, v, f, True, 1.1, "extracted") for v, f in zip(volts, ghz)]
+    assert datasheet.common_range(points, "tt", (0, 1)) == pytest.approx((0.3, 0.8))
+    assert datasheet.common_range(points, "tt", (1, 0)) == pytest.approx((0.3, 0.8))
+    disjoint = [p for p in points if p.code == 0]
+    volts, ghz = curve([100] * 7 + [600] * 7)
+    disjoint += [datasheet.TuningPoint("tt", 1, v, f, True, 1.1, "extracted") for v, f in zip(volts, ghz)]
+    assert datasheet.common_range(disjoint, "tt", (0, 1)) is None
+
+
 # supply current
 
 def test_current_table_reads_every_corner():
@@ -146,15 +207,20 @@ def test_current_table_reads_every_corner():
     assert list(table) == list(datasheet.CORNERS)
     assert table["ff_cold"]["idd_ma"] == 16.15
     assert table["ss_hot"]["idd_ma"] == 9.1
+    assert table["ff_cold"]["vdd_pin_v"] == 1.87385
     assert table["tt"]["netlist"] == "extracted"
 
 
-@pytest.mark.parametrize("row", ["tt,13.1,2.52,1,1.1,extracted", "ss_hot,-9.1,2.55,1,0.8,extracted",
-                                 "ss_hot,,2.55,1,0.8,extracted", "ss_hot,9.1,2.55,1,0.8,guessed"])
+@pytest.mark.parametrize("row", ["tt,13.1,2.52,1,1.1,1.787,extracted", "ss_hot,-9.1,2.55,1,0.8,1.701,extracted",
+                                 "ss_hot,,2.55,1,0.8,1.701,extracted", "ss_hot,9.1,2.55,1,0.8,1.701,guessed",
+                                 "ss_hot,9.1,2.55,1,0.8,,extracted", "ss_hot,9.1,2.55,1,0.8,-1.701,extracted",
+                                 "ss_hot,9.1,2.55,1,0.8,extracted"])
 def test_garbled_current_fails(tmp_path, row):
     header = ",".join(datasheet.CURRENT_COLUMNS)
+    good = "tt,13.1,2.52,1,1.1,1.787,extracted"
+    assert datasheet.read_current(write(tmp_path / "good.csv", f"{header}\n{good}\n"))
     with pytest.raises(DatasheetError):
-        datasheet.read_current(write(tmp_path / "current.csv", f"{header}\ntt,13.1,2.52,1,1.1,extracted\n{row}\n"))
+        datasheet.read_current(write(tmp_path / "current.csv", f"{header}\n{good}\n{row}\n"))
 
 
 def core_text(capacitors, instances=0):
@@ -189,8 +255,9 @@ def main_build(tmp_path, status="0", log=None):
 def test_current_is_read_from_the_signoff_output(tmp_path):
     rows = datasheet.collect_current(main_build(tmp_path))
     assert [row[0] for row in rows] == list(datasheet.CORNERS)
-    assert rows[0] == ["tt", "13.141", "2.5195", "1", "1.1462", "extracted"]
+    assert rows[0] == ["tt", "13.141", "2.5195", "1", "1.1462", "1.78686", "extracted"]
     assert rows[3][1] == "16.151" and rows[1][1] == "9.1012"
+    assert rows[3][5] == "1.87385" and rows[2][5] == "1.70015"
 
 
 def test_failed_or_partial_main_run_fails(tmp_path):
@@ -203,10 +270,97 @@ def test_failed_or_partial_main_run_fails(tmp_path):
     garbled = text.replace("idd_ma=9.8512", "idd_ma=lots")
     with pytest.raises(DatasheetError):
         datasheet.collect_current(main_build(tmp_path / "c", log=garbled))
+    unprinted = text.replace("vdd_pin_v=1.873849, ", "")
+    with pytest.raises(DatasheetError, match="vdd_pin_v not printed"):
+        datasheet.collect_current(main_build(tmp_path / "e", log=unprinted))
     build = main_build(tmp_path / "d")
     (build / "main.exit").unlink()
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.collect_current(build)
+
+
+# phase noise and figure of merit
+
+def noise_build(tmp_path, status="0", log=None):
+    build = tmp_path / "build"
+    build.mkdir(parents=True)
+    (build / "noise.log").write_text((CASE / "noise.log").read_text() if log is None else log)
+    (build / "noise.exit").write_text(f"{status}\n")
+    return build
+
+
+def test_noise_is_read_from_the_signoff_output(tmp_path):
+    rows = datasheet.collect_noise(noise_build(tmp_path))
+    assert [row[0] for row in rows] == list(datasheet.CORNERS)
+    assert rows[0] == ["tt", "-120", "-126.5", "-121", "450.5", "4", "0.419"]
+    path = tmp_path / "noise.csv"
+    datasheet.write_csv(path, datasheet.NOISE_COLUMNS, rows, "test")
+    table = datasheet.read_noise(path)
+    assert table["ss_hot"]["pn_quiet_1mhz_dbc"] == -121.2
+    assert table["ff_cold"]["slope_trim_mhz_per_v"] == 410
+    assert table["tt"]["trim_code"] == 4
+
+
+def test_failed_or_partial_noise_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="exited"):
+        datasheet.collect_noise(noise_build(tmp_path / "a", status="1"))
+    text = (CASE / "noise.log").read_text()
+    short = "\n".join(row for row in text.splitlines() if not row.startswith("noise ff_cold"))
+    with pytest.raises(DatasheetError, match="ff_cold"):
+        datasheet.collect_noise(noise_build(tmp_path / "b", log=short))
+    unprinted = text.replace("pn_quiet_1mhz_dbc=-121.2, ", "")
+    with pytest.raises(DatasheetError, match="pn_quiet_1mhz_dbc not printed"):
+        datasheet.collect_noise(noise_build(tmp_path / "c", log=unprinted))
+    with pytest.raises(DatasheetError):
+        datasheet.collect_noise(noise_build(tmp_path / "d", log=text.replace("=-113.8,", "=loud,")))
+
+
+NOISE_GOOD = "tt,-120,-126.5,-121,450.5,4,0.419"
+
+
+@pytest.mark.parametrize("row", ["ss_hot,-113.7,-121.2,-114.1,560,4", "ss_hot,113.7,-121.2,-114.1,560,4,0.356",
+                                 "ss_hot,-113.7,,-114.1,560,4,0.356", "ss_hot,-113.7,-121.2,-114.1,-560,4,0.356",
+                                 "ss_hot,-113.7,-121.2,-114.1,0,4,0.356", "ss_hot,-113.7,-121.2,-114.1,560,9,0.356",
+                                 NOISE_GOOD])
+def test_garbled_noise_fails(tmp_path, row):
+    header = ",".join(datasheet.NOISE_COLUMNS)
+    assert datasheet.read_noise(write(tmp_path / "good.csv", f"{header}\n{NOISE_GOOD}\n"))
+    with pytest.raises(DatasheetError):
+        datasheet.read_noise(write(tmp_path / "noise.csv", f"{header}\n{NOISE_GOOD}\n{row}\n"))
+
+
+def test_figure_of_merit_by_hand():
+    # -120 dBc/Hz at 1 MHz from 2.5 GHz on 18 mW: -120 - 67.96 + 12.55
+    assert datasheet.figure_of_merit(-120.0, 2.5e9, 18e-3) == pytest.approx(-175.406, abs=1e-3)
+    # twice the frequency gains 6 dB, twice the power loses 3 dB
+    assert datasheet.figure_of_merit(-120.0, 5e9, 18e-3) == pytest.approx(-175.406 - 6.021, abs=1e-3)
+    assert datasheet.figure_of_merit(-120.0, 2.5e9, 36e-3) == pytest.approx(-175.406 + 3.010, abs=1e-3)
+    for f_hz, power_w in ((0.0, 18e-3), (2.5e9, 0.0), (2.5e9, -18e-3)):
+        with pytest.raises(DatasheetError):
+            datasheet.figure_of_merit(-120.0, f_hz, power_w)
+
+
+def test_merit_table_from_the_noise_and_current_tables(tmp_path):
+    path = tmp_path / "noise.csv"
+    datasheet.write_csv(path, datasheet.NOISE_COLUMNS, datasheet.collect_noise(noise_build(tmp_path)), "test")
+    noise = datasheet.read_noise(path)
+    current = datasheet.read_current(CASE / "current.csv")
+    supply = datasheet.corner_supply()
+    assert supply == {"tt": 1.8, "ss_hot": 1.71, "ss_cold": 1.71, "ff_cold": 1.89}
+    rows = datasheet.merit_rows(noise, current, supply)
+    assert [row[0] for row in rows] == list(datasheet.CORNERS)
+    # tt: 13.14 mA at 1.8 V is 23.65 mW; -120 - 20 log10(2520) + 10 log10(23.652)
+    tt = rows[0]
+    assert tt[6] == "23.65"
+    assert float(tt[7]) == pytest.approx(-120 - 20 * np.log10(2520) + 10 * np.log10(23.652), abs=0.05)
+    assert float(tt[8]) - float(tt[7]) == pytest.approx(-6.5, abs=0.1)
+    # ff_cold draws the most power at the lowest frequency, so its FoM gains least from the estimate
+    ff_cold = rows[3]
+    assert float(ff_cold[6]) == pytest.approx(16.15 * 1.89, abs=0.01)
+    with pytest.raises(DatasheetError, match="no ss_cold"):
+        datasheet.merit_rows({k: v for k, v in noise.items() if k != "ss_cold"}, current, supply)
+    with pytest.raises(DatasheetError, match="no ff_cold"):
+        datasheet.merit_rows(noise, {k: v for k, v in current.items() if k != "ff_cold"}, supply)
 
 
 # waveform reduction
@@ -388,8 +542,11 @@ def test_record_that_is_not_json_fails(tmp_path):
 # plots
 
 def test_plots_from_small_tables(tmp_path):
-    points = [datasheet.TuningPoint(corner, code, volts, 2.3 + 0.03 * code + 0.2 * volts, True, 1.1, "extracted")
-              for corner in datasheet.CORNERS for code in datasheet.CODES for volts in datasheet.SWEEP_V]
+    # a 0.1 V grid, which the plots read from the table
+    grid = [round(0.2 + 0.1 * k, 1) for k in range(15)]
+    points = [datasheet.TuningPoint(corner, code, volts, 2.3 + 0.03 * code + 0.4 * volts - 0.1 * volts ** 2, True,
+                                    1.1, "extracted")
+              for corner in datasheet.CORNERS for code in datasheet.CODES for volts in grid]
     points[5].settled = False
     datasheet.write_csv(tmp_path / "tuning.csv", datasheet.TUNING_COLUMNS, datasheet.tuning_rows(points), "test")
     (tmp_path / "current.csv").write_text((CASE / "current.csv").read_text())
@@ -400,7 +557,7 @@ def test_plots_from_small_tables(tmp_path):
         (tmp_path / f"{name}.json").write_text(json.dumps(made))
 
     datasheet.plots(tmp_path, tmp_path)
-    for name in ("tuning", "current", "startup", "reversal"):
+    for name in ("tuning", "slope", "current", "startup", "reversal"):
         size = (tmp_path / f"{name}.png").stat().st_size
         assert 5_000 < size < 100_000, name
 

@@ -156,6 +156,31 @@ def test_magic_extraction_of_a_generator_device(tmp_path):
     assert float(result.stdout.split(" of ")[1].split()[0]) > 1
 
 
+def test_native_fingers_join_apart_from_thin_ones(tmp_path):
+    # four native fingers and two thin ones on the same four nets, drawn by lay::mos
+    gds = tmp_path / "native_pair.gds"
+    result = magic(CASES / "native_pair.tcl", tmp_path, PAIR_GDS=str(gds), LAYOUT_LIB=str(ROOT / "layout" / "lib.tcl"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    result = extract(tmp_path, gds, "native_pair")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    flat = tmp_path / "magic" / "native_pair.spice"
+    fingers = [sizes for name, (_, sizes) in elements(flat).items() if name.startswith("X")]
+    assert len(fingers) == 6
+
+    out = tmp_path / "native_pair_joined.spice"
+    result = join(flat, CASES / "native_pair_ports.spice", out)
+    assert result.returncode == 0, result.stderr
+    transistors = {nodes[-1]: (nodes, numbers(sizes)) for name, (nodes, sizes) in elements(out).items()
+                   if name.startswith("X")}
+    assert sorted(transistors) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_03v3_nvt"]
+    for model, width, count in (("sky130_fd_pr__nfet_03v3_nvt", 20.0, 4), ("sky130_fd_pr__nfet_01v8", 6.0, 2)):
+        nodes, sizes = transistors[model]
+        assert sorted(nodes[0:3:2]) == ["d", "s"] and nodes[1:4:2] == ["g", "b"]
+        assert sizes["W"] == pytest.approx(width) and sizes["nf"] == count and sizes["L"] == pytest.approx(0.5)
+    area = sum(float(finger[key]) for finger in fingers for key in ("ad", "as"))
+    assert sum(sizes["ad"] + sizes["as"] for _, sizes in transistors.values()) == pytest.approx(area)
+
+
 def test_extraction_of_a_missing_cell_fails(tmp_path):
     result = extract(tmp_path, draw(tmp_path), "absent")
     assert result.returncode != 0

@@ -28,7 +28,7 @@ def run_main(tmp_path, load, supply=True):
     deck = (ROOT / "benches" / "main.sp").read_text()
     (tmp_path / "main.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "main.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = dict(re.findall(r"^(idd_ma) = (\S+)$", result.stdout, re.M))
+    figures = dict(re.findall(r"^(idd_ma|vdd_pin_v)[ \t]*=[ \t]*(\S+)", result.stdout, re.M))
     return result, figures
 
 
@@ -41,10 +41,21 @@ def test_reading_covers_the_last_ten_ns(tmp_path):
     # 40 mA until 15 ns is left out, and 10 mA to 20 ns then 30 mA average to 20 mA
     _, figures = run_main(tmp_path, "pwl(0 40m 14.99n 40m 15n 10m 19.99n 10m 20n 30m)")
     assert float(figures["idd_ma"]) == pytest.approx(20.0, rel=2e-3)
+    assert float(figures["vdd_pin_v"]) == pytest.approx(1.8 - 20e-3, abs=0.1e-3)
+
+
+def test_pin_voltage_is_the_supply_less_the_drop_in_one_ohm(tmp_path):
+    _, figures = run_main(tmp_path, "10m")
+    assert float(figures["vdd_pin_v"]) == pytest.approx(1.79, abs=0.02e-3)
+    heavy = tmp_path / "heavy"
+    heavy.mkdir()
+    _, figures = run_main(heavy, "40m")
+    assert float(figures["vdd_pin_v"]) == pytest.approx(1.76, abs=0.02e-3)
 
 
 def test_missing_supply_source_fails(tmp_path):
-    # ngspice prints the name with no number and an error, which voids the run under signoff
+    # ngspice prints the name with no number and an error, which voids the run under signoff, so the
+    # pin voltage of the floating supply node is never judged
     result, figures = run_main(tmp_path, "10m", supply=False)
     assert "idd_ma" not in figures
     assert re.search(r"^Error: .*i\(vsupply\)", result.stdout + result.stderr, re.M)

@@ -158,6 +158,41 @@ def test_fine_control_term_by_hand():
     assert noise.fm_dbc(600e6, density) - noise.fm_dbc(300e6, density) == pytest.approx(20 * math.log10(2))
 
 
+def test_fine_control_term_moves_with_the_slope():
+    loud = noise.fine_control_dbc(300e6, 300.0, 2.5e3)
+    assert noise.fine_control_dbc(600e6, 300.0, 2.5e3) - loud == pytest.approx(20 * math.log10(2))
+    assert noise.fine_control_dbc(150e6, 300.0, 2.5e3) - loud == pytest.approx(-20 * math.log10(2))
+
+
+def test_quiet_fine_control_term_by_hand():
+    # 4kT 2.5 kohm / 8 = 5.177e-18 V^2/Hz through 400 MHz/V: 1.6e17 * 5.177e-18 / 2e12 = 4.142e-13
+    quiet = noise.fine_control_dbc(400e6, 300.0, 2.5e3, source_ohm=0.0)
+    assert 10 ** (quiet / 10) == pytest.approx(4 * KT * 312.5 * 1.6e17 / 2e12, rel=1e-9)
+    assert quiet == pytest.approx(-123.83, abs=0.01)
+    # the bench's 1 kohm adds 3.2 times the slices' share
+    loud = noise.fine_control_dbc(400e6, 300.0, 2.5e3)
+    assert loud - quiet == pytest.approx(10 * math.log10((1e3 + 312.5) / 312.5))
+
+
+def test_estimates_with_and_without_the_vtune_source():
+    others = {"pn_amplifier_dbc": -130.0, "pn_line_dbc": -130.0}
+    total, quiet = noise.estimates(others, -120.0, -133.0)
+    assert total == pytest.approx(10 * math.log10(2e-13 + 1e-12))
+    assert quiet == pytest.approx(10 * math.log10(2e-13 + 10 ** -13.3))
+    # the two differ only through the fine-control term, whichever is louder
+    assert noise.estimates(others, -133.0, -120.0) == pytest.approx((quiet, total))
+    with pytest.raises(noise.NoiseError):
+        noise.estimates({**others, "pn_fine_control_dbc": -120.0}, -120.0, -133.0)
+
+
+@pytest.mark.parametrize("slope", [None, 0.0, -400e6])
+def test_fine_control_term_without_a_rising_slope_fails(slope):
+    with pytest.raises(noise.NoiseError):
+        noise.fine_control_dbc(slope, 300.0, 2.5e3)
+    with pytest.raises(noise.NoiseError):
+        noise.fine_control_dbc(slope, 300.0, 2.5e3, source_ohm=0.0)
+
+
 def test_line_resistance_term_by_hand():
     peak = 1e12
 
@@ -311,44 +346,89 @@ def test_relaxation_from_a_known_lap():
         noise.relaxation_from_lap(0.4e-9, (0.6, 0.69), [0.1, 0.1])
 
 
-def linear_ring(step=0.01, slope=400e6, centre=2.55e9):
-    """f = centre + slope (V - 0.45) + step (code - 4) centre, a ring with a straight fine control."""
+class RingSearch(noise.tune.Search):
+    """tune's search over a straight ring model in GHz instead of ngspice runs."""
+
+    def __init__(self, frequency_ghz, unsettled=()):
+        super().__init__("unused")
+        self.model = frequency_ghz
+        self.unsettled = set(unsettled)
+
+    def measure(self, code, volts):
+        settled = (code, round(volts, 3)) not in self.unsettled
+        return 1e9 * self.model(code, volts), 1e-5, settled, 0.6
+
+
+def straight_ghz(code, volts):
+    # 200 MHz/V and 35 MHz a code: code 4 holds 2.5 GHz at 0.75 V, the middle of 0.3 to 1.2 V
+    return 2.35 + 0.035 * (code - 4) + 0.2 * volts
+
+
+def test_trim_point_follows_the_code_that_tune_chooses():
+    code, volts = noise.trim_point(RingSearch(straight_ghz))
+    assert code == 4
+    assert volts == pytest.approx(0.75, abs=1e-6)
+
+    # 70 MHz fast: tune moves two codes down, and 2.5 GHz falls at the same vtune
+    fast = RingSearch(lambda code, volts: straight_ghz(code, volts) + 0.07)
+    code, volts = noise.trim_point(fast)
+    assert code == 2
+    assert volts == pytest.approx(0.75, abs=1e-6)
+    assert noise.tune.choose_code(0.035, {v: straight_ghz(4, v) + 0.07 for v in (0.2, 0.3, 1.2, 1.6)}) == code
+
+
+def test_trim_point_fails_on_an_unsettled_run_or_no_crossing():
+    with pytest.raises(noise.NoiseError):
+        noise.trim_point(RingSearch(straight_ghz, unsettled=[(4, 0.3)]))
+    with pytest.raises(noise.NoiseError):
+        noise.trim_point(RingSearch(lambda code, volts: 3.5 + 0.035 * code + 0.01 * volts))
+
+
+def ring_in_ghz(slope=450e6, centre=2.5e9, unsettled=()):
+    """Settled frequency in GHz of a ring with a straight fine control, None at the unsettled settings."""
     calls = []
 
     def frequency_at(code, volts):
         calls.append((code, volts))
-        return centre + slope * (volts - 0.45) + step * (code - 4) * centre
+        if (code, volts) in unsettled:
+            return None
+        return (centre + slope * (volts - 0.45) + 0.01 * (code - 4) * centre) / 1e9
 
     return frequency_at, calls
 
 
-def test_trim_of_a_straight_ring_by_hand():
-    frequency_at, calls = linear_ring()
-    code, volts, slope = noise.trim(frequency_at)
-    assert code == 4
-    assert volts == pytest.approx(0.45 - 0.05e9 / 400e6)
-    assert slope == pytest.approx(400e6)
-    assert len(calls) == 4
+def test_transistor_slope_of_a_straight_ring():
+    frequency_at, calls = ring_in_ghz()
+    assert noise.transistor_slope(frequency_at, 4, 0.419) == pytest.approx(450e6, rel=1e-9)
+    assert calls == [(4, 0.369), (4, 0.469)]
 
 
-def test_trim_moves_the_code_both_ways():
-    low, _ = linear_ring(centre=2.56e9, slope=100e6)
-    code, volts, _ = noise.trim(low)
-    assert code == 2
-    assert low(code, volts) == pytest.approx(2.5e9)
-    high, _ = linear_ring(centre=2.44e9, slope=100e6)
-    code, volts, _ = noise.trim(high)
-    assert code == 5
-    assert high(code, volts) == pytest.approx(2.5e9)
+def test_transistor_slope_is_clipped_to_the_control_range():
+    frequency_at, calls = ring_in_ghz()
+    assert noise.transistor_slope(frequency_at, 3, 0.22) == pytest.approx(450e6, rel=1e-9)
+    assert calls == [(3, 0.2), (3, 0.27)]
+    frequency_at, calls = ring_in_ghz()
+    noise.transistor_slope(frequency_at, 5, 1.58)
+    assert calls == [(5, 1.53), (5, 1.6)]
 
 
-def test_trim_out_of_reach_fails():
-    far, _ = linear_ring(centre=4e9)
-    with pytest.raises(noise.NoiseError):
-        noise.trim(far)
-    falling, _ = linear_ring(slope=-400e6)
-    with pytest.raises(noise.NoiseError):
-        noise.trim(falling)
+def test_transistor_slope_reads_the_rise_not_its_size():
+    # a concave curve: the chord over 0.1 V around 0.4 V, not the slope at either end
+    def concave(code, volts):
+        return 2.5 + 0.6 * (volts - 0.4) - 2.0 * (volts - 0.4) ** 2
+
+    assert noise.transistor_slope(concave, 4, 0.4) == pytest.approx(600e6, rel=1e-9)
+
+
+def test_transistor_slope_fails_on_an_unsettled_run_or_a_falling_ring():
+    for unsettled in ([(4, 0.369)], [(4, 0.469)]):
+        frequency_at, _ = ring_in_ghz(unsettled=unsettled)
+        with pytest.raises(noise.NoiseError, match="did not settle"):
+            noise.transistor_slope(frequency_at, 4, 0.419)
+    for slope in (0.0, -450e6):
+        frequency_at, _ = ring_in_ghz(slope=slope)
+        with pytest.raises(noise.NoiseError, match="not positive"):
+            noise.transistor_slope(frequency_at, 4, 0.419)
 
 
 def test_measures_of_the_injection_run():
@@ -362,3 +442,45 @@ def test_measures_of_the_injection_run():
         noise.read_measures(log.replace("m0_l1 =", "m0_lx ="), names)
     with pytest.raises(noise.NoiseError):
         noise.read_measures(log.replace("1.000000e-01", "failed"), names)
+
+
+def varactor_log(id_value="-nan", body_value="3.0e-03", path="xcore.x3"):
+    rows = []
+    for section in ("offset", "carrier"):
+        rows += [
+            f"section {section}",
+            "onoise_spectrum = 5.0e-03",
+            f"onoise.m.{path}.msky130_fd_pr__nfet_03v3_nvt = 5.0e-03",
+            f"onoise.m.{path}.msky130_fd_pr__nfet_03v3_nvt.id = {id_value}",
+            f"onoise.m.{path}.msky130_fd_pr__nfet_03v3_nvt.rbpb = {body_value}",
+            f"onoise.m.{path}.msky130_fd_pr__nfet_03v3_nvt.rbsb = 4.0e-03",
+        ]
+    return "\n".join(rows)
+
+
+def test_a_shorted_channel_term_that_reads_nan_counts_as_zero():
+    sections = noise.read_noise(varactor_log(), {"xcore.x3"})
+    for section in ("offset", "carrier"):
+        assert sections[section]["onoise.m.xcore.x3.msky130_fd_pr__nfet_03v3_nvt.id"] == 0
+        assert sections[section]["onoise.m.xcore.x3.msky130_fd_pr__nfet_03v3_nvt.rbpb"] == pytest.approx(9e-6)
+
+
+@pytest.mark.parametrize("text, shorted", [
+    (varactor_log(), set()),
+    (varactor_log(), {"xcore.x4"}),
+    (varactor_log(id_value="0", body_value="nan"), {"xcore.x3"}),
+    (varactor_log(id_value="4.0e-03"), {"xcore.x3"}),
+], ids=["not shorted", "another device", "nan body term", "parts exceed the total"])
+def test_other_nan_or_a_wrong_sum_still_fails(text, shorted):
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise(text, shorted)
+
+
+def test_shorted_channels_are_the_varactors():
+    devices = [
+        noise.Device("x3", "sky130_fd_pr__nfet_03v3_nvt", ["fine", "l0", "fine", "vss"]),
+        noise.Device("x4", "sky130_fd_pr__nfet_01v8", ["out", "trg_a0", "stack", "vss"]),
+        noise.Device("xvar0.xm1", "sky130_fd_pr__nfet_01v8", ["xvar0.fine", "l4", "xvar0.fine", "vss"]),
+        noise.Device("r1", "sky130_fd_pr__res_high_po_0p69", ["vtune", "vtune", "vss"]),
+    ]
+    assert noise.shorted_channels(devices) == {"xcore.x3", "xcore.xvar0.xm1"}

@@ -97,9 +97,19 @@ def test_line_impedance_follows_the_settings():
     high = ringrun.Settings(7, 1.6)
     fine_low = ringrun.interpolate(ringrun.C_FINE_F, 0.2) - ringrun.interpolate(ringrun.C_FINE_F, ringrun.NOMINAL_VOLTS)
     fine_high = ringrun.interpolate(ringrun.C_FINE_F, 1.6) - ringrun.interpolate(ringrun.C_FINE_F, ringrun.NOMINAL_VOLTS)
-    assert low.position_capacitance() == pytest.approx(ringrun.C_POSITION_F + 4 * 22.2e-15 + fine_low)
-    assert high.position_capacitance() == pytest.approx(ringrun.C_POSITION_F - 3 * 22.2e-15 + fine_high)
+    assert low.position_capacitance() == pytest.approx(ringrun.C_POSITION_F + 4 * 37.2e-15 + fine_low)
+    assert high.position_capacitance() == pytest.approx(ringrun.C_POSITION_F - 3 * 37.2e-15 + fine_high)
     assert low.line_impedance() < ringrun.Z_LINE_OHM < high.line_impedance()
+
+
+def test_fine_curve_holds_the_nominal_and_the_extremes():
+    # varactor_q at tt reads the fine bank at 0.2, 0.8 and 1.6 V, so these are measured points, not interpolated
+    volts = [point for point, _ in ringrun.C_FINE_F]
+    assert volts == sorted(volts)
+    assert {0.2, ringrun.NOMINAL_VOLTS, 1.6} <= set(volts)
+    capacitance = [value for _, value in ringrun.C_FINE_F]
+    assert all(high > low for high, low in zip(capacitance, capacitance[1:]))
+    assert ringrun.interpolate(ringrun.C_FINE_F, ringrun.NOMINAL_VOLTS) == pytest.approx(321.0e-15)
 
 
 def test_impedance_scales_the_currents():
@@ -192,3 +202,19 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(FileNotFoundError):
         ringrun.deck_head("title", ringrun.Settings())
+
+
+
+def test_ring_runs_hold_the_coarse_pins_at_their_code():
+    rows = [row for row in ringrun.fixture_body().splitlines() if row.startswith("vcoarse")]
+    assert len(rows) == 3
+    for bit, row in enumerate(rows):
+        assert f"pulse({{bit{bit}*vdd}} {{bit{bit}*vdd}} " in row
+
+
+def test_a_fixture_without_coarse_pulses_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.sp").write_text("vcoarse0 coarse0_source 0 dc 0\n")
+    monkeypatch.setattr(ringrun, "ROOT", tmp_path)
+    with pytest.raises(ringrun.RunError):
+        ringrun.fixture_body()

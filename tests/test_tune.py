@@ -9,22 +9,54 @@ def test_margin_takes_the_narrower_side():
     assert tune.margin(2.45, 2.70) == pytest.approx(-0.025)
 
 
-def test_code_follows_an_asymmetric_fine_range():
-    # fine range from 2.28 to 2.52 GHz at code 4 with 1.5 % steps: code 7 covers 2.425 to 2.575
-    assert tune.choose_code(0.0375, 2.28, 2.52) == 7
-    assert tune.choose_code(0.0375, 2.28 + 0.0375, 2.52 + 0.0375) == 6
+def curve_at(low, span_low, span_high, high):
+    return {0.2: low, 0.3: span_low, 1.2: span_high, 1.6: high}
+
+
+def test_headroom_takes_the_narrower_side():
+    assert tune.headroom(2.4175, 2.5725) == pytest.approx(0.01)
+    assert tune.headroom(2.3875, 2.5725) == pytest.approx(0.01)
+    assert tune.headroom(2.4175, 2.6025) == pytest.approx(0.02)
+    assert tune.headroom(2.4475, 2.6025) == pytest.approx(-0.01)
+
+
+def test_code_centres_the_span_where_the_band_allows():
+    # a curve that flattens above 1.2 V, measured at code 3 with 33.5 MHz steps: code 3 covers the
+    # band best, but leaves 1.2 V short of 2.5625 GHz; code 4 still covers it and holds both ends
+    curve = curve_at(2.3727, 2.3853, 2.5483, 2.5976)
+    assert tune.choose_code(0.0335, curve, measured_code=3) == 4
+    assert tune.choose_code(0.0335, {v: f - 0.0335 for v, f in curve.items()}, measured_code=3) == 5
+
+
+def test_code_keeps_the_band_before_the_span():
+    # only code 4 covers the band with the guard to spare, though code 5 would centre the span better
+    curve = curve_at(2.40, 2.405, 2.55, 2.60)
+    assert tune.choose_code(0.02, curve) == 4
+
+
+def test_code_falls_back_to_the_best_cover():
+    # a fine range narrower than the band: no code covers it, and the most even one wins
+    curve = curve_at(2.45, 2.46, 2.54, 2.55)
+    assert tune.choose_code(0.01, curve) == 4
+    assert tune.choose_code(0.01, {v: f + 0.02 for v, f in curve.items()}) == 2
 
 
 def test_code_is_clipped_to_the_bank():
-    assert tune.choose_code(0.04, 1.9, 2.0) == 7
-    assert tune.choose_code(0.04, 3.0, 3.2) == 0
+    assert tune.choose_code(0.04, curve_at(1.9, 1.92, 1.98, 2.0)) == 7
+    assert tune.choose_code(0.04, curve_at(3.0, 3.02, 3.18, 3.2)) == 0
 
 
-def test_falling_step_fails():
+def test_falling_step_or_missing_end_fails():
+    curve = curve_at(2.3, 2.32, 2.58, 2.6)
     with pytest.raises(ValueError):
-        tune.choose_code(-0.04, 2.3, 2.6)
+        tune.choose_code(-0.04, curve)
     with pytest.raises(ValueError):
-        tune.choose_code(0.0, 2.3, 2.6)
+        tune.choose_code(0.0, curve)
+    del curve[1.2]
+    with pytest.raises(ValueError):
+        tune.choose_code(0.03, curve)
+    with pytest.raises(ValueError):
+        tune.choose_code(0.03, {**curve_at(2.3, 2.32, 2.58, 2.6), 0.3: "x"})
 
 
 # sweep arithmetic
@@ -148,12 +180,17 @@ class ModelSearch(tune.Search):
 
 
 def figures(lines):
+    """Printed figures by name, the last value of a name that is printed more than once."""
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
+def every_value(lines, name):
+    return [float(value) for key, value in (line.split(" = ") for line in lines) if key == name]
+
+
 def straight_model(code, volts):
-    # 37.5 MHz steps and 300 MHz/V, so code 5 centres the band and holds 2.5 GHz at 0.9 V
-    return 2.23 + 0.0375 * (code - 5) + 0.3 * volts
+    # 37.5 MHz steps and 300 MHz/V, so code 5 holds 2.5 GHz at 0.75 V, the middle of 0.3 to 1.2 V
+    return 2.275 + 0.0375 * (code - 5) + 0.3 * volts
 
 
 def test_report_on_a_straight_model(monkeypatch, capsys):
@@ -164,20 +201,31 @@ def test_report_on_a_straight_model(monkeypatch, capsys):
     assert result["code"] == 5
     assert result["spare_below"] == 5
     assert result["spare_above"] == 2
-    assert result["vtune_target_v"] == pytest.approx(0.9, abs=1e-4)
+    assert result["vtune_target_v"] == pytest.approx(0.75, abs=1e-4)
     assert result["slope_target_mhz_per_v"] == pytest.approx(300, abs=0.1)
     assert result["slope_max_mhz_per_v"] == pytest.approx(300, abs=0.1)
     assert result["slope_mhz_per_v"] == pytest.approx(300, abs=0.1)
     assert result["f_low_ghz"] == pytest.approx(straight_model(5, 0.2), abs=1e-5)
     assert result["f_high_ghz"] == pytest.approx(straight_model(5, 1.6), abs=1e-5)
     assert result["f_code4_ghz"] == pytest.approx(straight_model(4, 0.85), abs=1e-5)
-    assert result["step_pct"] == pytest.approx(100 * 0.0375 / straight_model(4, 0.85), abs=1e-3)
+    assert result["step_code4_pct"] == pytest.approx(100 * 0.0375 / straight_model(4, 0.85), abs=1e-3)
+    assert result["monotonic"] == 1
+    assert result["slope_ratio"] == pytest.approx(1, abs=1e-3)
+    assert result["margin_low_pct"] == pytest.approx(100 * (2.5 - straight_model(5, 0.3)) / 2.5, abs=1e-3)
+    assert result["margin_high_pct"] == pytest.approx(100 * (straight_model(5, 1.2) - 2.5) / 2.5, abs=1e-3)
+    assert result["fine_range_pct"] == pytest.approx(100 * 0.3 * 1.4 / 2.5, abs=1e-3)
+
+    # steps from code 4 to 5 and 5 to 6 at the nominal vtune
+    lines = tune.report(ModelSearch(straight_model))
+    expected = [100 * 0.0375 / straight_model(c, 0.85) for c in (4, 5)]
+    assert every_value(lines, "step_pct") == pytest.approx(expected, abs=1e-3)
+    assert result["step_ratio"] == pytest.approx(expected[0] / expected[1], abs=1e-3)
 
     # the nominal vtune is read when the search runs, and no setting runs twice
-    assert (4, 0.85) in runs.runs and not any(volts == 0.9 for _, volts in runs.runs)
+    assert (4, 0.85) in runs.runs and {(6, 0.85), (5, 0.85)} <= set(runs.runs)
     assert len(runs.runs) == len(set(runs.runs))
-    assert len(runs.runs) <= 12
-    assert {(5, v) for v in SWEEP} <= set(runs.runs)
+    assert len(runs.runs) <= 14
+    assert {(5, v) for v in tune.SWEEP_V} <= set(runs.runs)
 
 
 def test_report_at_the_nominal_code_reuses_its_runs(monkeypatch, capsys):
@@ -188,8 +236,7 @@ def test_report_at_the_nominal_code_reuses_its_runs(monkeypatch, capsys):
     assert result["spare_above"] == 3
 
     nominal = round(ringrun.NOMINAL_VOLTS, 3)
-    neighbour = 3 if straight_model(5, nominal) > 2.5 else 5
-    expected = {(4, nominal), (neighbour, nominal)} | {(4, v) for v in SWEEP}
+    expected = {(3, nominal), (4, nominal), (5, nominal)} | {(4, v) for v in tune.SWEEP_V}
     assert len(runs.runs) == len(set(runs.runs))
     assert set(runs.runs) == expected
 
@@ -206,13 +253,19 @@ def test_report_fails_the_target_outside_the_fine_range(capsys):
 
 
 def test_report_fails_an_unsettled_sweep(capsys):
-    runs = ModelSearch(straight_model, unsettled=[(5, 0.6)])
-    result = figures(tune.report(runs))
+    runs = ModelSearch(straight_model, unsettled=[(5, 0.5)])
+    lines = tune.report(runs)
+    result = figures(lines)
     assert result["code"] == 5
     assert result["vtune_target_v"] == -1
     assert result["slope_target_mhz_per_v"] >= 1e6
     assert result["slope_max_mhz_per_v"] >= 1e6
-    assert "0.6 V" in capsys.readouterr().err
+    assert result["monotonic"] == 0
+    assert result["slope_ratio"] >= 1e6
+    assert result["margin_low_pct"] == result["margin_high_pct"] == -100
+    assert result["fine_range_pct"] == pytest.approx(100 * 0.3 * 1.4 / 2.5, abs=1e-3)
+    assert len(every_value(lines, "step_pct")) == 2 and result["step_ratio"] < 1e6
+    assert "0.5 V" in capsys.readouterr().err
 
 
 def test_report_fails_an_unsettled_search(capsys):
@@ -224,9 +277,16 @@ def test_report_fails_an_unsettled_search(capsys):
         "f_high_ghz": tune.UNSETTLED_HIGH_GHZ,
         "spare_below": -1,
         "spare_above": -1,
+        "fine_range_pct": -100,
         "vtune_target_v": -1,
         "slope_target_mhz_per_v": 1e6,
         "slope_max_mhz_per_v": 1e6,
+        "monotonic": 0,
+        "slope_ratio": 1e6,
+        "margin_low_pct": -100,
+        "margin_high_pct": -100,
+        "step_pct": -100,
+        "step_ratio": 1e6,
     }
     assert "did not settle" in capsys.readouterr().err
 
@@ -240,9 +300,10 @@ def test_main_prints_the_report(tmp_path, monkeypatch, capsys):
     assert tune.main() == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == [
-        "code", "f_low_ghz", "f_high_ghz", "spare_below", "spare_above", "f_code4_ghz", "step_pct", "fine_range_pct",
-        "slope_mhz_per_v", "vtune_target_v", "slope_target_mhz_per_v", "slope_max_mhz_per_v", "drift_max_pct",
-        "amp_min_v",
+        "code", "f_low_ghz", "f_high_ghz", "spare_below", "spare_above", "f_code4_ghz", "step_code4_pct",
+        "fine_range_pct", "slope_mhz_per_v", "vtune_target_v", "slope_target_mhz_per_v", "slope_max_mhz_per_v",
+        "monotonic", "slope_ratio", "margin_low_pct", "margin_high_pct", "step_pct", "step_pct", "step_ratio",
+        "drift_max_pct", "fine_drift_max_mv", "amp_min_v",
     ]
 
 
@@ -256,3 +317,243 @@ def test_main_fails_on_a_failed_run(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "ngspice failed" in output.err
+
+
+# curve figures for a PLL
+
+GRID = tune.SWEEP_V
+
+
+def curve(frequencies):
+    return list(zip(GRID, frequencies))
+
+
+def test_grid_holds_the_span_and_three_chords():
+    assert {0.2, 0.3, 1.2, 1.6} <= set(GRID)
+    assert len([v for v in GRID if 0.3 <= v <= 1.2]) >= 4
+
+
+def test_straight_curve():
+    points = line_sweep(GRID)
+    assert tune.monotonic(points) == 1
+    assert tune.chords(points) == pytest.approx([300] * 4)
+    assert tune.slope_ratio(points) == pytest.approx(1)
+    below, above = tune.margins(points)
+    assert below == pytest.approx(100 * (2.5 - 2.39) / 2.5)
+    assert above == pytest.approx(100 * (2.66 - 2.5) / 2.5)
+
+
+# chords from 0.3 V: 100, 200, 300, 150 MHz/V, and the same slopes the other way round
+RISING_FIRST = curve([2.300, 2.310, 2.330, 2.390, 2.450, 2.480, 2.500])
+FALLING_FIRST = curve([2.300, 2.310, 2.340, 2.430, 2.470, 2.48 + 0.01 / 3, 2.500])
+
+
+def test_unequal_chords_in_both_orders():
+    assert tune.chords(RISING_FIRST) == pytest.approx([100, 200, 300, 150])
+    assert tune.chords(FALLING_FIRST) == pytest.approx([150, 300, 200, 200 / 3])
+    assert tune.slope_ratio(RISING_FIRST) == pytest.approx(3)
+    assert tune.slope_ratio(FALLING_FIRST) == pytest.approx(4.5)
+    assert tune.max_slope(RISING_FIRST) == pytest.approx(300)
+    assert tune.max_slope(FALLING_FIRST) == pytest.approx(300)
+
+
+def test_margins_read_the_span_ends():
+    # 2.40 GHz at 0.3 V and 2.60 GHz at 1.2 V: 4 % each side
+    points = curve([2.35, 2.40, 2.45, 2.50, 2.55, 2.60, 2.62])
+    assert tune.margins(points) == pytest.approx((4, 4))
+    # 2.5 GHz outside the span gives a negative margin on that side
+    points = curve([2.50, 2.52, 2.55, 2.58, 2.60, 2.62, 2.63])
+    assert tune.margins(points) == pytest.approx((-0.8, 4.8))
+
+
+@pytest.mark.parametrize(
+    "frequencies",
+    [
+        [2.30, 2.35, 2.40, 2.38, 2.45, 2.50, 2.55],
+        [2.30, 2.35, 2.40, 2.45, 2.50, 2.55, 2.54],
+        [2.30, 2.30, 2.40, 2.45, 2.50, 2.55, 2.60],
+    ],
+    ids=["dip inside", "falls at the top", "flat at the bottom"],
+)
+def test_dip_reads_not_monotonic(frequencies):
+    assert tune.monotonic(curve(frequencies)) == 0
+
+
+def test_dip_inside_the_span_has_no_ratio():
+    with pytest.raises(tune.NoRatio):
+        tune.slope_ratio(curve([2.30, 2.35, 2.40, 2.38, 2.45, 2.50, 2.55]))
+    with pytest.raises(tune.NoRatio):
+        tune.slope_ratio(curve([2.30, 2.35, 2.40, 2.40, 2.45, 2.50, 2.55]))
+
+
+@pytest.mark.parametrize(
+    "points",
+    [
+        curve([2.30, 2.35, None, 2.45, 2.50, 2.55, 2.60]),
+        curve([2.30, 2.35, float("nan"), 2.45, 2.50, 2.55, 2.60]),
+        curve([2.30, 2.35, "2.4x", 2.45, 2.50, 2.55, 2.60]),
+        [(0.2, 2.3), (0.4, 2.4), (0.8, 2.5), (1.2, 2.6), (1.6, 2.7)],
+        [(0.2, 2.3), (0.3, 2.35), (1.2, 2.6), (1.6, 2.7)],
+        curve([2.30, 2.35, 2.40])[:2] + [(0.5, 2.40, 0.1)],
+        None,
+    ],
+    ids=["missing", "nan", "garbled", "no 0.3 V", "one chord", "triple", "no sweep"],
+)
+def test_broken_curve_fails(points, request):
+    readers = [tune.chords, tune.slope_ratio, tune.margins]
+    if request.node.callspec.id not in ("no 0.3 V", "one chord"):
+        readers.append(tune.monotonic)
+    for reader in readers:
+        with pytest.raises(ValueError):
+            reader(points)
+
+
+# coarse steps
+
+def test_step_codes_stay_in_the_bank():
+    assert tune.step_codes(4) == [3, 4, 5]
+    assert tune.step_codes(0) == [0, 1, 2]
+    assert tune.step_codes(7) == [5, 6, 7]
+    for code in (-1, 8, None):
+        with pytest.raises(ValueError):
+            tune.step_codes(code)
+
+
+def test_unequal_steps_in_both_orders():
+    # 1.5 % then 1.0 %, and 1.0 % then 1.5 %
+    wide_first = [(3, 2.4), (4, 2.436), (5, 2.46036)]
+    wide_last = [(3, 2.4), (4, 2.424), (5, 2.46036)]
+    assert tune.coarse_steps(wide_first) == pytest.approx([1.5, 1.0])
+    assert tune.coarse_steps(wide_last) == pytest.approx([1.0, 1.5])
+    assert tune.ratio(tune.coarse_steps(wide_first), "step") == pytest.approx(1.5)
+    assert tune.ratio(tune.coarse_steps(wide_last), "step") == pytest.approx(1.5)
+
+
+def test_falling_step_has_no_ratio():
+    steps = tune.coarse_steps([(3, 2.4), (4, 2.43), (5, 2.42)])
+    assert steps[1] < 0
+    with pytest.raises(tune.NoRatio):
+        tune.ratio(steps, "step")
+
+
+@pytest.mark.parametrize(
+    "frequencies",
+    [
+        [(3, 2.4), (4, None), (5, 2.46)],
+        [(3, 2.4), (4, float("inf")), (5, 2.46)],
+        [(3, 2.4), (4, "x"), (5, 2.46)],
+        [(3, 2.4), (5, 2.46)],
+        [(3, 2.4)],
+        [(3, 0.0), (4, 2.43)],
+        [(3, 2.4, 1), (4, 2.43)],
+        None,
+    ],
+    ids=["missing", "infinite", "garbled", "not adjacent", "one code", "zero", "triple", "none"],
+)
+def test_broken_steps_fail(frequencies):
+    with pytest.raises(ValueError):
+        tune.coarse_steps(frequencies)
+
+
+def alternating_model(code, volts):
+    # steps up from even codes 1.5 %, from odd codes 1.0 %, and 12 % a volt of vtune
+    f = 2.25
+    for c in range(code):
+        f *= 1.015 if c % 2 == 0 else 1.010
+    return f * (1 + 0.12 * (volts - 0.3))
+
+
+def test_report_reads_alternating_steps(capsys):
+    lines = tune.report(ModelSearch(alternating_model))
+    result = figures(lines)
+    code = int(result["code"])
+    expected = [1.5 if c % 2 == 0 else 1.0 for c in tune.step_codes(code)[:2]]
+    assert every_value(lines, "step_pct") == pytest.approx(expected, abs=1e-3)
+    assert result["step_ratio"] == pytest.approx(1.5, abs=1e-3)
+
+
+def dip_model(code, volts):
+    # falls by 10 MHz from 0.5 to 0.8 V
+    return straight_model(code, volts) - (0.1 if volts >= 0.7 else 0.0)
+
+
+def test_report_reads_a_dip(capsys):
+    result = figures(tune.report(ModelSearch(dip_model)))
+    assert result["monotonic"] == 0
+    assert result["slope_ratio"] == 1e6
+    assert "no slope ratio" in capsys.readouterr().err
+
+
+def test_report_fails_an_unsettled_step(monkeypatch, capsys):
+    monkeypatch.setattr(ringrun, "NOMINAL_VOLTS", 0.85)
+    runs = ModelSearch(straight_model, unsettled=[(6, 0.85)])
+    lines = tune.report(runs)
+    assert every_value(lines, "step_pct") == [-100]
+    assert figures(lines)["step_ratio"] == 1e6
+    assert "did not settle" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("nominal_ghz", [2.45, 2.55])
+@pytest.mark.parametrize("trimmed", [0, 1, 2, 3, 5, 6, 7])
+def test_a_corner_takes_at_most_fifteen_runs(monkeypatch, capsys, trimmed, nominal_ghz):
+    # a ring whose code 4 sits at nominal_ghz but whose range is centred for the trimmed code
+    def ring(code, volts):
+        if code == 4 and volts != ringrun.NOMINAL_VOLTS:
+            return 2.5 + 0.03 * (4 - trimmed) + 0.1 * (volts - 0.9)
+        return nominal_ghz + 0.03 * (code - 4) + 0.1 * (volts - ringrun.NOMINAL_VOLTS)
+
+    runs = ModelSearch(ring)
+    result = figures(tune.report(runs))
+    assert result["code"] == trimmed
+    assert len(runs.runs) == len(set(runs.runs)) <= 15
+
+
+# settled start
+
+def test_fine_drift_reads_the_change_between_the_last_two_windows():
+    t = [k * 0.1e-9 for k in range(101)]
+    rising = [0.4 + 0.002 * value / 1e-9 for value in t]
+    flat = [0.4] * len(t)
+    assert tune.fine_drift(t, {"fine0": rising, "fine1": flat}) == pytest.approx(0.002, rel=0.06)
+    assert tune.fine_drift(t, {"fine0": flat, "fine1": rising}) == pytest.approx(0.002, rel=0.06)
+    falling = [0.4 - 0.005 * value / 1e-9 for value in t]
+    assert tune.fine_drift(t, {"fine0": rising, "fine1": falling}) == pytest.approx(0.005, rel=0.06)
+    assert tune.fine_drift(t, {"fine0": flat}) == 0
+
+
+@pytest.mark.parametrize("levels", [{}, {"fine0": [0.4] * 5}, {"fine0": [0.4] * 100 + ["x"]}])
+def test_fine_drift_fails_on_missing_or_garbled_levels(levels):
+    t = [k * 0.1e-9 for k in range(101)]
+    with pytest.raises(ValueError):
+        tune.fine_drift(t, levels)
+
+
+def test_fine_drift_needs_two_windows():
+    with pytest.raises(ValueError):
+        tune.fine_drift([0.0, 1e-9], {"fine0": [0.4, 0.4]})
+
+
+def test_search_runs_probe_the_fine_nodes(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rtwo_core vdd vss vtune\n" + "".join(
+        f"X{k} vtune n_f{k}_ vss sky130_fd_pr__res_high_po_0p69 l=4.2\n" for k in range(8)) + ".ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    seen = {}
+
+    def wave_run(settings, folder, name, amplitude, direction, stop_ns, probes=None):
+        seen.update(probes)
+        raise ringrun.RunError("stop")
+
+    monkeypatch.setattr(ringrun, "wave_run", wave_run)
+    with pytest.raises(ringrun.RunError):
+        tune.Search(str(tmp_path)).measure(4, 0.8)
+    assert seen == {f"fine{k}": f"v(xdut.xring.xcore.n_f{k}_)" for k in range(8)}
+
+
+def test_report_fails_an_unsettled_edge(capsys):
+    runs = ModelSearch(straight_model, unsettled=[(5, 0.2)])
+    result = figures(tune.report(runs))
+    assert result["f_low_ghz"] == tune.UNSETTLED_LOW_GHZ
+    assert result["fine_range_pct"] == -100
+    assert result["monotonic"] == 0
+    assert "0.2 V" in capsys.readouterr().err

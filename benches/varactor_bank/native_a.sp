@@ -1,0 +1,13 @@
+.csparam gate_area_native_a = 141
+.subckt bank_native_a vss line_a line_b fine
+* 14 fingers of 3/0.5 on each conductor, low band, least fixed capacitance that keeps the steepest chord at 1.5 times the mean
+xm1a fine line_a fine vss sky130_fd_pr__nfet_01v8 L=0.5 W=42 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm1b fine line_b fine vss sky130_fd_pr__nfet_01v8 L=0.5 W=42 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* 24 fingers of 10/0.5 on each conductor, high band, the 10 um bin
+xm2a fine line_a fine vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xm2b fine line_b fine vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+.ends

@@ -1,0 +1,2 @@
+.subckt native_pair d g s b
+.ends native_pair

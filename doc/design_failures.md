@@ -129,3 +129,51 @@ Fix: the model bench takes its transistor frequency from a wave start read at 15
 The first noise runs read each pulse's phase step from a window before it and one after it, each fitted for its own phase and period. The ring's period still drifted by 1 % over the run from an imposed wave at 0.65 V with the fine-control nodes started low, and by 0.05 % from one at 0.55 V with them started at their operating point, and a period read from 2 ns carried an error that grew over the 8 ns to the next window to about the size of the step. With 1 % of the node's charge swing the steps at the line node were about 1e-3 rad, and the curve of sensitivity against phase scattered by more than its own size at the stack nodes.
 
 Fix: one fit of every crossing of the eight positions in the quiet spans, with a Chebyshev polynomial of degree 12 for the drift, a constant for each position and a jump at every pulse; the residual fell to 5 fs a crossing. The run settles 30 ns before the first pulse, and pulses carry 5 % of their node's swing. The line-node curve from 15 fC and from 77 fC at tt agreed within 2e10 rad/C (about 18 % of its peak of 1.1e11) at fifteen of sixteen phases and within 4e10 at the last; the stack-node curves still scatter by about 3e10 rad/C between neighbouring phases, close to their own size, so the amplifier terms are upper estimates.
+
+## Coarse steps alternate at low vtune
+
+The datasheet's sweep at tt on the extracted core reads coarse steps of 1.32, 0.77, 1.37 and 0.90 % from code 0 to code 4 at vtune 0.4 V, and 1.19, 1.17, 1.26 and 1.26 % at 0.9 V, although bit 1 is twice bit 0. Runs of tune's run function at tt on the extracted core (10 ns from a forward wave of 0.5 V, the fine-control nodes started 45 mV below vtune) read the same steps within 0.02 points: 1.31, 0.76, 1.35 and 0.89 % at 0.4 V and 1.19, 1.17, 1.26 and 1.26 % at 0.9 V. Every frequency at 0.4 V read 0.48 to 0.52 % below the datasheet's, so the start level of the fine nodes moves all codes alike and does not make the alternation.
+
+Cause: a ring run solves its operating point with every coarse pin at 0 V, because the fixture's pulse sources start from 0, and the buses of the run's code then rise to vdd over the first 2 to 3 ns. The fine-control nodes move by a different amount for each code while the buses switch, and then relax towards vtune with a time constant near 15 ns, so a 10 ns run reads each code with a different part of that relaxation left. Averaged over whole periods of the last 2 ns, one slice's fine node read 0.3877 V at code 1 and 0.3754 V at code 2 (vtune 0.4 V). At the 470 MHz/V of the datasheet's chord from 0.2 to 0.6 V at code 1, these 12 mV are 0.23 % of the frequency. If every even code lags alike, that lowers each step up from an odd code and raises the next by 0.23 points, nearly all of the 0.5 points between the steps up from even codes (1.33 % on average) and from odd codes (0.83 %). At 0.9 V the curve is nearly flat and the same offsets do not show.
+
+The fine nodes of the ring settle near vtune, not at the level that the model's block runs start from. A 40 ns run at code 1 and 0.4 V, started 45 mV low, read the node at 0.3957 V and the ring at 2.39935 GHz at its end, 0.12 % above its 10 ns reading, while the datasheet's run, started at vtune, had read 0.37 % above it. A 10 ns run with its operating point solved at code 1 and the fine nodes left at the operating point held the node between 0.3953 and 0.3977 V throughout and read 2.40121 GHz.
+
+A start 45 mV below vtune, the level from which the model's block runs start, was tried in tune first and dropped, because the ring's own fine nodes settle within a few mV of vtune.
+
+Fix: every ring run (rtwo/ringrun.py) holds each coarse pin at its code from t = 0, so the operating point is solved at the run's own code, and the fine nodes start at that operating point. tune prints the largest change of any fine node's mean between its last two 1 ns windows (`fine_drift_max_mv`, 4.4 to 8.0 mV at the four corners on the redrawn slice, `signoff sim signoff/rtwo.toml tune` at each corner). With the redrawn slice the steps at the nominal 0.8 V on either side of the trimmed code read 1.27 to 1.47 %, the larger at most 1.03 times the smaller at each corner, and the datasheet's sweep reads them at every code.
+
+## Candidate fine banks that were not chosen
+
+Each bank below was simulated in the varactor_bank block sweep at tt, ss_hot, ss_cold and ff_cold (`doc/varactor.md`, Candidate fine banks), against the goals of a 280 to 320 fF range, a slope ratio of at most 3 over 0.3 to 1.2 V and a steepest chord of at most 1.5 times the mean. native_a was chosen, and then scaled in the whole ring (next section).
+
+native_b (nfet_01v8 18 of 3.0/0.5 um, nfet_03v3_nvt 23 of 10/0.5 um) met every goal, but its fixed capacitance per fF of range was 1.07 to 1.16 and its lowest model Q 225, against 1.07 to 1.15 and 304 for native_a. Cause: the four extra low-band fingers add overlap that stays on at 1.6 V and the low band's loss.
+
+native_c (21 of 3.0/0.5 um and 22 of 10/0.5 um) read 322 fF of range at ss_hot and a lowest Q of 184, for no gain in the steepest chord (1.46 at ss_cold). Cause: as for native_b, with three fingers more.
+
+short_native (nfet_01v8 19 of 4.0/0.35 um, nfet_03v3_nvt 23 of 10/0.5 um) met every goal, but its fixed capacitance per fF of range was 1.12 to 1.21. Cause: at 0.35 um the overlap is a larger part of each finger's capacitance. Its channel Q would be about twice native_a's in the low band, which the model does not show.
+
+two_native (nfet_03v3_nvt 70 of 1/0.6 um and 21 of 10/0.5 um) read a steepest chord of 1.54 to 1.72 times the mean at tt, ss_hot and ss_cold and a slope ratio of 3.41 at ss_hot. Cause: the 0.6 um bin's band lies only about 0.2 V below the 0.5 um one, so little tunes below 0.4 V and the two bands pile up near 0.8 V.
+
+lvt (cap_var_lvt 25 of 5/0.5 um) read a Q of 3 to 6 at vtune 0.2 V, a slope ratio of 11 to 97 except at ff_cold, and 215 fF of range at ss_cold. Cause: the well resistance of the model at this size, and a band centred near vtune 0.45 V that the swing spreads over only 0.2 to 1.0 V, shifted by 0.112 V at ss and ff.
+
+hvt (cap_var_hvt 25 of 5/0.5 um) read a Q of 8 to 15 at vtune 0.2 V, a slope ratio of 2.5 to 19 and 236 fF of range at ss_cold, at 7 to 8 times today's CPU time. Cause: as for lvt, with a slightly wider band.
+
+lvt_native (cap_var_lvt 6 of 5/0.5 um, nfet_03v3_nvt 22 of 10/0.5 um) read a lowest Q of 16 to 26 and a steepest chord of 1.62 times the mean at ss_cold. Cause: the lvt varactor's loss at low vtune, where it carries most of the slope.
+
+hvt_native (cap_var_hvt 5 of 5/0.5 um, nfet_03v3_nvt 23 of 10/0.5 um) read a steepest chord of 1.53 and 1.64 times the mean at ss_hot and ss_cold, at 9 to 11 times today's CPU time. Cause: five hvt fingers do not fill the low band at ss, where its threshold moves up.
+
+hvt_mix (cap_var_hvt 4 of 5/0.5 um, nfet_01v8 14 of 3.0/0.5 um, nfet_03v3_nvt 20 of 10/0.5 um) met every goal with a fixed capacitance per fF of range of 1.02 to 1.09, but its lowest model Q was 55 and its CPU time 10 to 14 times today's. Cause: the behavioural varactor's charge and resistance, which cost about twelve MOSFETs an instance and hold the only loss that the model shows.
+
+## Tuning slope at the trim above 200 MHz/V at ss
+
+The goal is a slope of at most 200 MHz/V where 2.5 GHz falls at the trimmed code, with a fine range of 8.5 to 11 % at every corner and code and the frequencies at 0.3 and 1.2 V at least 2.5 % from 2.5 GHz. With two staggered bands the curve is steepest between about 0.5 and 1.0 V, where the trim puts 2.5 GHz, at 1.3 to 1.45 times the mean slope of the whole range, and steepest at ss_cold, where the two bands' thresholds draw closest. The range and the slope goal then leave a few % between them. Three attempts on the extracted ring, each read by `signoff sim` of tune at the four corners:
+
+| attempt | fine bank a conductor | coarse unit | fine range (%) | slope at the trim (MHz/V), tt / ss_hot / ss_cold / ff_cold |
+|---|---|---|---|---|
+| 1 | native_a, 14 thin and 24 native fingers | 2.4 um | 11.1 at tt | 237 at tt (only tt run) |
+| 2 | 12 thin and 20 native fingers, wiring estimated | 2.8 um | 9.0 to 9.3 | 197 / 198 / 229 / 179 |
+| 3 | 12 thin and 20 native fingers, drawn and extracted, segment 216 um | 2.8 um | 9.2 to 9.7 | 195 / 227 / 216 / 199 |
+
+Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. A smaller bank lowers the slope in proportion but takes the range at code 0 under 8.5 %, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code. The slope at ss_hot and ss_cold stays in signoff/pending with attempt 3's figures.
+
+Cause of the code choice in attempt 2: the trim search chose the code whose fine range covered the specification's band most evenly, which puts 2.5 GHz near 0.95 V because the curve flattens above 1.2 V. Fix: among the codes that cover the band with 6.25 MHz to spare, tune now chooses the one with the most headroom at 0.3 and 1.2 V.

@@ -41,7 +41,11 @@ Terms added outside .noise:
 | term | source |
 |---|---|
 | line resistance | each segment's thermal voltage drives 4kTR / (R^2 + (wL)^2) between two neighbouring nodes, weighted by the difference of their h |
-| fine control | the bench's 1 kohm source and one eighth of a slice resistor, through the model's tuning slope at the code and vtune where the model puts 2.5 GHz: L = K^2 S_v / (2 df^2) |
+| fine control | the bench's 1 kohm source and one eighth of a slice resistor, through the transistors' tuning slope K at the code and vtune where the model puts 2.5 GHz: L = K^2 S_v / (2 df^2) |
+
+The code and vtune of the fine-control term are those of the tune bench: the same code search on whole-ring runs (10 ns from a forward wave, settled frequency of the last 1 ns), and vtune interpolated on the nominal code's points shifted by the measured step. K is then read from two more runs at that code, 50 mV below and above that vtune and clipped to 0.2 to 1.6 V. A run that does not settle, or a K that is not positive, fails the bench. The model's own chord is no longer used, because it read the first drawn core's slope 0.3 to 1.2 dB low where the curve was concave.
+
+The bench prints the estimate twice. `pn_1mhz_dbc` counts the bench's 1 kohm vtune source, and `pn_quiet_1mhz_dbc` holds vtune with a noiseless source, so its fine-control term (`pn_fine_quiet_dbc`) has only the slice resistors, S_v = 4kT R_slice / 8. That is the IP's own phase noise, and the gap between the two is what a 1 kohm control source costs.
 
 The wires' resistors are the kit's metal resistors and make their own noise in .noise, at the gates and back into the line. The varactors' loss is in .noise as the thermal noise of their series resistances.
 

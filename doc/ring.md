@@ -8,9 +8,9 @@ The drawing is made by `python3 -m rtwo.drawing doc/ring.png` from the values in
 
 ## Segment length
 
-The line's own inductance and capacitance per length are those of the first cut, 250 pH and 40 fF in 470 um (0.532 pH/um and 85 aF/um), which give 3.16 ps for 470 um unloaded. The segment length is then chosen so that one lap at the nominal settings takes 200 ps, half a period at 2.5 GHz, with the cells, the varactors, the tap wires and the drawn core's own wiring loading every position. With 211 um segments a position holds about 1.39 pF and 0.45 nH, so the loaded line is about 18 ohm a conductor and the ring is 1.69 mm a side. The series resistance keeps Q at 10 at 2.5 GHz, so the line's loss at a position is about 2.2 mS.
+The line's own inductance and capacitance per length are those of the first cut, 250 pH and 40 fF in 470 um (0.532 pH/um and 85 aF/um), which give 3.16 ps for 470 um unloaded. The segment length is then chosen so that one lap at the nominal settings takes 200 ps, half a period at 2.5 GHz, with the cells, the varactors, the tap wires and the drawn core's own wiring loading every position. With 216 um segments a position holds about 1.36 pF and 0.46 nH, so the loaded line is about 18 ohm a conductor and the ring is 1.73 mm a side. The series resistance keeps Q at 10 at 2.5 GHz, so the line's loss at a position is about 2.1 mS.
 
-The segment was 254 um while the core was a schematic. The extracted core adds about 170 fF of wiring to every line node (doc/layout.md), and the fine varactor grew by 28 % to keep its range over that fixed load, so the segment was shortened to 211 um to bring the lap back to 200 ps (doc/design_failures.md).
+The segment was 254 um while the core was a schematic. The extracted core adds about 170 fF of wiring to every line node (doc/layout.md), and the fine varactor grew by 28 % to keep its range over that fixed load, so the segment was shortened to 211 um to bring the lap back to 200 ps (doc/design_failures.md). The fine bank was then redrawn as two staggered bands (doc/varactor.md), which left about 150 fF of wiring on a line node, and the segment became 216 um, so that code 4 holds 2.5 GHz near vtune 0.8 V at tt.
 
 ## Tap wires
 
@@ -29,16 +29,16 @@ The wires are metal4, 2 um wide. `rtwo/line.py` writes each kind as a ladder wit
 
 | corner | wire | length (um) | C (fF) | R (ohm) | G (mS) | delay (ps) |
 |---|---|---|---|---|---|---|
-| tt | trigger | 211 | 19.0 | 4.80 | 0.0869 | 1.30 |
-| tt | precharge | 1477 | 133.3 | 33.62 | 0.3675 | 6.95 |
-| ss_hot | trigger | 211 | 22.5 | 6.64 | 0.1233 | 1.82 |
-| ss_hot | precharge | 1477 | 157.3 | 46.51 | 0.5802 | 10.25 |
-| ss_cold | trigger | 211 | 22.5 | 5.02 | 0.0931 | 1.38 |
-| ss_cold | precharge | 1477 | 157.3 | 35.12 | 0.4420 | 7.76 |
-| ff_cold | trigger | 211 | 16.8 | 3.69 | 0.0657 | 0.99 |
-| ff_cold | precharge | 1477 | 117.3 | 25.84 | 0.2565 | 5.10 |
+| tt | trigger | 216 | 19.5 | 4.92 | 0.0893 | 1.33 |
+| tt | precharge | 1512 | 136.4 | 34.42 | 0.3839 | 7.18 |
+| ss_hot | trigger | 216 | 23.0 | 6.80 | 0.1268 | 1.87 |
+| ss_hot | precharge | 1512 | 161.0 | 47.61 | 0.6070 | 10.60 |
+| ss_cold | trigger | 216 | 23.0 | 5.14 | 0.0957 | 1.41 |
+| ss_cold | precharge | 1512 | 161.0 | 35.95 | 0.4627 | 8.03 |
+| ff_cold | trigger | 216 | 17.2 | 3.78 | 0.0675 | 1.02 |
+| ff_cold | precharge | 1512 | 120.1 | 26.46 | 0.2676 | 5.27 |
 
-Each position carries one trigger and one precharge wire, so the wires add about 152 fF and, with the estimated gate loads, 0.45 mS to a position at tt, about a fifth of the line's own loss. cell_gain measures the wires with the cell's own gates behind them (README), and reads less than the estimate because the gates load the wires less.
+Each position carries one trigger and one precharge wire, so the wires add about 156 fF and, with the estimated gate loads, 0.47 mS to a position at tt, about a fifth of the line's own loss. cell_gain measures the wires with the cell's own gates behind them (README), and reads less than the estimate because the gates load the wires less.
 
 ## Choice of the taps
 
