@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reading and arithmetic on the kit's model
 files, and changed for every finding. A second reading of the plan against the specification
 added cases R1 to R3. The first whole circuit was then reviewed from its netlists, benches and a
-clean-clone run, and the changed plan once more, which added cases 16 to 30. The table keeps each
-case that held, its fix, and the test or run that now covers it.
+clean-clone run, and the changed plan once more, which added cases 16 to 30. The signed-off design
+and the plan changed for it were reviewed in turn, which added cases 31 to 50. The table keeps
+each case that held, its fix, and the test or run that now covers it. Cases 33, 34, 38, 39, 41,
+46 and 48 to 50 (start-up margin, channel loss, the drawn clock path and the supply frames) are
+not answered yet and are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,7 @@ case that held, its fix, and the test or run that now covers it.
      - Varactor loss was left out, so the tank Q would fall to about 5.
      - serious
      - Varactor units chosen for Q of at least 15, tank budgeted at a loaded Q near 8.5.
-     - ``varactor_q`` prints Q at vtune 0.2, 0.9 and 1.6 V at each corner. The model's block runs
+     - ``varactor_q`` prints Q at vtune 0.2, 0.8 and 1.6 V at each corner. The model's block runs
        measure the varactors' loss inside each node's admittance, and ``noise`` prints the
        varactors' term (``pn_varactor_dbc``).
    * - 7
@@ -154,8 +157,8 @@ case that held, its fix, and the test or run that now covers it.
    * - 17
      - The trim fell on code 7 at tt, so layout had no coarse headroom.
      - serious
-     - Nominal settings code 4 at 0.45 V, the middle of the fine range; the coarse step is 0.9 to
-       1.4 % on the extracted core, under the plan's 1.5 %, which is listed.
+     - Nominal settings code 4 at 0.8 V, the middle of the fine range; the coarse step is 1.3 to
+       1.5 % at 0.8 V on the extracted core.
      - ``tune`` prints ``spare_below`` and ``spare_above`` at every corner, rows
        ``codes_spare_below`` and ``codes_spare_above`` (at least 2); crossings (case 30).
    * - 18
@@ -238,3 +241,71 @@ case that held, its fix, and the test or run that now covers it.
      - ``make crossings`` runs the block benches, main and tune at eight crossings.
      - ``doc/crossed_corners.md`` on the extracted core; ss_cold_rc_low keeps no code to spare
        below and is listed in ``signoff/pending``.
+   * - 31
+     - The fine control tuned only between 0.2 and 0.9 V, at 430 to 720 MHz/V, and its slope set
+       the whole phase-noise estimate.
+     - serious
+     - Fine varactor as two staggered bands, a thin nfet_01v8 and a native nfet_03v3_nvt on one
+       fine node; nominal vtune 0.8 V.
+     - ``tune`` rows ``tuning_monotonic``, ``tuning_slope_max``, ``tuning_slope_target``,
+       ``tuning_slope_ratio``, ``tuning_vtune_target``, ``tuning_margin_low`` and
+       ``tuning_margin_high`` at every corner (``tuning_slope_target`` in ``signoff/pending`` at
+       ss_hot and ss_cold); ``noise`` prints the estimate with a noiseless vtune source.
+   * - 32
+     - The coarse steps alternated, and tune read before the fine nodes settled.
+     - serious
+     - Ring runs solve their operating point at their own code; tune prints the fine nodes'
+       drift. Cause in ``doc/design_failures.md``.
+     - ``tune`` rows ``coarse_step`` and ``coarse_step_ratio``; ``tests/test_ringrun.py`` (coarse
+       pins held at their code); the datasheet's sweep at every code.
+   * - 35
+     - The noise bench took the slope from the model's chord, which read it low.
+     - minor
+     - Slope from two whole-ring runs at tune's trimmed code and vtune.
+     - ``noise`` prints ``slope_trim_mhz_per_v``; ``tests/test_noise.py`` (trim point follows
+       tune's code, slope of a straight and a concave ring, unsettled run fails).
+   * - 36
+     - The port table offered 0.2 to 1.6 V without saying the upper half did not tune.
+     - minor
+     - Port table and datasheet give the slope against vtune at every corner and the range that
+       tunes.
+     - ``doc/datasheet.rst`` slope section from ``make datasheet-runs``.
+   * - 37
+     - vdd at the pins is lower than the corner's supply.
+     - minor
+     - main prints ``vdd_pin_v``; the datasheet states it at every corner.
+     - ``tests/test_main_deck.py``; ``doc/datasheet.rst``.
+   * - 40
+     - A waveform record of the datasheet runs was committed.
+     - minor
+     - Removed; ``build/`` is ignored.
+     - ``git ls-files build`` is empty.
+   * - 42
+     - The noise goals did not follow from the slope goals.
+     - serious
+     - Slope at the trim at most 200 MHz/V, fine range 8.5 to 11 %, coarse step 1.2 to 1.8 %,
+       goals of -122 dBc/Hz for the fine-control term and -120 for the estimate.
+     - ``noise`` rows ``fine_control_noise`` and ``phase_noise_goal``; ``tune`` rows
+       ``fine_range``, ``coarse_step`` and ``coarse_step_ratio``. ``fine_control_noise`` is in
+       ``signoff/pending`` at ss_hot.
+   * - 43
+     - Threshold flavours alone cannot reach the top of the control range.
+     - serious
+     - Slope rules over 0.3 to 1.2 V; the kit's accumulation varactors joined the candidates.
+     - ``varactor_bank`` at four corners, ``doc/varactor.md`` (Candidate fine banks).
+   * - 44
+     - A native sub-bank adds a large fixed capacitance.
+     - serious
+     - Every candidate budgeted by its fixed capacitance per fF of range, wiring included.
+     - ``varactor_bank`` prints it for every bank and corner; native_a, which the drawn bank
+       scales, holds 1.07 to 1.15 against 1.18 to 1.75 for the single device at the ring's swing.
+   * - 45
+     - A divider-fed sub-bank costs noise or a DC load.
+     - minor
+     - No divider is used; the fine node draws no DC current from vtune.
+     - ``doc/varactor.md``.
+   * - 47
+     - The 3:1 ratio needs a vtune grid near 0.1 V, too long for CI.
+     - minor
+     - CI's tune reads seven points and four chords; the 0.1 V grid is the datasheet's sweep.
+     - ``make datasheet-runs``; ``doc/datasheet/tuning.csv``.

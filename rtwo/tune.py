@@ -230,12 +230,14 @@ def headroom(at_low, at_high):
 
 
 def choose_code(step, curve, measured_code=4):
-    """Code for the trim, from curve, the frequency at the ends of the fine range and of the PLL's
-    span at measured_code, shifted by step a code.
+    """Code for the trim, from curve, the frequency against vtune at measured_code (at least at
+    the ends of the fine range and of the PLL's span), shifted by step a code.
 
-    Among the codes whose predicted fine range covers the band with GUARD_GHZ to spare, the one
-    with the most headroom at the ends of the span wins, so 2.5 GHz falls near its middle. Where no
-    code covers the band so well, the one that covers it best wins.
+    Among the codes whose predicted fine range covers the band with GUARD_GHZ to spare, those
+    that keep HEADROOM_PCT at both ends of the span are taken first, and of these the one whose
+    predicted slope at 2.5 GHz is least wins, because the loop gain at lock sets the fine-control
+    noise; a tie goes to the most headroom. Where no covering code keeps that headroom, the one
+    with the most wins, and where no code covers the band so well, the one that covers it best.
     """
     if step <= 0:
         raise ValueError(f"coarse step of {step:g} GHz does not raise the frequency")
@@ -250,10 +252,20 @@ def choose_code(step, curve, measured_code=4):
     def cover(code):
         return margin(shifted(code, SWEEP_V[0]), shifted(code, SWEEP_V[-1]))
 
+    def room(code):
+        return headroom(shifted(code, RATIO_SPAN_V[0]), shifted(code, RATIO_SPAN_V[1]))
+
+    def slope_at_target(code):
+        points = [(volts, shifted(code, volts)) for volts in sorted(curve)]
+        return slope_at(points, target_volts(points))
+
     covering = [code for code in CODES if cover(code) >= GUARD_GHZ]
     if not covering:
         return max(CODES, key=cover)
-    return max(covering, key=lambda code: headroom(shifted(code, RATIO_SPAN_V[0]), shifted(code, RATIO_SPAN_V[1])))
+    roomy = [code for code in covering if room(code) >= 0]
+    if not roomy:
+        return max(covering, key=room)
+    return min(roomy, key=lambda code: (round(slope_at_target(code), 6), -room(code)))
 
 
 # runs
@@ -324,7 +336,7 @@ class Search:
 
 
 def search(runs):
-    """Pick the code that covers the band and centres 2.5 GHz in the PLL's span.
+    """Pick the code that covers the band, keeps the PLL's headroom and tunes least steeply there.
 
     The curve is measured at the nominal code at the ends of the fine range and of the span, the
     coarse step at the nominal vtune, and every other code is predicted by shifting the curve a
@@ -339,6 +351,7 @@ def search(runs):
     other = runs.frequency(neighbour, volts)
     ends = (SWEEP_V[0], RATIO_SPAN_V[0], RATIO_SPAN_V[1], SWEEP_V[-1])
     curve = {end: runs.frequency(code, end) for end in ends}
+    curve[volts] = nominal
     if other is None or None in curve.values():
         return None
     step = (nominal - other) / (code - neighbour)

@@ -28,6 +28,23 @@ def test_code_centres_the_span_where_the_band_allows():
     assert tune.choose_code(0.0335, {v: f - 0.0335 for v, f in curve.items()}, measured_code=3) == 5
 
 
+def test_code_with_headroom_tunes_least_steeply():
+    # measured at code 4 at ss_hot: codes 3 and 4 both keep 2.5 % at 0.3 and 1.2 V, code 3 puts
+    # 2.5 GHz on the 240 MHz/V chord above 0.8 V and code 4 on the 171 MHz/V chord below it
+    curve = {0.2: 2.4178, 0.3: 2.4331, 0.8: 2.5187, 1.2: 2.6145, 1.6: 2.6666}
+    assert tune.choose_code(0.0365, curve) == 4
+    # 251 MHz/V below 0.8 V and 240 above, so code 3 now wins
+    steep_low = {0.2: 2.3878, 0.3: 2.3931, 0.8: 2.5187, 1.2: 2.6145, 1.6: 2.6666}
+    assert tune.choose_code(0.0365, steep_low) == 3
+
+
+def test_equal_slopes_go_to_the_most_headroom():
+    # a straight curve of 200 MHz/V, 2.5 GHz at 0.75 V at code 4
+    curve = {v: 2.35 + 0.2 * v for v in (0.2, 0.3, 0.8, 1.2, 1.6)}
+    assert tune.choose_code(0.035, curve) == 4
+    assert tune.choose_code(0.035, {v: f - 0.035 for v, f in curve.items()}) == 5
+
+
 def test_code_keeps_the_band_before_the_span():
     # only code 4 covers the band with the guard to spare, though code 5 would centre the span better
     curve = curve_at(2.40, 2.405, 2.55, 2.60)
