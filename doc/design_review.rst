@@ -286,8 +286,9 @@ not answered yet and are not in the table.
      - Slope at the trim at most 200 MHz/V, fine range 8.5 to 11 %, coarse step 1.2 to 1.8 %,
        goals of -122 dBc/Hz for the fine-control term and -120 for the estimate.
      - ``noise`` rows ``fine_control_noise`` and ``phase_noise_goal``; ``tune`` rows
-       ``fine_range``, ``coarse_step`` and ``coarse_step_ratio``. ``fine_control_noise`` is in
-       ``signoff/pending`` at ss_hot.
+       ``fine_range``, ``coarse_step`` and ``coarse_step_ratio``; the fine range at every code
+       from ``make datasheet-runs``, which misses 8.5 to 11 % at the end codes and is listed in
+       ``signoff/pending``.
    * - 43
      - Threshold flavours alone cannot reach the top of the control range.
      - serious

@@ -550,21 +550,26 @@ def collect_tuning(build):
     return points
 
 
+def _corner_figures(log, bench, corner, names):
+    """The named figures that one corner's summary line of a signoff sim log printed, as numbers."""
+    summary = crossings.summary_line(log, bench, corner)
+    if summary is None:
+        raise DatasheetError(f"{bench}: no figures printed at {corner}")
+    try:
+        printed, _ = crossings.read_figures(summary, f"{bench} at {corner}")
+    except crossings.RecordError as error:
+        raise DatasheetError(str(error)) from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{bench} at {corner}: {', '.join(missing)} not printed")
+    return [_number(printed[name], name, f"{bench} at {corner}") for name in names]
+
+
 def collect_current(build):
     log = _succeeded(build, "main")
     rows = []
     for corner in CORNERS:
-        summary = crossings.summary_line(log, "main", corner)
-        if summary is None:
-            raise DatasheetError(f"main: no figures printed at {corner}")
-        try:
-            printed, _ = crossings.read_figures(summary, f"main at {corner}")
-        except crossings.RecordError as error:
-            raise DatasheetError(str(error)) from None
-        missing = [name for name in CURRENT_FIGURES.values() if name not in printed]
-        if missing:
-            raise DatasheetError(f"main at {corner}: {', '.join(missing)} not printed")
-        figures = [_number(printed[name], name, f"main at {corner}") for name in CURRENT_FIGURES.values()]
+        figures = _corner_figures(log, "main", corner, list(CURRENT_FIGURES.values()))
         netlist = run_netlist(_folders(build, "main", "main", corner))
         rows.append([corner, *(f"{value:g}" for value in figures), netlist])
     return rows
@@ -572,20 +577,8 @@ def collect_current(build):
 
 def collect_noise(build):
     log = _succeeded(build, "noise")
-    rows = []
-    for corner in CORNERS:
-        summary = crossings.summary_line(log, "noise", corner)
-        if summary is None:
-            raise DatasheetError(f"noise: no figures printed at {corner}")
-        try:
-            printed, _ = crossings.read_figures(summary, f"noise at {corner}")
-        except crossings.RecordError as error:
-            raise DatasheetError(str(error)) from None
-        missing = [name for name in NOISE_COLUMNS[1:] if name not in printed]
-        if missing:
-            raise DatasheetError(f"noise at {corner}: {', '.join(missing)} not printed")
-        rows.append([corner, *(f"{_number(printed[name], name, f'noise at {corner}'):g}" for name in NOISE_COLUMNS[1:])])
-    return rows
+    return [[corner, *(f"{value:g}" for value in _corner_figures(log, "noise", corner, NOISE_COLUMNS[1:]))]
+            for corner in CORNERS]
 
 
 def collect_waveform(build, part):

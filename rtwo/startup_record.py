@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rtwo import post, waves
+from rtwo import post, ringrun, waves
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SAMPLES = 40
@@ -272,7 +272,7 @@ def document(record):
         "The ring has no enable, so it must start forward from whatever disturbance it meets once vdd is present. "
         f"This record holds {count} start-ups with mismatch at each locked corner, failures included. "
         "Each is a run of the startup bench (benches/startup.sp) on the whole circuit at the nominal settings "
-        "(code 4, vtune 0.45 V): a 50 ps current kick of seeded gaussian height into all sixteen drive nodes, then 40 ns "
+        f"(code {ringrun.NOMINAL_CODE}, vtune {ringrun.NOMINAL_VOLTS:g} V): a 50 ps current kick of seeded gaussian height into all sixteen drive nodes, then 40 ns "
         "of transient. Sample n draws its mismatch and its kick from seed n, so samples 1 to 8 repeat the runs of the "
         "no_reverse_start row in CI.",
         "",

@@ -15,35 +15,37 @@ The locked corners put process, supply, temperature and the passives together in
 
 ## Results on the extracted core
 
-The figures below come from one `make crossings` on this tree, with the drawn core simulated from its extracted netlist and the tap wires in the line model. All 40 runs gave their figures. The full table of every printed figure is build/crossings/results.md, which the run writes and which is not committed.
+The figures below come from one `make crossings` on this tree (8 minutes on eight cores), with the drawn core simulated from its extracted netlist, the two-band fine varactor and the tap wires in the line model. 32 of the 40 runs gave all their figures. The eight clock_chain runs are recorded as incomplete: the bench prints 32 figures since it follows the line's level and swing, signoff's summary line of a run holds 30 and names the rest only by count, and rtwo/crossings.py reads that line, so it marks such a run incomplete rather than guess. The clock_chain figures below are among the 30 printed. The full table of every printed figure is build/crossings/results.md, which the run writes and which is not committed.
 
 | figure | ss_cold_1v89 | ff_hot_1v71 | sf_cold_1v89 | sf_hot_1v71 | fs_cold_1v89 | fs_hot_1v71 | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| main: frequency at the nominal settings (GHz) | 2.538 | 2.482 | 2.552 | 2.561 | 2.467 | 2.474 | 2.633 | 2.453 |
+| main: frequency at the nominal settings (GHz) | 2.533 | 2.465 | 2.545 | 2.531 | 2.473 | 2.460 | 2.612 | 2.448 |
 | main: forward | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| main: differential amplitude, position 0 (V) | 1.194 | 1.007 | 1.272 | 0.956 | 1.275 | 0.858 | 1.082 | 1.283 |
-| main: supply current (mA) | 12.99 | 13.21 | 13.42 | 10.39 | 15.75 | 11.86 | 10.41 | 16.25 |
+| main: differential amplitude, position 0 (V) | 1.270 | 1.048 | 1.334 | 0.996 | 1.345 | 0.911 | 1.171 | 1.334 |
+| main: supply current (mA) | 12.72 | 13.07 | 13.12 | 10.33 | 15.33 | 11.88 | 10.12 | 15.93 |
 | main: divide ratio | 4.00 | 4.00 | 4.00 | 4.00 | 4.00 | 4.00 | 4.00 | 4.00 |
-| main: clk_div4 duty cycle (%) | 50.07 | 50.50 | 49.53 | 50.05 | 50.61 | 51.30 | 49.69 | 50.09 |
-| main: common mode not locked to the ring (mV) | 6.2 | 4.1 | 9.0 | 2.4 | 10.9 | 1.7 | 3.0 | 9.9 |
-| tune: trimmed code | 3 | 5 | 2 | 3 | 5 | 5 | 0 | 5 |
-| tune: codes to spare below, above | 3, 4 | 5, 2 | 2, 5 | 3, 4 | 5, 2 | 5, 2 | **0**, 7 | 5, 2 |
-| tune: low edge of the fine range (GHz) | 2.368 | 2.360 | 2.363 | 2.369 | 2.361 | 2.331 | 2.361 | 2.355 |
-| tune: high edge of the fine range (GHz) | 2.613 | 2.641 | 2.605 | 2.634 | 2.626 | 2.633 | 2.590 | 2.611 |
-| tune: coarse step (%) | 0.92 | 1.49 | 0.95 | 0.97 | 1.41 | 1.53 | 0.89 | 1.45 |
-| tune: largest tuning slope (MHz/V) | 555 | 587 | 515 | 623 | 527 | 644 | 665 | 514 |
-| cell_gain: forward current over loss, 50 mV | 1.79 | 1.84 | 2.19 | 1.63 | 2.09 | 1.47 | 1.73 | 2.28 |
-| cell_gain: reverse current over loss, 600 mV | 0.59 | 0.40 | 0.77 | 0.45 | 0.59 | 0.26 | 0.61 | 0.65 |
-| cell_gain: common-mode current over loss | -0.20 | -0.35 | -0.38 | -0.35 | -0.19 | -0.20 | -0.34 | -0.26 |
-| varactor_q: fine range, C(0.2 V) - C(1.6 V) (fF) | 295 | 339 | 317 | 343 | 290 | 317 | 300 | 308 |
+| main: clk_div4 duty cycle (%) | 50.08 | 50.50 | 49.54 | 50.05 | 50.62 | 51.30 | 49.70 | 50.10 |
+| main: common mode not locked to the ring (mV) | 7.2 | 1.5 | 6.3 | 1.1 | 7.4 | 1.9 | 7.0 | 5.5 |
+| tune: trimmed code | 4 | 5 | 3 | 3 | 5 | 5 | 1 | 5 |
+| tune: codes to spare below, above | 4, 3 | 5, 2 | 3, 4 | 3, 4 | 5, 2 | 5, 2 | 1, 6 | 5, 2 |
+| tune: low edge of the fine range (GHz) | 2.418 | 2.406 | 2.406 | 2.401 | 2.397 | 2.397 | 2.397 | 2.383 |
+| tune: high edge of the fine range (GHz) | 2.662 | 2.649 | 2.642 | 2.637 | 2.642 | 2.645 | 2.625 | 2.622 |
+| tune: fine range (%) | 9.78 | 9.72 | 9.43 | 9.46 | 9.77 | 9.92 | 9.12 | 9.54 |
+| tune: coarse steps at 0.8 V around the trim (%) | 1.39 to 1.42 | 1.43 to 1.47 | 1.37 to 1.43 | 1.38 to 1.43 | 1.39 to 1.44 | 1.46 to 1.51 | 1.20 to 1.24 | 1.40 to 1.45 |
+| tune: vtune where 2.5 GHz falls (V) | 0.66 | 0.81 | 0.75 | 0.83 | 0.77 | 0.83 | 0.75 | 0.89 |
+| tune: slope there, and the largest (MHz/V) | 213, 216 | 200, 221 | 194, 198 | 208, 222 | 208, 208 | 218, 240 | 216, 225 | 197, 202 |
+| tune: largest over smallest chord, 0.3 to 1.2 V | 1.24 | 1.51 | 1.25 | 1.51 | 1.26 | 1.54 | 1.28 | 1.35 |
+| tune: margins at 0.3 and 1.2 V (%) | 2.72, 4.61 | 3.22, 3.30 | 3.24, 3.51 | 3.42, 3.16 | 3.58, 3.51 | 3.56, 3.39 | 3.53, 3.75 | 4.18, 2.47 |
+| cell_gain: forward current over loss, 50 mV | 1.81 | 1.87 | 2.22 | 1.66 | 2.12 | 1.49 | 1.76 | 2.31 |
+| cell_gain: reverse current over loss, 600 mV | 0.60 | 0.41 | 0.78 | 0.45 | 0.60 | 0.26 | 0.62 | 0.66 |
+| cell_gain: common-mode current over loss | -0.19 | -0.35 | -0.38 | -0.35 | -0.18 | -0.20 | -0.34 | -0.25 |
+| varactor_q: fine range, C(0.2 V) - C(1.6 V) (fF) | 254 | 244 | 255 | 244 | 254 | 246 | 254 | 254 |
 | clock_chain: divide ratio, duty (%) | 4, 50.2 | 4, 50.6 | 4, 49.7 | 4, 50.1 | 4, 50.7 | 4, 51.4 | 4, 49.8 | 4, 50.2 |
-| clock_chain: clk_p duty cycle (%) | 49.1 | 49.6 | 47.9 | 49.3 | 49.9 | 52.1 | 49.8 | 48.0 |
+| clock_chain: clk_p duty cycle (%) | 46.9 | 45.5 | 45.8 | 46.3 | 48.0 | 47.1 | 44.6 | 46.0 |
 
-The clock_chain rows above were made when the bench drove the tap stage at 0.9 V with 0.6 V of swing, before it followed the line's level and swing in main (doc/clock_chain.md), and were not run again.
+Every crossing started forward from the bench's kick, divided by four with its duty within 45 to 55 %, and covered 2.425 to 2.575 GHz at its trimmed code with at least one code to spare on each side, as the crossings are held to. ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below (it trimmed at code 0 with none on the first drawn core, whose coarse step there was 0.89 %). No block stopped working. The supply current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit (it gives the current at typical).
 
-One crossing missed: ss_cold_rc_low trims at code 0, so it keeps no code to spare below, where the crossings are held to one on each side. Its fine range at code 0 (2.361 to 2.590 GHz) still covers 2.425 to 2.575 GHz, and it stands in signoff/pending. ss with low resistance and capacitance runs fastest (2.633 GHz at the nominal settings), because its varactor thresholds are high and its wires light, and the coarse step there is only 0.89 %, so the eight codes span too little to bring it down with a code left over. A larger coarse unit, which would widen the span, slowed the start at ss_hot (doc/design_failures.md).
-
-Every other figure held. Every crossing started forward from the bench's kick, divided by four with its duty within 45 to 55 %, and covered the band at its trimmed code, with at least two codes to spare on each side. No block stopped working. The supply current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit (it gives the current at typical). The plan's budgets missed at the locked corners are missed here too (the reverse current above 0.8 of the loss at small signal, the tuning slope above 300 MHz/V, the coarse step under 1.5 %), and stand in signoff/pending.
+The project's goals on the tuning curve are set for the locked corners and are not judged here. At the crossings the slope where 2.5 GHz falls reads 194 to 218 MHz/V, over 200 at five of the eight (the locked ss_cold reads 216), and ff_cold_rc_high keeps 2.47 % at 1.2 V against the 2.5 % asked at the locked corners. The plan's reverse-current budget is missed here as at the locked corners (signoff/pending).
 
 ## Earlier results on the schematic
 
