@@ -7,13 +7,16 @@ line closed on itself with one crossover (a Moebius ring), so a wave makes two l
 Eight phased-amplifier cells are spread evenly around the ring. Each cell's precharge and trigger
 gates take their inputs through short wires from taps upstream on the line, so a cell gives the
 forward wave more gain than the reverse one, and a ring that starts or is pushed backwards turns
-forward by itself. A MOS varactor bank with three binary coarse pins and one
-analog fine control sets the frequency. A tap buffer turns line node 0 into a CMOS clock, and two
-TSPC flip-flops divide it by four.
+forward by itself. A MOS varactor bank with three binary coarse pins and one analog fine control
+sets the frequency. The fine control drives two staggered bands on one fine node in every slice, a
+thin-oxide nfet_01v8 whose capacitance falls mostly below 0.8 V and a native nfet_03v3_nvt whose
+capacitance keeps falling up to 1.6 V, so the frequency rises evenly from 0.2 V to about 1.3 V and
+keeps rising up to 1.6 V (``doc/varactor.md``). A tap buffer turns line node 0 into a CMOS clock, and two TSPC
+flip-flops divide it by four.
 
 The line is a lumped model with a Q of 10 and lies outside the drawn core. The core (the amplifier
-cells, the varactor bank, the tap stage, the line loads and the coarse drivers) is drawn in Magic. The tap buffer and
-the divider are schematics.
+cells, the varactor bank, the tap stage, the line loads and the coarse drivers) is drawn in Magic.
+The tap buffer and the divider are schematics.
 
 Ports
 -----
@@ -33,9 +36,11 @@ Ports
      - coarse code, a higher code gives a higher frequency. The pins drive gates only.
    * - vtune
      - input, analog
-     - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency. The ring tunes
-       between 0.2 and 0.6 V at tt, ss_hot and ss_cold and between 0.2 and 0.9 V at ff_cold
-       (Frequency tuning). Above 0.9 V the frequency barely moves.
+     - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency at every code and
+       corner. The range that tunes at every code is 0.2 to 1.4 V at tt and ss_hot, 0.2 to 1.3 V
+       at ss_cold and 0.2 to 1.6 V at ff_cold, with slopes of 118 to 245, 130 to 284, 124 to 270
+       and 87 to 222 MHz/V there (Frequency tuning, extracted). The least slope is 21 MHz/V, at
+       ss_cold between 1.5 and 1.6 V.
    * - clk_p, clk_n
      - output
      - 2.5 GHz CMOS clock, each pin loaded with 50 fF
@@ -51,9 +56,11 @@ Operating conditions
 
 Every figure below was taken with vdd fed through 1 ohm to the IP's own 20 pF of decoupling, vtune
 driven through 1 kohm, the coarse pins driven through 1 kohm with 20 ps edges, and the outputs
-loaded as in the port table. The nominal settings are code 4 and vtune 0.45 V. The vdd of a
-corner is the supply ahead of the 1 ohm, so the IP's pins see it less the drop of the supply
-current (Supply current): 1.787, 1.701, 1.700 and 1.874 V at the four corners.
+loaded as in the port table. The nominal settings are code 4 and vtune 0.8 V, near the middle of
+the control range. The vdd of a corner is the supply ahead of the 1 ohm, so the IP's pins see it
+less the drop of the supply current. Main's mean of v(vdd) at the pins over 15 to 25 ns at the
+nominal settings (``vdd_pin_v`` in ``current.csv``, extracted) reads 1.787, 1.701, 1.700 and
+1.874 V at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +111,55 @@ Each figure is marked with the netlist that it comes from.
    * - schematic
      - The same tree with the core from ``spice/rtwo_core.spice``.
    * - model
-     - The Python model of frequency and phase noise.
+     - The Python model of frequency and phase noise, run on the extracted core.
 
-The tables behind the tuning, current and noise figures are in ``doc/datasheet/``. ``make datasheet-runs`` writes them with
-``python3 -m rtwo.datasheet runs``, which runs ``signoff sim`` on
-``signoff/datasheet/rtwo_datasheet.toml`` (main and reversal as in ``signoff/rtwo.toml`` but
-without rows, and a tuning bench) and on ``signoff/rtwo.toml`` for the start-up, because device
-mismatch is drawn only for a row with samples, and for the noise estimate at every corner
-(``noise.csv``), from which with ``current.csv`` it computes the figure of merit (``merit.csv``). The runs keep no waveform
-file in the repository. Each waveform is stored as an envelope of at most 300 points, the wave's
-direction period by period, and short stretches resampled at 150 points, in ``build/ds_runs/``,
-and only its plot is kept. ``make datasheet-plots`` draws the figures from those tables and
-records. The reader checks in every run folder that the core was the
-extracted one (the core's subcircuit must hold its extracted capacitors), so a run on the
-schematic core is marked as such. signoff's own notes list the core's leaf cells as schematic in
-the command benches, because they are included beside the extracted core, which does not use them.
+Unless a section says otherwise, every figure comes from one ``make datasheet-runs`` on this tree,
+the two-band fine varactor's core (segment 216 um, coarse unit fingers of 2.8 um). It runs
+``python3 -m rtwo.datasheet runs``, which runs ``signoff sim`` in five parts. Tuning, main and
+reversal run on ``signoff/datasheet/rtwo_datasheet.toml`` (main and reversal as in
+``signoff/rtwo.toml`` but without rows, and a tuning bench). Startup and noise run on
+``signoff/rtwo.toml``, because device mismatch is drawn only for a row with samples and the noise
+estimate is that of the locked configuration. The runs end in ``python3 -m rtwo.datasheet
+collect``, which writes the tables in ``doc/datasheet/`` (``tuning.csv``, ``current.csv``,
+``noise.csv`` and ``merit.csv``, the figure of merit from the noise and current tables). The
+reader checks in every run folder that the core was the extracted one (the core's subcircuit must
+hold its extracted capacitors), and every run of these parts was. signoff's own notes list the
+core's leaf cells as schematic in the command benches, because they are included beside the
+extracted core, which does not use them.
 
-The phase noise and the model's frequency are model figures on the extracted core, and every other
-figure is extracted. The four parts of ``make
-datasheet-runs`` that wrote these tables took 31 minutes and 3,480 core-seconds with two runs at a
-time, on a machine shared with other work, and 3,090 of the core-seconds went to the tuning sweep.
-The noise part, added since, runs the noise bench once at each corner, about 2,600 core-seconds
-more (``doc/runtime.md`` and the tt run of the Phase noise section). The target is not part of CI.
+The runs keep no waveform file in the repository. Each waveform is stored as an envelope of at most
+300 points, the wave's direction period by period, and short stretches resampled at 150 points, in
+``build/ds_runs/``, and only its plot is kept. ``make datasheet-plots`` draws the figures from those
+tables and records, and ``python3 -m rtwo.datasheet figures`` prints the tuning figures of the
+Frequency tuning section from ``tuning.csv`` and ``noise.csv``.
+
+The five parts ran with eight runs at a time, on a machine shared with other work, and took
+32 minutes and 9,054 core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Time (s)
+     - Core-seconds
+   * - tuning
+     - 874
+     - 6,453
+   * - main
+     - 40
+     - 106
+   * - startup
+     - 68
+     - 93
+   * - reversal
+     - 79
+     - 70
+   * - noise
+     - 883
+     - 2,332
+
+The target is not part of CI.
 
 Frequency tuning
 ----------------
@@ -136,48 +170,156 @@ Frequency tuning
    Extracted. Settled frequency against vtune at every coarse code and corner, with the
    specification's band of 2.5 GHz ±3 % shaded. Run: ``make datasheet-runs``, part tuning
    (``signoff sim signoff/datasheet/rtwo_datasheet.toml tuning --corner tt,ss_hot,ss_cold,ff_cold
-   --at code=0,1,2,3,4,5,6,7 -j 2``), table ``doc/datasheet/tuning.csv``.
+   --at code=0,1,2,3,4,5,6,7 -j 8``), table ``doc/datasheet/tuning.csv``.
 
-Each point is a 10 ns run of the whole circuit started from a forward wave, read as the trim search
-of ``rtwo/tune.py`` reads it: the frequency of the last 1 ns counts only when it moved by less than
-0.1 % and the swing by less than 1 % from the nanosecond before. Of the 192 points, 191 settled.
-The one that did not (ff_cold, code 7, 0.4 V, 2.544 GHz in its last nanosecond) is drawn as a
-cross and left out of its curve.
+Each point is a 10 ns run of the whole circuit started from a forward wave on the operating point
+solved at its own code, read as the trim search of ``rtwo/tune.py`` reads it. The frequency of the
+last 1 ns counts only when it moved by less than 0.1 % and the swing by less than 1 % from the
+nanosecond before. The sweep runs from 0.2 to 1.6 V in steps of 0.1 V at every code and corner, and
+all 480 points settled. Every curve rises over every interval.
+
+The trimmed code in the tables below is the one that the noise bench of the same runs chose, as
+``rtwo/tune.py`` chooses it (``trim_code`` in ``noise.csv``). Every figure of this section is
+extracted and was printed by ``python3 -m rtwo.datasheet figures`` from ``tuning.csv``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22 20 22
+   :widths: 16 21 21 21 21
 
    * - Corner
      - Lowest, code 0 at 0.2 V (GHz)
      - Highest, code 7 at 1.6 V (GHz)
      - Codes that cover the band
-     - Fine range at code 4 (GHz)
+     - Trimmed code
    * - tt
-     - 2.273
-     - 2.740
-     - 3 to 6
-     - 2.370 to 2.632
+     - 2.289
+     - 2.776
+     - 3 and 4
+     - 4
    * - ss_hot
-     - 2.244
-     - 2.770
-     - 2 to 6
-     - 2.352 to 2.654
+     - 2.294
+     - 2.807
+     - 2 to 4
+     - 4
    * - ss_cold
-     - 2.318
-     - 2.781
+     - 2.339
+     - 2.827
      - 1 to 3
-     - 2.435 to 2.676
+     - 2
    * - ff_cold
-     - 2.259
-     - 2.720
-     - 3 to 6
-     - 2.354 to 2.612
+     - 2.268
+     - 2.743
+     - 4 and 5
+     - 5
 
 A code covers the band when its frequency at 0.2 V is at most 2.425 GHz and at 1.6 V at least
-2.575 GHz. Every corner has such a code, and the trimmed code that the tune bench chooses is one of
-them. At 0.6 V the coarse steps alternate between about 0.9 and 1.6 %, because bit 1 weighs
-less than twice bit 0.
+2.575 GHz. Every corner has such a code, and the trimmed code is one of them.
+
+The fine range of a code is its frequency at 1.6 V less that at 0.2 V, in % of 2.5 GHz. It falls as
+the code adds capacitance, so code 0 has the smallest and code 7 the largest at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Fine range (%)
+     - code 0
+     - code 1
+     - code 2
+     - code 3
+     - code 4
+     - code 5
+     - code 6
+     - code 7
+   * - tt
+     - 8.29
+     - 8.58
+     - 8.90
+     - 9.25
+     - 9.65
+     - 10.08
+     - 10.55
+     - 11.08
+   * - ss_hot
+     - 8.56
+     - 8.86
+     - 9.18
+     - 9.54
+     - 9.95
+     - 10.40
+     - 10.89
+     - 11.44
+   * - ss_cold
+     - 8.69
+     - 8.92
+     - 9.19
+     - 9.51
+     - 9.88
+     - 10.29
+     - 10.76
+     - 11.28
+   * - ff_cold
+     - 7.96
+     - 8.24
+     - 8.55
+     - 8.88
+     - 9.26
+     - 9.66
+     - 10.12
+     - 10.62
+
+The coarse step between two adjacent codes is read at the nominal vtune of 0.8 V, in % of the lower
+code's frequency. The steps grow evenly with the code at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 14
+
+   * - Coarse step (%)
+     - 0 to 1
+     - 1 to 2
+     - 2 to 3
+     - 3 to 4
+     - 4 to 5
+     - 5 to 6
+     - 6 to 7
+     - Largest over smallest
+   * - tt
+     - 1.26
+     - 1.30
+     - 1.34
+     - 1.39
+     - 1.41
+     - 1.46
+     - 1.50
+     - 1.19
+   * - ss_hot
+     - 1.38
+     - 1.41
+     - 1.43
+     - 1.47
+     - 1.49
+     - 1.54
+     - 1.57
+     - 1.13
+   * - ss_cold
+     - 1.25
+     - 1.28
+     - 1.29
+     - 1.33
+     - 1.35
+     - 1.39
+     - 1.43
+     - 1.14
+   * - ff_cold
+     - 1.26
+     - 1.30
+     - 1.33
+     - 1.39
+     - 1.42
+     - 1.46
+     - 1.50
+     - 1.20
 
 .. figure:: datasheet/slope.png
    :width: 100%
@@ -187,38 +329,131 @@ less than twice bit 0.
    Run and table as for the tuning figure.
 
 The slope of an interval is the change of the settled frequency over the change of vtune between
-two adjacent points of the sweep, so it reads the grid that ``tuning.csv`` holds. At a corner and
-code, the range that tunes is the run of intervals around the steepest one in which each slope is
-at least a third of the steepest. The fine varactor does its tuning at the bottom of the control
-range (``doc/varactor.md``).
+two adjacent points of the sweep, 0.1 V apart. At a corner and code, the range that tunes is the
+run of intervals around the steepest one in which each slope is at least half the steepest, so a
+PLL's loop gain changes by at most a factor of two over it. The slope rises from 0.2 V to a broad
+peak between 0.7 and 1.1 V and falls towards 1.6 V, most steeply at ss_cold and least at ff_cold.
+The vtune of 2.5 GHz is interpolated between the points at the trimmed code, and the
+slope there is that of the interval that holds it. The ratio is the largest over the smallest slope
+of the intervals between 0.3 and 1.2 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 14 14 20 18 18 16
 
    * - Corner
      - Steepest slope, any code (MHz/V)
-     - Slope at code 4, 0.2 to 0.4 V / 0.9 to 1.2 V (MHz/V)
+     - 2.5 GHz at the trimmed code, vtune (V) and slope (MHz/V)
+     - Slope ratio, 0.3 to 1.2 V, trimmed code and any code
      - Range that tunes at every code (V)
+     - Slope there (MHz/V)
    * - tt
-     - 609
-     - 560 / 16
-     - 0.2 to 0.6
+     - 245
+     - 0.770, 203.1
+     - 1.43, 1.47
+     - 0.2 to 1.4
+     - 118 to 245
    * - ss_hot
-     - 765
-     - 718 / 14
-     - 0.2 to 0.6
+     - 284
+     - 0.705, 197.6
+     - 1.56, 1.64
+     - 0.2 to 1.4
+     - 130 to 284
    * - ss_cold
-     - 727
-     - 669 / 4
-     - 0.2 to 0.6
+     - 270
+     - 0.766, 231.9
+     - 1.46, 1.54
+     - 0.2 to 1.3
+     - 124 to 270
    * - ff_cold
-     - 508
-     - 481 / 31
-     - 0.2 to 0.9
+     - 222
+     - 0.727, 203.7
+     - 1.42, 1.44
+     - 0.2 to 1.6
+     - 87 to 222
 
-Above 0.9 V the slope is at most 34 MHz/V at every corner and code, so a control loop that drives
-vtune there sees its gain fall by more than ten times.
+The project holds the tuning curve at the trimmed code to goals of its own for a charge-pump PLL,
+rows of ``signoff/rtwo.toml`` that the tune bench judges on its own sweep (0.2, 0.3, 0.5, 0.8,
+1.0, 1.2 and 1.6 V). Read on this sweep's 0.1 V grid at the trimmed code, they give the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Goal (row)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rises over every interval (``tuning_monotonic``)
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - steepest slope (``tuning_slope_max``, MHz/V)
+     - at most 300
+     - 214
+     - 251
+     - 237
+     - 204
+   * - slope where 2.5 GHz falls (``tuning_slope_target``, MHz/V)
+     - at most 200
+     - 203.1, missed
+     - 197.6
+     - 231.9, missed
+     - 203.7, missed
+   * - slope ratio, 0.3 to 1.2 V (``tuning_slope_ratio``)
+     - at most 3
+     - 1.43
+     - 1.56
+     - 1.46
+     - 1.42
+   * - vtune where 2.5 GHz falls (``tuning_vtune_target``, V)
+     - 0.6 to 1.0
+     - 0.770
+     - 0.705
+     - 0.766
+     - 0.727
+   * - below 2.5 GHz at 0.3 V (``tuning_margin_low``, %)
+     - at least 2.5
+     - 3.35
+     - 2.68
+     - 3.64
+     - 3.03
+   * - above 2.5 GHz at 1.2 V (``tuning_margin_high``, %)
+     - at least 2.5
+     - 3.62
+     - 4.58
+     - 3.73
+     - 3.70
+   * - fine range (``fine_range``, %)
+     - 8.5 to 11
+     - 9.65
+     - 9.95
+     - 9.19
+     - 9.66
+   * - coarse steps to the neighbours (``coarse_step``, %)
+     - 1.2 to 1.8
+     - 1.39, 1.41
+     - 1.47, 1.49
+     - 1.28, 1.29
+     - 1.42, 1.46
+   * - their ratio (``coarse_step_ratio``)
+     - at most 1.5
+     - 1.02
+     - 1.01
+     - 1.01
+     - 1.03
+
+The slope where 2.5 GHz falls misses its goal of 200 MHz/V at tt, ss_cold and ff_cold on this
+grid. The tune bench reads it from two runs 50 mV either side of the target and agrees: 204.5,
+183.1, 233.4 and 204.7 MHz/V at tt, ss_hot, ss_cold and ff_cold (``tuning_slope_target`` in
+``signoff/pending``). Every other goal holds at every corner. The plan's budget of an 8.5 to 11 %
+fine range at every code (``budget_fine_range`` in ``signoff/pending``) is missed at every corner.
+The range runs from 8.29 to 11.08 % at tt, 8.56 to 11.44 % at ss_hot, 8.69 to 11.28 % at ss_cold
+and 7.96 to 10.62 % at ff_cold, because code 7 holds 1.30 to 1.34 times the range of code 0.
 
 Start-up
 --------
@@ -231,11 +466,13 @@ Start-up
    start-up time marked. Middle: mean spacing of adjacent positions in each period, positive for a
    forward wave. Bottom: the last nanosecond, where position 4 lags position 0 by a quarter
    period. Run: ``make datasheet-runs``, part startup (``signoff sim signoff/rtwo.toml startup
-   --corner tt --samples 2 --at setting=0 -j 2``), reduced record ``build/ds_runs/startup.json`` (not kept in the repository).
+   --corner tt --samples 2 --at setting=0 -j 8``), reduced record ``build/ds_runs/startup.json``
+   (not kept in the repository).
 
-The ring started forward and no period read reverse. It started in 6.2 ns, the time after which
-every period reads forward with each position's swing within 90 % of its final value. The second
-sample of the same run started forward in 7.2 ns.
+The ring started forward and no period read reverse. Every period from the first one read, at
+4.0 ns, was forward. It started in 6.79 ns, the time after which every period reads forward with
+each position's swing within 90 % of its final value. The second sample of the same run started
+forward in 5.67 ns.
 
 Reversal
 --------
@@ -247,13 +484,13 @@ Reversal
    and tap wire, at tt with the nominal settings. Panels as in the start-up figure. The bottom
    left panel is the first nanosecond, where position 4 leads position 0, and the bottom right
    the last. Run: ``make datasheet-runs``, part reversal (``signoff sim
-   signoff/datasheet/rtwo_datasheet.toml reversal --corner tt -j 2``), table
-   reduced record ``build/ds_runs/reversal.json`` (not kept in the repository).
+   signoff/datasheet/rtwo_datasheet.toml reversal --corner tt -j 8``), reduced record
+   ``build/ds_runs/reversal.json`` (not kept in the repository).
 
-The smallest position swing in the first period was 0.93 V differential, so the reverse wave was
-set up. It ran reverse for about 3 ns, and every period read forward from 3.3 ns. The ring turned
-forward at 6.0 ns, from when every period reads forward with the eight positions' swings above
-0.5 V and within 20 % of each other, against the specification's 50 ns.
+The smallest position amplitude in the first period was 1.00 V differential, so the reverse wave
+was set up. It ran reverse for about 4 ns, and every period read forward from 4.8 ns. The ring
+turned forward at 6.71 ns, from when every period reads forward with the eight positions' swings
+above 0.5 V and within 20 % of each other, against the specification's 50 ns.
 
 Supply current
 --------------
@@ -264,7 +501,7 @@ Supply current
    Extracted. Supply current of the whole IP (core, tap buffer and divider with their loads) at
    the nominal settings, averaged over 15 to 25 ns. Run: ``make datasheet-runs``, part main
    (``signoff sim signoff/datasheet/rtwo_datasheet.toml main --corner tt,ss_hot,ss_cold,ff_cold -j
-   2``), table ``doc/datasheet/current.csv``.
+   8``), table ``doc/datasheet/current.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -277,44 +514,43 @@ Supply current
      - Differential swing, position 0 (V)
      - Forward wave
    * - tt
-     - 13.14
+     - 12.86
      - 1.787
-     - 2.520
-     - 1.146
+     - 2.508
+     - 1.212
      - yes
    * - ss_hot
-     - 9.10
+     - 9.18
      - 1.701
-     - 2.550
-     - 0.802
+     - 2.522
+     - 0.850
      - yes
    * - ss_cold
-     - 9.85
+     - 9.71
      - 1.700
-     - 2.608
-     - 1.010
+     - 2.578
+     - 1.079
      - yes
    * - ff_cold
-     - 16.15
+     - 15.77
      - 1.874
-     - 2.475
-     - 1.365
+     - 2.479
+     - 1.424
      - yes
 
 The specification sets at most 14 mA at typical, which tt meets. It sets no limit at the other
-corners, and ff_cold draws 16.15 mA. The pin voltage is the mean of v(vdd) at the IP's pins over
-the same window (``vdd_pin_v`` of main), 9 to 16 mV below the corner's supply. Its column was
-added by a run of the main part alone (``signoff sim signoff/datasheet/rtwo_datasheet.toml main
---corner tt,ss_hot,ss_cold,ff_cold -j 1``), which printed the other figures of the table
-unchanged.
+corners, and ff_cold draws 15.77 mA. The pin voltage is the mean of v(vdd) at the IP's pins over
+the same window, 9 to 16 mV below the corner's supply. The frequency is that of code 4 at 0.8 V,
+not of the trimmed code, so ss_cold runs above the band here and trims at code 2.
 
 Start-up record
 ---------------
 
 Extracted. ``make startup-record`` runs 40 mismatch start-ups at every corner at the nominal
-settings, each 40 ns from a seeded kick, and records every one, failures included, in
-``doc/startup_record.md``. Run: ``make startup-record`` on this tree, 160 runs in 45 minutes with
-three at a time on six cores.
+settings (code 4, vtune 0.8 V), each 40 ns from a seeded kick, and records every one, failures
+included, in ``doc/startup_record.md``. Run: ``make startup-record`` on this tree (``signoff sim
+signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=0 -j 6``),
+160 runs in 23 minutes with six at a time.
 
 .. list-table::
    :header-rows: 1
@@ -327,47 +563,57 @@ three at a time on six cores.
      - Reverse windows
    * - tt
      - 40 of 40
-     - 7.76
-     - 5.09
+     - 7.82
+     - 5.10
      - none
    * - ss_hot
      - 40 of 40
-     - 19.95
-     - 12.35
+     - 19.74
+     - 11.86
      - none
    * - ss_cold
      - 40 of 40
-     - 13.27
-     - 8.40
+     - 13.98
+     - 8.86
      - none
    * - ff_cold
      - 40 of 40
-     - 4.92
-     - 3.54
+     - 5.45
+     - 3.51
      - none
 
-Every start-up ran forward and none read a reverse window. Seed 35 gives the slowest start at tt,
-ss_hot and ss_cold. At ff_cold its operating point failed every stepping method, and an earlier
-record stopped there, because ngspice's fallback, a transient of 10 us on the oscillating ring, ran
-past signoff's 30-minute limit; benches/startup.sp now bounds that fallback at 2 ns, and the run
-started forward in 4.74 ns. The fallback also served ss_cold seed 30, which started forward.
+Every start-up ran forward, none read a reverse window, and every run gave its figures. Seed 29
+gives the slowest start at every corner. Samples 1 and 2 at tt repeat the two start-ups of the
+Start-up section, 6.79 and 5.67 ns.
 
 Crossed corners
 ---------------
 
-The benches also ran once at eight crossed corners on the extracted core (``make crossings``,
-``doc/crossed_corners.md``). Every crossing started forward, divided by four and covered
-2.5 GHz ±3 % at its trimmed code. ss_cold_rc_low trims at code 0 and keeps no code to spare below,
-where the crossings are held to one on each side, and it stands in ``signoff/pending``.
+Extracted. The benches cell_gain, varactor_q, clock_chain, main and tune also ran once at eight
+crossed corners of process, supply, temperature and the passives (``make crossings``,
+``doc/crossed_corners.md``, on the two-band fine varactor's core). Every crossing started forward
+from the bench's kick, divided by four with its duty within 45 to 55 %, and covered 2.5 GHz ±3 % at
+its trimmed code with at least one code to spare on each side, as the crossings are held to.
+ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below. The supply
+current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit.
+
+The project's goals on the tuning curve are set for the locked corners and are not judged at the
+crossings. There the tune bench, which then read the slope on the sweep's chord around the target,
+read 194 to 218 MHz/V where 2.5 GHz falls, over 200 MHz/V at five of the eight, and ff_cold_rc_high keeps 2.47 % above 2.5 GHz at 1.2 V against the
+2.5 % asked at the locked corners. The eight clock_chain runs are recorded as incomplete, because
+the bench prints more figures than signoff's summary line names (``signoff/pending``), and 32 of
+the 40 runs gave all their figures.
 
 Phase noise
 -----------
 
 Model, on the extracted core. Estimate of the single-sideband phase noise at 1 MHz offset at the
-nominal settings, with the fine-control term at the code and vtune where the model puts 2.5 GHz.
-Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise``) in
-``.ci/run`` on a clean clone of 9f7b04c. The method, and what it leaves out, are in
-``doc/model.md``.
+nominal settings, with the fine-control term at the code that tune trims and the vtune where the
+ring gives 2.5 GHz there. The tuning slope of that term is read from two whole-ring runs at the
+same code, 50 mV below and above that vtune. Run: ``make datasheet-runs``, part noise (``signoff
+sim signoff/rtwo.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 8``, bench ``noise``,
+``python3 -m rtwo.noise``), table ``doc/datasheet/noise.csv`` and the terms as the run printed
+them in ``build/ds_runs/noise.log``. The method, and what it leaves out, are in ``doc/model.md``.
 
 .. list-table::
    :header-rows: 1
@@ -378,102 +624,122 @@ Run: ``signoff run signoff/rtwo.toml`` (bench ``noise``, ``python3 -m rtwo.noise
      - ss_hot
      - ss_cold
      - ff_cold
-   * - estimate, all terms
-     - -116.7
-     - -113.7
-     - -113.8
-     - -118.1
-   * - fine control (1 kohm source and the slice resistors)
-     - -116.9
-     - -114.1
-     - -113.9
-     - -118.3
+   * - estimate, all terms, vtune through 1 kohm
+     - -122.68
+     - -121.75
+     - -121.85
+     - -123.01
+   * - estimate, all terms, vtune from a noiseless source
+     - -127.10
+     - -124.69
+     - -126.19
+     - -127.34
+   * - fine control, 1 kohm source and slice resistors
+     - -123.45
+     - -123.51
+     - -122.56
+     - -123.97
+   * - fine control, slice resistors only
+     - -129.68
+     - -129.28
+     - -128.45
+     - -130.70
    * - amplifiers, white
-     - -132.0
-     - -125.5
-     - -131.6
-     - -132.7
+     - -133.17
+     - -128.61
+     - -132.47
+     - -132.24
    * - amplifiers, flicker
-     - -144.9
-     - -137.0
-     - -139.5
-     - -140.9
+     - -142.11
+     - -146.28
+     - -146.63
+     - -138.15
    * - line resistance
-     - -135.0
-     - -131.0
-     - -133.9
-     - -137.0
+     - -135.66
+     - -132.36
+     - -135.28
+     - -136.81
    * - tap wires
-     - -142.4
-     - -135.2
-     - -140.3
-     - -145.2
+     - -142.92
+     - -136.57
+     - -141.11
+     - -144.86
    * - varactors
-     - -148.7
-     - -143.3
-     - -145.5
-     - -151.7
-   * - fine-control resistors, direct
-     - -154.5
-     - -150.1
-     - -152.2
-     - -156.6
+     - -156.22
+     - -151.51
+     - -153.48
+     - -158.68
    * - coarse drivers
-     - -154.4
-     - -149.2
-     - -149.6
-     - -160.5
-   * - model's tuning slope at its trim (MHz/V)
-     - 433
-     - 537
-     - 630
-     - 392
-   * - vtune of that trim at code 4 (V)
-     - 0.419
-     - 0.356
-     - 0.266
-     - 0.516
-
-In this run the fine-control term went through the model's 50 mV chord at its trim. The noise bench
-now reads that slope from two whole-ring runs at the same code, 50 mV below and above the same
-vtune, and also prints the estimate with vtune held by a noiseless source, which leaves only the
-slice resistors in the fine-control term (``doc/model.md``). At tt it printed the following. Run:
-``signoff sim signoff/rtwo.toml noise --corner tt`` on the extracted core of this tree, with the
-two slope runs started with the fine-control nodes at vtune.
+     - -156.39
+     - -153.63
+     - -151.51
+     - -161.08
+   * - fine-control resistors, direct
+     - -158.95
+     - -157.05
+     - -156.32
+     - -160.64
+   * - line loads
+     - -168.65
+     - -167.83
+     - -167.13
+     - -177.65
+   * - tap buffer
+     - -207.39
+     - -207.40
+     - -205.15
+     - -242.01
 
 .. list-table::
    :header-rows: 1
-   :widths: 70 30
+   :widths: 40 15 15 15 15
 
-   * - Figure at tt
-     - Value
-   * - tuning slope at the trim (code 4, 0.419 V), transistors / model's chord (MHz/V)
-     - 541 / 433
-   * - fine control, 1 kohm source and slice resistors (dBc/Hz)
-     - -115.0
-   * - fine control, slice resistors only (dBc/Hz)
-     - -121.2
-   * - estimate, all terms, vtune through 1 kohm (dBc/Hz)
-     - -114.8
-   * - estimate, all terms, vtune from a noiseless source (dBc/Hz)
-     - -120.4
+   * - Trim of the fine-control term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - trimmed code
+     - 4
+     - 4
+     - 2
+     - 5
+   * - vtune for 2.5 GHz (V)
+     - 0.766
+     - 0.691
+     - 0.771
+     - 0.714
+   * - transistors' tuning slope there (MHz/V)
+     - 203.8
+     - 182.1
+     - 233.7
+     - 204.7
+   * - slice resistor (kohm)
+     - 2.504
+     - 2.880
+     - 2.772
+     - 2.154
+   * - ring amplitude, a conductor (V)
+     - 0.673
+     - 0.440
+     - 0.563
+     - 0.807
 
-The transistors' slope is 25 % above the model's chord, so the fine-control term reads 1.9 dB
-higher (20 log10 of 541 / 433). The bench with the model's chord, run the same way on this tree,
-printed -116.9 dBc/Hz for that term, an estimate of -116.6 dBc/Hz, and every other term the same
-as the run above to 0.01 dB.
+The flicker terms of the varactors, coarse drivers, line loads and tap buffer lie below
+-230 dBc/Hz. The noise bench finds the vtune for 2.5 GHz on code 4's runs shifted by the measured
+coarse step, as tune predicts the other codes, so it differs by up to 0.014 V from the vtune read
+on the 0.1 V grid of the tuning sweep (Frequency tuning).
 
 The specification asks for at most -108 dBc/Hz at the worst corner and sets -112 dBc/Hz at tt as a
-goal; ss_hot is the worst corner at -113.7 dBc/Hz. ``signoff/rtwo.toml`` holds two goals of the
-project beyond the specification, at every corner: the fine-control term at most -122 dBc/Hz
-(``fine_control_noise``) and the estimate at most -120 dBc/Hz (``phase_noise_goal``), both with
-vtune through 1 kohm. At tt the run above misses them, at -115.0 and -114.8 dBc/Hz. The
-fine-control path sets the estimate at every corner: the bench's 1 kohm vtune source and one eighth
-of a 2.2 to 2.9 kohm slice resistor reach the phase through the model's tuning slope of 390 to
-630 MHz/V in the clean-clone run. The line loads, tap buffer and divider add less
-than -160 dBc/Hz. The sensitivity at the stack nodes scatters between neighbouring phases by about
-its own size, so the amplifier terms are upper estimates, and a second clean-clone run moved them by
-up to 3 dB (white) and 6 dB (flicker) and the estimate by at most 0.13 dB.
+goal. ss_hot is the worst corner at -121.75 dBc/Hz, and tt reads -122.68 dBc/Hz.
+``signoff/rtwo.toml`` holds two goals of the project beyond the specification, at every corner,
+both with vtune through 1 kohm: the fine-control term at most -122 dBc/Hz (``fine_control_noise``)
+and the estimate at most -120 dBc/Hz (``phase_noise_goal``). Both hold at every corner, the first
+by 0.56 dB at ss_cold (-122.56 dBc/Hz) and the second by 1.75 dB at ss_hot (-121.75 dBc/Hz). The
+fine-control path is still the largest term at every corner. A noiseless vtune source leaves only
+the slice resistors in it and lowers the estimate by 2.9 to 4.4 dB. Next come the amplifiers and
+the line resistance. The sensitivity at the stack nodes scatters between neighbouring phases by
+about its own size, so the amplifier terms are upper estimates (``doc/model.md``).
 
 Figure of merit
 ---------------
@@ -481,9 +747,9 @@ Figure of merit
 Model and extracted. FoM = L - 20 log10(f / df) + 10 log10(P / 1 mW) at df = 1 MHz, with L the
 estimate above, f the ring's frequency in main at the nominal settings and P main's supply current
 times the corner's supply voltage ahead of the bench's 1 ohm (Supply current). Counting the pin
-voltage instead would lower P by at most 1 % (0.04 dB). ``python3 -m rtwo.datasheet`` computes it
-(``merit.csv``) from ``noise.csv`` and ``current.csv``; the figures below were computed by its
-``figure_of_merit`` from the estimate of the clean-clone run of 9f7b04c and ``current.csv``.
+voltage instead would lower P by at most 1 % (0.04 dB). Run: ``make datasheet-runs``, parts noise
+and main, table ``doc/datasheet/merit.csv``, computed by ``python3 -m rtwo.datasheet collect``
+from ``noise.csv`` and ``current.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -494,73 +760,32 @@ voltage instead would lower P by at most 1 % (0.04 dB). ``python3 -m rtwo.datash
      - ss_hot
      - ss_cold
      - ff_cold
-   * - L at 1 MHz (dBc/Hz), vtune through 1 kohm
-     - -116.7
-     - -113.7
-     - -113.8
-     - -118.1
    * - supply voltage (V)
      - 1.80
      - 1.71
      - 1.71
      - 1.89
    * - power (mW)
-     - 23.65
-     - 15.56
-     - 16.85
-     - 30.52
-   * - FoM (dB)
-     - -171.0
-     - -169.9
-     - -169.9
-     - -171.1
-
-With the transistors' tuning slope, the tt run of the Phase noise section gives a FoM of -169.0 dB
-with vtune through 1 kohm and -174.7 dB with vtune held by a noiseless source, the IP's own.
+     - 23.15
+     - 15.70
+     - 16.61
+     - 29.80
+   * - FoM, vtune through 1 kohm (dB)
+     - -177.0
+     - -177.8
+     - -177.9
+     - -176.2
+   * - FoM, vtune from a noiseless source (dB)
+     - -181.4
+     - -180.8
+     - -182.2
+     - -180.5
 
 Model agreement
 ---------------
 
-Model against extracted. The model predicts the frequency from block runs of the extracted core
-(every line node held on a forward wave, each tap pin through its wire) and the lap of the loaded
-line; the same bench runs the whole circuit for the transistor frequency. Nominal settings. Run:
-``signoff run signoff/rtwo.toml`` (bench ``model``, ``python3 -m rtwo.model``) in ``.ci/run`` on a
-clean clone of 9f7b04c.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - model frequency (GHz)
-     - 2.5132
-     - 2.5436
-     - 2.6007
-     - 2.4774
-   * - transistor frequency (GHz)
-     - 2.5046
-     - 2.5286
-     - 2.5946
-     - 2.4649
-   * - error (%)
-     - 0.34
-     - 0.59
-     - 0.24
-     - 0.51
-   * - amplitude where the lap balances, a conductor (V)
-     - 0.636
-     - 0.423
-     - 0.542
-     - 0.754
-   * - DC level where the core's current balances (V)
-     - 0.802
-     - 0.785
-     - 0.751
-     - 0.840
-
-The specification allows 1 %. The model runs high at every corner, by 0.24 to 0.59 %. Its amplitude
-lies within 2 % of the ring's fundamental at tt (0.648 V a conductor in the noise bench's run).
+The model bench (``python3 -m rtwo.model``), which predicts the frequency from block runs of the
+extracted core and the lap of the loaded line and runs the whole circuit in the same bench for the
+transistor frequency, is not one of the parts of ``make datasheet-runs``. It was not run for this
+datasheet on the two-band fine varactor's core, so no model agreement figure is given here. The
+row ``model_agreement`` of ``signoff/rtwo.toml`` allows an error of at most 1 % at every corner.

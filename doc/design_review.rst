@@ -250,7 +250,7 @@ not answered yet and are not in the table.
      - ``tune`` rows ``tuning_monotonic``, ``tuning_slope_max``, ``tuning_slope_target``,
        ``tuning_slope_ratio``, ``tuning_vtune_target``, ``tuning_margin_low`` and
        ``tuning_margin_high`` at every corner (``tuning_slope_target`` in ``signoff/pending`` at
-       ss_hot and ss_cold); ``noise`` prints the estimate with a noiseless vtune source.
+       tt, ss_cold and ff_cold); ``noise`` prints the estimate with a noiseless vtune source.
    * - 32
      - The coarse steps alternated, and tune read before the fine nodes settled.
      - serious

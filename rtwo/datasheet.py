@@ -53,8 +53,12 @@ NETLISTS = ("extracted", "schematic")
 # figure of merit at the noise bench's offset
 OFFSET_HZ = 1e6
 
-# a vtune interval tunes when its slope is at least a third of the steepest at its corner and code
-TUNING_FRACTION = 1 / 3
+# A vtune interval tunes when its slope is at least half the steepest at its corner and code, so a
+# PLL's loop gain over the range that tunes stays within a factor of two.
+TUNING_FRACTION = 1 / 2
+
+# the coarse steps are read at the nominal vtune
+STEP_V = 0.8
 
 
 class DatasheetError(Exception):
@@ -263,6 +267,97 @@ def common_range(points, corner, codes=CODES):
     spans = [tuning_range(*tuning_curve(points, corner, code)) for code in codes]
     low, high = max(low for low, _ in spans), min(high for _, high in spans)
     return (low, high) if high > low else None
+
+
+def _frequency(points, corner, code, volts):
+    found = [p for p in points if p.corner == corner and p.code == code and round(p.vtune_v, 3) == round(volts, 3)]
+    if len(found) != 1:
+        raise DatasheetError(f"{corner} code {code}: {len(found)} points at {volts:g} V, not one")
+    if not found[0].settled:
+        raise DatasheetError(f"{corner} code {code} at {volts:g} V did not settle")
+    return found[0].f_ghz
+
+
+def corner_figures(points, corner, trim_code, codes=CODES, volts=SWEEP_V):
+    """Figures of the frequency tuning section at one corner; trim_code is the code that tune trims."""
+    if trim_code not in codes:
+        raise DatasheetError(f"{corner}: trimmed code {trim_code!r} is not one of {codes[0]} to {codes[-1]}")
+    low_v, high_v = volts[0], volts[-1]
+    fine = [100 * (_frequency(points, corner, code, high_v) - _frequency(points, corner, code, low_v))
+            / tune.TARGET_GHZ for code in codes]
+    steps = tune.coarse_steps([(code, _frequency(points, corner, code, STEP_V)) for code in codes])
+    curves = {code: list(zip(*tuning_curve(points, corner, code))) for code in codes}
+    trimmed = [(v, _frequency(points, corner, trim_code, v)) for v in volts]
+    try:
+        target_v = tune.target_volts(trimmed)
+        ratios = [tune.slope_ratio(curves[code]) for code in codes]
+        step_ratio = tune.ratio(steps, "coarse step")
+        first = tune.step_codes(trim_code)[0] - codes[0]
+        trim_steps = steps[first:first + 2]
+        trim_step_ratio = tune.ratio(trim_steps, "coarse step")
+        margins = tune.margins(trimmed)
+    except ValueError as error:
+        raise DatasheetError(f"{corner}: {error}") from None
+    spans = [tuning_range(*tuning_curve(points, corner, code)) for code in codes]
+    tunes = common_range(points, corner, codes)
+    inside = [slope for code in codes for middle, slope in zip(*tuning_slopes(*tuning_curve(points, corner, code)))
+              if tunes is not None and tunes[0] < middle < tunes[1]]
+    return {
+        "lowest_ghz": _frequency(points, corner, codes[0], low_v),
+        "highest_ghz": _frequency(points, corner, codes[-1], high_v),
+        "covering_codes": [code for code in codes if _frequency(points, corner, code, low_v) <= BAND_GHZ[0]
+                           and _frequency(points, corner, code, high_v) >= BAND_GHZ[1]],
+        "fine_pct": dict(zip(codes, fine)),
+        "steps_pct": steps,
+        "step_ratio": step_ratio,
+        "steepest_mhz_per_v": max(max(tuning_slopes(*tuning_curve(points, corner, code))[1]) for code in codes),
+        "trim_code": trim_code,
+        "trim_steepest_mhz_per_v": tune.max_slope(trimmed),
+        "trim_monotonic": tune.monotonic(trimmed),
+        "trim_steps_pct": trim_steps,
+        "trim_step_ratio": trim_step_ratio,
+        "margins_pct": margins,
+        "target_v": target_v,
+        "target_slope_mhz_per_v": tune.slope_at(trimmed, target_v),
+        "slope_ratio": dict(zip(codes, ratios)),
+        "tunes_v": tunes,
+        "tunes_slope_mhz_per_v": (min(inside), max(inside)) if inside else None,
+        "tunes_trim_v": spans[codes.index(trim_code)],
+    }
+
+
+def print_figures(output=OUTPUT):
+    """The tuning figures of every corner, the trimmed code taken from the noise bench's run."""
+    output = ROOT / output
+    points = complete_grid(read_tuning(output / "tuning.csv"), volts=SWEEP_V)
+    noise = read_noise(output / "noise.csv")
+    for corner in CORNERS:
+        if corner not in noise:
+            raise DatasheetError(f"noise.csv has no {corner}")
+        figures = corner_figures(points, corner, noise[corner]["trim_code"])
+        fine, ratios = figures["fine_pct"], figures["slope_ratio"]
+        tunes = figures["tunes_v"]
+        print(f"{corner}: lowest {figures['lowest_ghz']:.3f} GHz, highest {figures['highest_ghz']:.3f} GHz, "
+              f"codes that cover the band {figures['covering_codes']}")
+        print(f"  fine range (%): {' '.join(f'{fine[code]:.2f}' for code in fine)}; "
+              f"{min(fine.values()):.2f} to {max(fine.values()):.2f}")
+        print(f"  coarse steps at {STEP_V:g} V (%): {' '.join(f'{step:.2f}' for step in figures['steps_pct'])}; "
+              f"largest over smallest {figures['step_ratio']:.2f}")
+        print(f"  steepest slope {figures['steepest_mhz_per_v']:.0f} MHz/V; trimmed code {figures['trim_code']}, "
+              f"2.5 GHz at {figures['target_v']:.3f} V, slope there {figures['target_slope_mhz_per_v']:.1f} MHz/V")
+        print(f"  at the trimmed code: steepest {figures['trim_steepest_mhz_per_v']:.0f} MHz/V, steps to its "
+              f"neighbours {' '.join(f'{step:.2f}' for step in figures['trim_steps_pct'])} %, ratio "
+              f"{figures['trim_step_ratio']:.2f}, margins at 0.3 and 1.2 V "
+              f"{' '.join(f'{margin:.2f}' for margin in figures['margins_pct'])} %, "
+              f"rises {'everywhere' if figures['trim_monotonic'] else 'not everywhere'}")
+        print(f"  slope ratio 0.3 to 1.2 V: {' '.join(f'{ratios[code]:.2f}' for code in ratios)}; "
+              f"at the trimmed code {ratios[figures['trim_code']]:.2f}, largest {max(ratios.values()):.2f}")
+        if tunes is None:
+            print("  tunes at every code: none")
+        else:
+            slowest, steepest = figures["tunes_slope_mhz_per_v"]
+            print(f"  tunes at every code: {tunes[0]:g} to {tunes[1]:g} V, {slowest:.0f} to {steepest:.0f} MHz/V")
+        print(f"  tunes at the trimmed code: {figures['tunes_trim_v'][0]:g} to {figures['tunes_trim_v'][1]:g} V")
 
 
 def read_current(path):
@@ -846,7 +941,7 @@ def plots(output=OUTPUT, build=BUILD):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rtwo.datasheet")
-    parser.add_argument("action", choices=["runs", "collect", "plots", "sweep"])
+    parser.add_argument("action", choices=["runs", "collect", "plots", "figures", "sweep"])
     parser.add_argument("--parts", default=",".join(PARTS), help="parts to simulate, with commas between them")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--out", type=Path, default=OUTPUT)
@@ -861,6 +956,8 @@ def main(argv=None):
             runs(args.build, args.out, parts)
         elif args.action == "collect":
             collect(args.build, args.out)
+        elif args.action == "figures":
+            print_figures(args.out)
         else:
             plots(args.out, args.build)
     except (DatasheetError, ringrun.RunError, waves.WaveError, OSError) as error:

@@ -775,27 +775,12 @@ def trim_point(runs):
 
 # fine-control slope from the transistors
 
-TUNE_RANGE_V = (0.2, 1.6)
-TRANSISTOR_STEP_V = 0.05
-
-
-def transistor_slope(frequency_at, code, volts, step=TRANSISTOR_STEP_V):
-    """Tuning slope (Hz/V) of the whole ring at code, from runs at volts - step and volts + step
-    clipped to the control's range; frequency_at(code, volts) gives the settled frequency in GHz,
-    or None for a run that did not settle.
-    """
-    low = round(max(TUNE_RANGE_V[0], volts - step), 3)
-    high = round(min(TUNE_RANGE_V[1], volts + step), 3)
-    if not high > low:
-        raise NoiseError(f"no span of vtune around {volts} V")
-    f_low, f_high = frequency_at(code, low), frequency_at(code, high)
-    for value, f_ghz in ((low, f_low), (high, f_high)):
-        if f_ghz is None:
-            raise NoiseError(f"the ring at code {code} and vtune {value} V did not settle")
-    slope = 1e9 * (f_high - f_low) / (high - low)
-    if not slope > 0:
-        raise NoiseError(f"the ring's tuning slope at code {code} from {low} to {high} V is not positive")
-    return slope
+def transistor_slope(frequency_at, code, volts):
+    """Tuning slope (Hz/V) of the whole ring at code, read as tune reads it where 2.5 GHz falls."""
+    try:
+        return 1e6 * tune.local_slope(frequency_at, code, volts)
+    except ValueError as error:
+        raise NoiseError(str(error)) from None
 
 
 # bench

@@ -4,8 +4,9 @@ needs of the tuning curve.
 `python3 -m rtwo.tune` in a signoff command bench. Every run starts from a forward wave on the
 operating point at its own code, and its frequency counts only once it has settled; an unsettled
 run prints a failing value. The code is chosen from six runs, vtune is then swept at that code,
-and the coarse steps are read at the nominal vtune on either side of it, so a corner takes at most
-fifteen runs, and nine when the nominal code is the trimmed one.
+the slope where 2.5 GHz falls is read from two runs 50 mV either side of it, and the coarse steps
+are read at the nominal vtune on either side of the code, so a corner takes at most seventeen runs,
+and at most eleven when the nominal code is the trimmed one.
 """
 import math
 import sys
@@ -20,6 +21,9 @@ CODES = range(8)
 
 # vtune sweep at the chosen code, whose ends are the edges of the fine range
 SWEEP_V = (0.2, 0.3, 0.5, 0.8, 1.0, 1.2, 1.6)
+
+# the slope where 2.5 GHz falls is read from two more runs this far either side of it
+TARGET_STEP_V = 0.05
 
 # the span of even slope, whose ends hold a PLL's headroom
 RATIO_SPAN_V = (0.3, 1.2)
@@ -108,6 +112,27 @@ def slope_at(points, volts):
         index = max(i for i, v in enumerate(grid[:-1]) if v <= volts)
         chord = points[index:index + 2]
     return slopes(chord)[0]
+
+
+def local_slope(frequency_at, code, volts, step=None):
+    """Tuning slope (MHz/V) of the ring at code from two runs step below and above volts, clipped
+    to the control's range; frequency_at(code, volts) gives the settled frequency in GHz, or None
+    for a run that did not settle.
+    """
+    step = TARGET_STEP_V if step is None else step
+    volts = _finite(volts, "vtune")
+    low = round(max(SWEEP_V[0], volts - step), 3)
+    high = round(min(SWEEP_V[-1], volts + step), 3)
+    if not high > low:
+        raise ValueError(f"no span of vtune around {volts} V")
+    f_low, f_high = frequency_at(code, low), frequency_at(code, high)
+    for value, f_ghz in ((low, f_low), (high, f_high)):
+        if f_ghz is None:
+            raise ValueError(f"the ring at code {code} and vtune {value} V did not settle")
+    slope = 1000 * (_finite(f_high, "frequency") - _finite(f_low, "frequency")) / (high - low)
+    if not slope > 0:
+        raise ValueError(f"the ring's tuning slope at code {code} from {low} to {high} V is not positive")
+    return slope
 
 
 def target_volts(points, target=TARGET_GHZ):
@@ -372,8 +397,10 @@ def _unread_lines():
     ]
 
 
-def curve_lines(sweep, code):
-    """Figures of the vtune sweep at the trimmed code, with a failing value for each one not read."""
+def curve_lines(sweep, code, frequency_at):
+    """Figures of the vtune sweep at the trimmed code, with a failing value for each one not read;
+    frequency_at(code, volts) runs the two readings of the slope where 2.5 GHz falls.
+    """
     unsettled = [volts for volts, f in sweep if f is None]
     if unsettled:
         print(f"tune: sweep at code {code} did not settle at {', '.join(f'{v} V' for v in unsettled)}", file=sys.stderr)
@@ -382,9 +409,9 @@ def curve_lines(sweep, code):
     target, slope_target = UNREAD_VOLTS, UNREAD_SLOPE_MHZ_PER_V
     try:
         target = target_volts(sweep)
-        slope_target = slope_at(sweep, target)
-    except NoCrossing as error:
-        print(f"tune: no vtune for {TARGET_GHZ} GHz at code {code}: {error}", file=sys.stderr)
+        slope_target = local_slope(frequency_at, code, target)
+    except ValueError as error:
+        print(f"tune: no slope where {TARGET_GHZ} GHz falls at code {code}: {error}", file=sys.stderr)
     try:
         even = f"{slope_ratio(sweep):.3f}"
     except NoRatio as error:
@@ -453,7 +480,7 @@ def report(runs):
         f"step_code4_pct = {100 * step / nominal:.3f}",
         f"fine_range_pct = {UNREAD_PCT if None in (low, high) else round(100 * (high - low) / TARGET_GHZ, 3)}",
     ]
-    lines += curve_lines(sweep, code)
+    lines += curve_lines(sweep, code, runs.frequency)
     lines += step_lines(runs, code)
     lines += [
         f"drift_max_pct = {100 * runs.drift:.4f}",

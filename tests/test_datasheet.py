@@ -172,14 +172,16 @@ def curve(slopes, start=0.2, step=0.1, ghz=2.3):
     return volts, values
 
 
-def test_range_that_tunes_stops_where_the_slope_falls_below_a_third():
+def test_range_that_tunes_stops_where_the_slope_falls_below_half():
     # 600 MHz/V to 0.8 V, then 100 MHz/V: the upper half does not tune
     assert datasheet.tuning_range(*curve([600] * 6 + [100] * 8)) == pytest.approx((0.2, 0.8))
     # a flat start and a flat end around a steep middle, in both orders of the ends' sizes
-    assert datasheet.tuning_range(*curve([50, 50, 500, 400, 200, 10])) == pytest.approx((0.4, 0.7))
-    assert datasheet.tuning_range(*curve([10, 200, 400, 500, 50, 50])) == pytest.approx((0.3, 0.6))
-    # just above a third of the steepest still tunes, just below does not
-    assert datasheet.tuning_range(*curve([300, 101, 101, 99])) == pytest.approx((0.2, 0.5))
+    assert datasheet.tuning_range(*curve([50, 50, 500, 400, 200, 10])) == pytest.approx((0.4, 0.6))
+    assert datasheet.tuning_range(*curve([10, 200, 400, 500, 50, 50])) == pytest.approx((0.4, 0.6))
+    # just above half the steepest still tunes, just below does not
+    assert datasheet.tuning_range(*curve([300, 151, 151, 149])) == pytest.approx((0.2, 0.5))
+    # a curve that bends over at the top, as the two-band bank's does
+    assert datasheet.tuning_range(*curve([120, 150, 180, 190, 190, 180, 150, 120, 90, 60])) == pytest.approx((0.2, 1.0))
 
 
 def test_range_of_a_falling_curve_fails():
@@ -198,6 +200,69 @@ def test_common_range_of_the_codes():
     volts, ghz = curve([100] * 7 + [600] * 7)
     disjoint += [datasheet.TuningPoint("tt", 1, v, f, True, 1.1, "extracted") for v, f in zip(volts, ghz)]
     assert datasheet.common_range(disjoint, "tt", (0, 1)) is None
+
+
+def even_bank(corner="tt", step=1.0125, slope_ghz_per_v=0.15):
+    """Points whose frequency rises by slope_ghz_per_v at code 0 and is step times higher at each code."""
+    return [datasheet.TuningPoint(corner, code, volts, (2.3 + slope_ghz_per_v * (volts - 0.2)) * step ** code, True,
+                                  1.1, "extracted")
+            for code in datasheet.CODES for volts in datasheet.SWEEP_V]
+
+
+def test_figures_of_a_known_bank():
+    figures = datasheet.corner_figures(even_bank(), "tt", 3)
+    assert figures["lowest_ghz"] == pytest.approx(2.3)
+    assert figures["highest_ghz"] == pytest.approx(2.51 * 1.0125 ** 7)
+    # 2.3 GHz at 0.2 V reaches 2.425 below code 4.3, 2.51 GHz at 1.6 V reaches 2.575 above code 2.1
+    assert figures["covering_codes"] == [3, 4]
+    assert figures["fine_pct"][0] == pytest.approx(8.4)
+    assert figures["fine_pct"][7] == pytest.approx(8.4 * 1.0125 ** 7)
+    assert figures["steps_pct"] == pytest.approx([1.25] * 7)
+    assert figures["step_ratio"] == pytest.approx(1.0)
+    assert figures["steepest_mhz_per_v"] == pytest.approx(150 * 1.0125 ** 7)
+    assert figures["target_v"] == pytest.approx(0.2 + (2.5 / 1.0125 ** 3 - 2.3) / 0.15)
+    assert figures["target_slope_mhz_per_v"] == pytest.approx(150 * 1.0125 ** 3)
+    assert figures["slope_ratio"][3] == pytest.approx(1.0)
+    assert figures["tunes_v"] == pytest.approx((0.2, 1.6))
+    assert figures["trim_steps_pct"] == pytest.approx([1.25, 1.25])
+    assert figures["trim_monotonic"] == 1
+    assert figures["trim_steepest_mhz_per_v"] == pytest.approx(150 * 1.0125 ** 3)
+    # 2.3 + 0.015 GHz at 0.3 V and 2.3 + 0.15 GHz at 1.2 V, both times 1.0125 ** 3
+    assert figures["margins_pct"] == pytest.approx((100 * (1 - 2.315 * 1.0125 ** 3 / 2.5),
+                                                    100 * (2.45 * 1.0125 ** 3 / 2.5 - 1)))
+    assert figures["tunes_slope_mhz_per_v"] == pytest.approx((150, 150 * 1.0125 ** 7))
+
+
+def test_figures_pick_the_worst_in_both_orders():
+    points = even_bank()
+    bent = {0.9: 0.01, 1.0: 0.01}
+    for order in (1, -1):
+        changed = [datasheet.TuningPoint(p.corner, p.code, p.vtune_v,
+                                         p.f_ghz + bent.get(p.vtune_v, 0) * (p.code == (7 if order > 0 else 0)),
+                                         True, 1.1, "extracted") for p in points]
+        figures = datasheet.corner_figures(changed, "tt", 3)
+        code = 7 if order > 0 else 0
+        assert max(figures["slope_ratio"], key=figures["slope_ratio"].get) == code
+        assert figures["slope_ratio"][3] == pytest.approx(1.0)
+
+
+def test_figures_of_an_unsettled_point_or_a_wrong_code_fail():
+    points = even_bank()
+    points[3].settled = False
+    with pytest.raises(DatasheetError, match="did not settle"):
+        datasheet.corner_figures(points, "tt", 0)
+    with pytest.raises(DatasheetError, match="trimmed code"):
+        datasheet.corner_figures(even_bank(), "tt", 8)
+    with pytest.raises(DatasheetError, match="0 points"):
+        datasheet.corner_figures(even_bank(), "ss_hot", 3)
+
+
+def test_figures_without_the_noise_table_fail(tmp_path, capsys):
+    points = [datasheet.TuningPoint(corner, p.code, p.vtune_v, p.f_ghz, True, 1.1, "extracted")
+              for corner in datasheet.CORNERS for p in even_bank()]
+    datasheet.write_csv(tmp_path / "tuning.csv", datasheet.TUNING_COLUMNS, datasheet.tuning_rows(points), "test")
+    assert datasheet.main(["figures", "--out", str(tmp_path)]) == 1
+    assert "noise.csv: no such file" in capsys.readouterr().err
 
 
 # supply current

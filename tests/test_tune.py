@@ -241,7 +241,7 @@ def test_report_on_a_straight_model(monkeypatch, capsys):
     # the nominal vtune is read when the search runs, and no setting runs twice
     assert (4, 0.85) in runs.runs and {(6, 0.85), (5, 0.85)} <= set(runs.runs)
     assert len(runs.runs) == len(set(runs.runs))
-    assert len(runs.runs) <= 14
+    assert len(runs.runs) <= 17
     assert {(5, v) for v in tune.SWEEP_V} <= set(runs.runs)
 
 
@@ -252,9 +252,10 @@ def test_report_at_the_nominal_code_reuses_its_runs(monkeypatch, capsys):
     assert result["spare_below"] == 4
     assert result["spare_above"] == 3
 
+    # 2.5 GHz falls at 0.75 V, and its slope is read at 0.7 and 0.8 V
     nominal = round(ringrun.NOMINAL_VOLTS, 3)
-    expected = {(3, nominal), (4, nominal), (5, nominal)} | {(4, v) for v in tune.SWEEP_V}
-    assert len(runs.runs) == len(set(runs.runs))
+    expected = {(3, nominal), (4, nominal), (5, nominal), (4, 0.7)} | {(4, v) for v in tune.SWEEP_V}
+    assert len(runs.runs) == len(set(runs.runs)) == 10
     assert set(runs.runs) == expected
 
 
@@ -512,7 +513,7 @@ def test_report_fails_an_unsettled_step(monkeypatch, capsys):
 
 @pytest.mark.parametrize("nominal_ghz", [2.45, 2.55])
 @pytest.mark.parametrize("trimmed", [0, 1, 2, 3, 5, 6, 7])
-def test_a_corner_takes_at_most_fifteen_runs(monkeypatch, capsys, trimmed, nominal_ghz):
+def test_a_corner_takes_at_most_seventeen_runs(monkeypatch, capsys, trimmed, nominal_ghz):
     # a ring whose code 4 sits at nominal_ghz but whose range is centred for the trimmed code
     def ring(code, volts):
         if code == 4 and volts != ringrun.NOMINAL_VOLTS:
@@ -522,7 +523,7 @@ def test_a_corner_takes_at_most_fifteen_runs(monkeypatch, capsys, trimmed, nomin
     runs = ModelSearch(ring)
     result = figures(tune.report(runs))
     assert result["code"] == trimmed
-    assert len(runs.runs) == len(set(runs.runs)) <= 15
+    assert len(runs.runs) == len(set(runs.runs)) <= 17
 
 
 # settled start
@@ -574,3 +575,25 @@ def test_report_fails_an_unsettled_edge(capsys):
     assert result["fine_range_pct"] == -100
     assert result["monotonic"] == 0
     assert "0.2 V" in capsys.readouterr().err
+
+
+def test_slope_at_the_target_reads_the_local_rise():
+    # a curve that steepens from 150 to 250 MHz/V at 0.75 V: the chord reads the mean, the two
+    # runs 50 mV either side read the local slope
+    def ring(code, volts):
+        return 2.4 + 0.15 * min(volts, 0.75) + 0.25 * max(volts - 0.75, 0.0)
+
+    assert tune.local_slope(ring, 4, 0.75) == pytest.approx(200, rel=1e-9)
+    assert tune.local_slope(ring, 4, 0.9) == pytest.approx(250, rel=1e-9)
+    assert tune.local_slope(ring, 4, 0.5) == pytest.approx(150, rel=1e-9)
+    assert tune.local_slope(ring, 4, 1.58) == pytest.approx(250, rel=1e-9)
+
+
+@pytest.mark.parametrize("ring", [
+    lambda code, volts: None,
+    lambda code, volts: 2.5 - 0.1 * volts,
+    lambda code, volts: 2.5,
+], ids=["unsettled", "falling", "flat"])
+def test_slope_at_the_target_fails_without_a_rise(ring):
+    with pytest.raises(ValueError):
+        tune.local_slope(ring, 4, 0.8)

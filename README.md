@@ -33,123 +33,124 @@ clock, and two TSPC flip-flops divide it by four.
 
 ## Results
 
-The datasheet, with tuning curves at every corner and code, start-up and reversal waveforms,
-supply current, the phase-noise estimate and the model's agreement, is doc/datasheet.rst.
+The datasheet, with tuning curves and slopes at every corner and code, start-up and reversal
+waveforms, supply current, the phase-noise estimate with its figure of merit and the model's
+agreement, is doc/datasheet.rst.
 
-Each figure below names the netlist it comes from. "Extracted" is the drawn core simulated from its
-extracted netlist (`doc/layout.md`), with the line and its tap wires, the buffer and the divider
-from their schematics; it is what `signoff run signoff/rtwo.toml` judges. "Schematic" is the same
-tree with the core simulated from `spice/rtwo_core.spice` and no wiring of its own, run once with
-the same benches by `make schematic-run`, which takes the core's layout out of a copy of the
-configuration (`rtwo/schematic_config.py`). signoff's
-spec/values.csv labels every row "schematic" in both runs, because the line, buffer and divider are
-schematic; the cells.spice of each extracted run holds the core's 795 capacitors. The extracted
-figures were printed by `signoff run signoff/rtwo.toml` on this tree; `.ci/run` on a clean clone
-printed the same figures to the digits shown (two runs differ by at most 0.01 %). The nominal settings are code 4 and vtune 0.45 V, the middle of
-the fine range. Each cell gives extracted / schematic.
+Every figure below is extracted: the drawn core simulated from its extracted netlist
+(`doc/layout.md`), with the line and its tap wires, the buffer and the divider from their
+schematics, which is what `signoff run signoff/rtwo.toml` judges. signoff's spec/values.csv labels
+every row "schematic", because the line, buffer and divider are schematic; the cells.spice of each
+run holds the core's 795 capacitors. The phase noise and the model's frequency are model figures
+on the extracted core. The figures were printed by `@RUN@`. The nominal settings are code 4 and
+vtune 0.8 V. Limits in plain type are the specification's (locked in signoff/rtwo.limits.toml);
+those marked "goal" are the project's own rows in signoff/rtwo.toml.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| frequency at the nominal settings (GHz) | 2.520 / 2.732 | 2.550 / 2.774 | 2.608 / 2.845 | 2.475 / 2.673 | 2.425 to 2.575 at tt | main |
-| forward wave at the nominal settings | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 | main |
-| differential amplitude, position 0 (V) | 1.146 / 1.151 | 0.802 / 0.804 | 1.010 / 1.024 | 1.365 / 1.366 | over 0.5 | main |
-| amplitude spread over the eight positions (%) | 0.41 / 0.29 | 0.79 / 0.56 | 0.53 / 0.34 | 0.24 / 0.16 | under 20 | main |
-| supply current (mA) | 13.14 / 12.52 | 9.10 / 8.90 | 9.85 / 9.47 | 16.15 / 15.23 | 14 at tt | main |
-| divide ratio | 3.999 / 4.000 | 3.997 / 3.999 | 3.999 / 3.999 | 3.999 / 3.999 | 3.99 to 4.01 | main |
-| clk_div4 duty cycle (%) | 50.26 / 50.27 | 50.86 / 50.88 | 49.71 / 49.66 | 50.09 / 50.09 | 45 to 55 | main |
-| common mode not locked to the ring (mV) | 6.1 / 6.7 | 1.7 / 1.8 | 1.8 / 2.5 | 12.8 / 12.5 | at most 50 | main |
-| trimmed coarse code | 4 / 0 | 4 / 0 | 2 / not read | 4 / 0 |  | tune |
-| codes to spare below and above | 4, 3 / 0, 7 | 4, 3 / 0, 7 | 2, 5 / not read | 4, 3 / 0, 7 | at least 2 each | tune |
-| fine range at that code, low edge (GHz) | 2.370 / 2.426 | 2.352 / 2.391 | 2.376 / not read | 2.354 / 2.408 | at most 2.425 | tune |
-| fine range at that code, high edge (GHz) | 2.632 / 2.718 | 2.654 / 2.736 | 2.613 / not read | 2.612 / 2.692 | at least 2.575 | tune |
-| fine range (% of 2.5 GHz) | 10.49 / 11.65 | 12.09 / 13.76 | 9.48 / not read | 10.33 / 11.37 |  | tune |
-| coarse step (%) | 0.92 / 1.33 | 1.00 / 1.44 | 0.92 / not read | 1.43 / 1.31 |  | tune |
-| vtune where 2.5 GHz falls (V) | 0.44 / 0.32 | 0.41 / 0.33 | 0.38 / not read | 0.51 / 0.37 |  | tune |
-| tuning slope there, and the largest (MHz/V) | 471, 560 / 641, 641 | 538, 718 / 822, 822 | 689, 689 / not read | 432, 481 / 538, 538 |  | tune |
-| start-ups forward, nominal (of 8 seeds) | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 | startup |
-| start-up time, nominal (ns) | 5.3 to 7.2 / 4.7 to 6.3 | 13.0 to 18.6 / 11.2 to 16.4 | 8.8 to 12.4 / 7.4 to 10.6 | 3.6 to 4.9 / 3.3 to 4.2 |  | startup |
-| start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 / 2 | 4 / 2 | 4 / 2 | 4 / 4 | 4 | startup |
-| start-up time at code 0 and code 7 (ns) | 10.2 to 11.4, 5.0 to 5.7 / 9.1 to 10.3, 4.2 to 4.8 | 33.9 to 37.4, 11.8 to 13.5 / 28.1 to 32.2, 10.7 to 12.2 | 20.4 to 22.9, 8.6 to 9.9 / 16.6 to 19.0, 7.4 to 8.3 | 6.2 to 7.0, 3.6 to 3.9 / 5.8 to 6.5, 3.0 to 3.2 |  | startup |
-| reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1 | reversal |
-| time to turn forward, nominal (ns) | 6.0 / 5.2 | 7.7 / 6.7 | 7.0 / 6.1 | 7.3 / 5.6 | at most 50 | reversal |
-| time to turn forward, code 0 and code 7 (ns) | 8.0, 5.4 / 7.5, 4.9 | 13.5, 6.1 / 10.6, 5.5 | 11.4, 6.4 / 11.1, 5.5 | 9.6, 6.6 / 7.8, 5.3 | at most 50 | reversal |
-| largest common mode not locked to the ring, start-up and reversal runs (mV) | 13.3 / 15.4 | 13.5 / 7.5 | 6.1 / 10.2 | 18.0 / 18.9 | at most 50 | startup and reversal |
-| phase noise at 1 MHz, model estimate (dBc/Hz) | -116.7 / not run | -113.7 / not run | -113.8 / not run | -118.1 / not run | at most -108, and -112 at tt (stretch) | noise |
-| its largest terms: fine control, amplifiers, line resistance (dBc/Hz) | -116.9, -132.0, -135.0 / not run | -114.1, -125.5, -131.0 / not run | -113.9, -131.6, -133.9 / not run | -118.3, -132.7, -137.0 / not run | | noise |
-| model frequency, and the transistors' in the same bench (GHz) | 2.5132, 2.5046 / not run | 2.5436, 2.5286 / not run | 2.6007, 2.5946 / not run | 2.4774, 2.4649 / not run | | model |
-| model frequency error (%) | 0.34 / not run | 0.59 / not run | 0.24 / not run | 0.51 / not run | at most 1 | model |
+| frequency at the nominal settings (GHz) | 2.508 | 2.522 | 2.578 | 2.479 | 2.425 to 2.575 at tt | main |
+| forward wave at the nominal settings | 1 | 1 | 1 | 1 | 1 | main |
+| differential amplitude, position 0 (V) | 1.212 | 0.850 | 1.079 | 1.424 | over 0.5 | main |
+| amplitude spread over the eight positions (%) | 0.47 | 0.92 | 0.65 | 0.28 | under 20 | main |
+| supply current (mA) | 12.86 | 9.18 | 9.71 | 15.77 | 14 at tt | main |
+| vdd at the IP's pins, behind the bench's 1 ohm (V) | 1.787 | 1.701 | 1.700 | 1.874 | | main |
+| divide ratio | 4.000 | 3.999 | 4.000 | 4.000 | 3.99 to 4.01 | main |
+| clk_div4 duty cycle (%) | 50.26 | 50.84 | 49.71 | 50.10 | 45 to 55 | main |
+| common mode not locked to the ring (mV) | 4.8 | 1.2 | 6.8 | 8.6 | at most 50 | main |
+| trimmed coarse code | 4 | 4 | 2 | 5 | | tune |
+| codes to spare below and above | 4, 3 | 4, 3 | 2, 5 | 5, 2 | at least 2 each | tune |
+| fine range at that code, low edge (GHz) | 2.403 | 2.418 | 2.394 | 2.412 | at most 2.425 | tune |
+| fine range at that code, high edge (GHz) | 2.644 | 2.667 | 2.624 | 2.653 | at least 2.575 | tune |
+| fine range (% of 2.5 GHz) | 9.65 | 9.95 | 9.20 | 9.66 | goal 8.5 to 11 | tune |
+| coarse steps at 0.8 V on either side of the trim (%) | 1.39, 1.41 | 1.47, 1.49 | 1.28, 1.29 | 1.42, 1.46 | goal 1.2 to 1.8, within 1.5 times | tune |
+| vtune where 2.5 GHz falls (V) | 0.77 | 0.70 | 0.76 | 0.73 | goal 0.6 to 1.0 | tune |
+| tuning slope there, from runs 50 mV either side (MHz/V) | **204.5** | 183.1 | **233.4** | **204.7** | goal at most 200 | tune |
+| largest slope, 0.2 to 1.6 V (MHz/V) | 210.7 | 242.5 | 233.0 | 198.5 | goal at most 300 | tune |
+| largest over smallest chord, 0.3 to 1.2 V | 1.33 | 1.51 | 1.37 | 1.28 | goal at most 3 | tune |
+| below and above 2.5 GHz at 0.3 and 1.2 V (%) | 3.36, 3.62 | 2.68, 4.58 | 3.64, 3.74 | 3.03, 3.70 | goal at least 2.5 each | tune |
+| rises over every interval from 0.2 to 1.6 V | 1 | 1 | 1 | 1 | goal 1 | tune |
+@STARTUP@
+| reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | reversal |
+| time to turn forward, nominal (ns) | 6.7 | 7.5 | 7.4 | 12.0 | at most 50 | reversal |
+| time to turn forward, code 0 and code 7 (ns) | 8.2, 5.3 | 13.1, 5.6 | 9.9, 6.2 | 11.7, 6.9 | at most 50 | reversal |
+| phase noise at 1 MHz, vtune through 1 kohm, model estimate (dBc/Hz) | -122.7 | -121.8 | -121.9 | -123.0 | at most -108, and -112 at tt (stretch); goal -120 | noise |
+| the same with a noiseless vtune source (dBc/Hz) | -127.1 | -124.7 | -126.2 | -127.3 | | noise |
+| its terms: fine control, amplifiers, line resistance (dBc/Hz) | -123.5, -133.2, -135.7 | -123.5, -128.6, -132.4 | -122.6, -132.5, -135.3 | -124.0, -132.2, -136.8 | goal -122 for fine control | noise |
+| tuning slope at the trim, from the transistors (MHz/V) | 203.8 | 182.1 | 233.7 | 204.7 | | noise |
+| figure of merit, vtune through 1 kohm (dB) | -177.0 | -177.8 | -177.9 | -176.2 | | datasheet |
+| model frequency, and the transistors' in the same bench (GHz) | 2.5164, 2.5061 | 2.5277, 2.5198 | 2.5815, 2.5747 | 2.4972, 2.4782 | | model |
+| model frequency error (%) | 0.41 | 0.31 | 0.26 | 0.77 | at most 1 | model |
 
-The phase noise is the noise bench's estimate from the frequency and noise model on the extracted
-core (doc/model.md), and the model's frequency comes from block runs of the extracted core; both
-are marked "model" in the datasheet. The schematic comparison run was made before these benches
-existed, so their schematic cells are "not run". The noise and model figures are those of `.ci/run`
-on a clean clone of 9f7b04c. A second clean-clone run (of 13cb0f7, on two cores), whose extracted
-netlist lists the same capacitors in another order, gave the same model figures to 0.0001 % and an
-estimate within 0.13 dB at every corner, while its amplifier terms moved by up to 3 dB (white) and
-6 dB (flicker), because the stack nodes' sensitivity is read near the floor of the phase fit
-(doc/model.md). The model bench's transistor frequency is read
-from a run started from a forward wave at 15 ns, within 0.05 % of the settled ring; main reads 15
-to 25 ns after a small kick, while the fine-control nodes still settle, and lies about 0.6 % above
-it at tt (doc/design_failures.md).
+The phase noise is the noise bench's estimate from pulse injection and .noise on the extracted
+core (doc/model.md). Its fine-control term takes the tuning slope from two whole-ring runs at the
+code and vtune where tune trims the ring, with the bench's 1 kohm vtune source; the estimate with
+a noiseless vtune source is printed beside it. The stack nodes' sensitivity is read near the floor
+of the phase fit, so the amplifier terms can move by a few dB between runs whose extracted
+netlists list the capacitors in another order, while the estimate moved by 0.13 dB
+(doc/model.md). main reads 15 to 25 ns after a small kick, while the fine-control nodes still
+settle, and lies up to 0.3 % above tune's settled reading at the same setting.
 
-Without the core's own wiring (about 170 fF on every line node) the schematic runs 8 to 9 % fast,
-so its trim falls on code 0, and tune at ss_cold could not read a settled fine range (its run at
-code 4 and 0.2 V drifted). At code 7 with 1.6 V, where the schematic rings near 2.95 GHz, both
-seeds at tt, ss_hot and ss_cold started reverse; on the extracted core, which rings near 2.7 GHz
-there, every one started forward. The line and the taps are sized for the extracted core, so only
-the extracted figures are judged, and the schematic's are printed for comparison.
+The fine varactor is two staggered bands on one fine node (doc/varactor.md), chosen from a block
+sweep of eleven candidate banks at the four corners' line level and swing (bench varactor_bank).
+tune chooses the trimmed code among those that cover the specification's band with 6.25 MHz to
+spare and keep 2.5 % at 0.3 and 1.2 V, taking the one whose slope at 2.5 GHz is least, because
+the loop gain at lock sets the fine-control noise. At ss_hot that leaves the band covered by
+7.2 MHz at 0.2 V. The slope where 2.5 GHz falls misses the 200 MHz/V goal at tt, ss_cold and
+ff_cold (204.5, 233.4 and 204.7 MHz/V) after three recorded attempts (doc/design_failures.md),
+because the two bands' sum is steepest in the middle of the control range, where the trim puts
+the ring. The datasheet's sweep of every code on a 0.1 V grid (480 points, all
+settled) holds the frequency monotonic with at most 284 MHz/V anywhere, the coarse steps at 0.8 V
+between 1.25 and 1.57 % with at most 1.20 between the largest and smallest at a corner, and the
+fine range between 7.96 and 11.44 % over every code, which misses the plan's 8.5 to 11 % at the
+end codes and stands in `signoff/pending`.
 
-`signoff run signoff/rtwo.toml` ends in SIGNOFF PASS: every one of the 22 rows holds at every
-corner on the extracted core, and the three planted faults each failed their row in the same run
-(`tap_downstream` main.forward, `divider_from_q` main.div_ratio, and `coarse_bus_order`, which
-exchanges coarse bits 0 and 2 where rtwo connects its pins to the ring, model_agreement). The
-plan's budgets that are missed, and the parts of the record that are not complete, stand in
-`signoff/pending`, which signoff does not judge.
-The slowest start-up, at ss_hot with code 0 and 0.2 V, took 37.4 ns of the bench's 40 ns on the
-extracted core.
+@VERDICT@
 
 The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
 PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
-extracted netlist accepted as this circuit, the eight slices' line nodes within 0.08, 0.19 and
+extracted netlist accepted as this circuit, the eight slices' line nodes within 0.09, 0.19 and
 0.28 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF) with a
-mean of 666 to 674 fF (a second row asks for at least 300 fF, so the first reads real nodes), and the
-planted layout fault
-`trigger_pin_wrong_conductor` caught by LVS.
+mean of 637 to 644 fF (a second row asks for at least 300 fF, so the first reads real nodes), and
+the planted layout fault `trigger_pin_wrong_conductor` caught by LVS.
 
 ![layout](doc/layout.png)
 
 Block figures from the design-aid benches, which simulate the blocks from their schematics. They
 come from `signoff sim signoff/rtwo.toml BENCH --corner CORNER` on this tree. `signoff run` does
 not run these benches, because no row uses them. Every ratio of cell_gain is taken against the
-whole loss of a position: the line at Q of 10, the varactors and the two tap wires with the gates
-behind them.
+whole loss of a position: the line at Q of 10, the budgeted 0.2 mS of the varactors (varactor_q
+reads at most 0.053 mS, a lower bound because the kit's MOSFETs hold no channel resistance) and
+the two tap wires with the gates behind them.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | plan's budget | bench |
 |---|---|---|---|---|---|---|
-| forward current over loss, 50 mV | 1.92 | 1.31 | 1.57 | 2.54 | at least 1.5 | cell_gain |
-| forward current over loss, 850 mV | 0.46 | 0.26 | 0.36 | 0.67 | | cell_gain |
-| largest reverse current over loss | 1.09 | 0.72 | 0.95 | 1.46 | at most 0.8 | cell_gain |
-| reverse current over loss, 600 mV | 0.55 | 0.31 | 0.52 | 0.78 | | cell_gain |
-| largest reverse current over the code-7 loss | 1.28 | 0.84 | 1.13 | 1.72 | at most 0.8 | cell_gain |
-| common-mode current over loss, 50 mV | -0.28 | -0.21 | -0.24 | -0.38 | at most 0.8 | cell_gain |
-| tap wires' conductance, forward wave (mS) | 0.28 | 0.50 | 0.29 | 0.15 | | cell_gain |
-| fine varactor at vtune 0.2 / 0.9 / 1.6 V (fF) | 550 / 262 / 238 | 555 / 266 / 233 | 531 / 255 / 236 | 554 / 263 / 242 | | varactor_q |
-| fine varactor Q at vtune 0.9 V | 34 | 36 | 32 | 34 | at least 15 | varactor_q |
-| lowest coarse varactor Q | 97 | 99 | 89 | 91 | at least 15 | varactor_q |
+| forward current over loss, 50 mV | 1.94 | 1.32 | 1.59 | 2.59 | at least 1.5 | cell_gain |
+| forward current over loss, 850 mV | 0.47 | 0.26 | 0.36 | 0.68 | | cell_gain |
+| largest reverse current over loss | 1.10 | 0.72 | 0.96 | 1.48 | at most 0.8 | cell_gain |
+| reverse current over loss, 600 mV | 0.56 | 0.31 | 0.53 | 0.79 | | cell_gain |
+| largest reverse current over the code-7 loss | 1.25 | 0.82 | 1.10 | 1.68 | at most 0.8 | cell_gain |
+| common-mode current over loss, 50 mV | -0.28 | -0.20 | -0.23 | -0.37 | at most 0.8 | cell_gain |
+| tap wires' conductance, forward wave (mS) | 0.29 | 0.52 | 0.30 | 0.16 | | cell_gain |
+| fine bank at vtune 0.2 / 0.8 / 1.6 V (fF) | 441 / 321 / 189 | 435 / 319 / 188 | 432 / 304 / 178 | 448 / 329 / 194 | | varactor_q |
+| fine bank's lowest Q over vtune | 307 | 316 | 296 | 304 | at least 15 | varactor_q |
+| lowest coarse varactor Q | 86 | 88 | 84 | 86 | at least 15 | varactor_q |
 | clk_p duty cycle (%) | 46.9 | 46.6 | 44.6 | 46.0 | | clock_chain |
 | highest divide-by-4 input frequency (GHz) | 4.2 | 3.0 | 3.2 | 5.4 | | clock_chain |
 
-The clock_chain bench drives the tap stage with sines at the level and swing of line nodes 0 and
-32 in main, fitted over the four corners. Its clk_p duty cycle lies within 0.6 points of the whole
-circuit's at tt and ff_cold and 1.2 and 4.1 points above it at ss_cold and ss_hot, where the whole
-circuit reads 43.4 and 42.6 % (doc/clock_chain.md). No row limits it. The bench leaves out the tap
-stage's own wiring in the drawn core, so its highest divide-by-4 frequency is a limit of the sine
-drive, not of the whole circuit, which divides by four at every corner.
+varactor_q drives the slice at 0.9 V with 0.8 V of amplitude, more than the ring's swing, and its
+Q holds no channel loss (doc/varactor.md). The clock_chain bench drives the tap stage with sines
+at the level and swing of line nodes 0 and 32 in main on the first drawn core, fitted over the four
+corners; it simulates no part of the core, so the redrawn slice leaves its figures unchanged. On
+the first drawn core its clk_p duty cycle lay within 0.6 points of the whole circuit's at tt and
+ff_cold and 1.2 and 4.1 points above it at ss_cold and ss_hot (doc/clock_chain.md). No row limits
+it. The bench leaves out the tap stage's own wiring in the drawn core, so its highest divide-by-4
+frequency is a limit of the sine drive, not of the whole circuit, which divides by four at every
+corner.
 
 The budgets in the last table are the plan's, not the specification's. Those missed stand in
 `signoff/pending`. The reverse current exceeds the plan's 0.8 at small signal, yet an imposed
-reverse wave turns forward within 13.5 ns at every corner and setting, because at the full swing
-the reverse current falls below the loss (0.78 at ff_cold and 600 mV, where it is highest).
+reverse wave turns forward within 13.1 ns at every corner and setting, because at the full swing
+the reverse current falls below the loss (0.79 at ff_cold and 600 mV, where it is highest).
 
 The ring, its cells, taps and wires are drawn below and described in doc/ring.md, which also
 gives the wires' values at every corner.
@@ -158,8 +159,13 @@ gives the wires' values at every corner.
 
 The benches also ran once at eight crossed corners on the extracted core, outside CI (`make
 crossings`, doc/crossed_corners.md): every crossing started forward, divided by four and covered
-2.5 GHz +-3 % at its trimmed code. ss_cold_rc_low trims at code 0 and keeps no code to spare
-below, where the crossings are held to one; it stands in `signoff/pending`.
+2.5 GHz +-3 % at its trimmed code with at least one code to spare on each side. The eight
+clock_chain runs there are recorded as incomplete, because signoff's summary line holds 30 of
+the bench's 32 figures; that stands in `signoff/pending`.
+
+The schematic comparison (`make schematic-run`, the core simulated from `spice/rtwo_core.spice`
+without its wiring) was run on the first drawn core, where the schematic rang 8 to 9 % fast, and
+has not been repeated on the redrawn slice.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI
 prints.
@@ -206,14 +212,15 @@ Two commands do all the set-up on a fresh machine and run the work:
 that the benches simulate, and `make layout-picture` remakes doc/layout.png and
 doc/layout_slice.png from the GDS.
 
-`make schematic-run` runs every row with the core simulated from its schematic, for the comparison
-above; it ends in SIGNOFF FAIL, because the schematic core rings 8 % fast, and is not part of CI.
-`make crossings` runs the block benches, main and tune at the eight crossed corners and writes
-build/crossings/results.md. It is not part of CI and took 7 minutes on eight cores.
+`make schematic-run` runs every row with the core simulated from its schematic, for comparison;
+it ends in SIGNOFF FAIL, because the schematic core, without its wiring, rings fast, and is not part
+of CI. `make crossings` runs the block benches, main and tune at the eight crossed corners and
+writes build/crossings/results.md. It is not part of CI and took 8 minutes on eight cores.
 `make startup-record` runs 40 mismatch start-ups at each locked corner on the extracted core and
-writes doc/startup_record.md. `make datasheet-runs` simulates the datasheet's tuning curves,
-waveforms and currents, and `make datasheet-plots` draws doc/datasheet/*.png from them. None of
-these is part of CI.
+writes doc/startup_record.md. `make datasheet-runs` simulates the datasheet's tuning curves on a
+0.1 V grid at every code and corner, waveforms, currents and phase noise (32 minutes and about
+9,000 core-seconds on eight cores), and `make datasheet-plots` draws doc/datasheet/*.png from them.
+None of these is part of CI.
 
 Both install the Python packages of `requirements.txt`. The machine must have ngspice, xschem,
 Magic, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off

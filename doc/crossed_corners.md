@@ -33,7 +33,7 @@ The figures below come from one `make crossings` on this tree (8 minutes on eigh
 | tune: fine range (%) | 9.78 | 9.72 | 9.43 | 9.46 | 9.77 | 9.92 | 9.12 | 9.54 |
 | tune: coarse steps at 0.8 V around the trim (%) | 1.39 to 1.42 | 1.43 to 1.47 | 1.37 to 1.43 | 1.38 to 1.43 | 1.39 to 1.44 | 1.46 to 1.51 | 1.20 to 1.24 | 1.40 to 1.45 |
 | tune: vtune where 2.5 GHz falls (V) | 0.66 | 0.81 | 0.75 | 0.83 | 0.77 | 0.83 | 0.75 | 0.89 |
-| tune: slope there, and the largest (MHz/V) | 213, 216 | 200, 221 | 194, 198 | 208, 222 | 208, 208 | 218, 240 | 216, 225 | 197, 202 |
+| tune: slope there (chord), and the largest (MHz/V) | 213, 216 | 200, 221 | 194, 198 | 208, 222 | 208, 208 | 218, 240 | 216, 225 | 197, 202 |
 | tune: largest over smallest chord, 0.3 to 1.2 V | 1.24 | 1.51 | 1.25 | 1.51 | 1.26 | 1.54 | 1.28 | 1.35 |
 | tune: margins at 0.3 and 1.2 V (%) | 2.72, 4.61 | 3.22, 3.30 | 3.24, 3.51 | 3.42, 3.16 | 3.58, 3.51 | 3.56, 3.39 | 3.53, 3.75 | 4.18, 2.47 |
 | cell_gain: forward current over loss, 50 mV | 1.81 | 1.87 | 2.22 | 1.66 | 2.12 | 1.49 | 1.76 | 2.31 |
@@ -45,7 +45,7 @@ The figures below come from one `make crossings` on this tree (8 minutes on eigh
 
 Every crossing started forward from the bench's kick, divided by four with its duty within 45 to 55 %, and covered 2.425 to 2.575 GHz at its trimmed code with at least one code to spare on each side, as the crossings are held to. ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below (it trimmed at code 0 with none on the first drawn core, whose coarse step there was 0.89 %). No block stopped working. The supply current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit (it gives the current at typical).
 
-The project's goals on the tuning curve are set for the locked corners and are not judged here. At the crossings the slope where 2.5 GHz falls reads 194 to 218 MHz/V, over 200 at five of the eight (the locked ss_cold reads 216), and ff_cold_rc_high keeps 2.47 % at 1.2 V against the 2.5 % asked at the locked corners. The plan's reverse-current budget is missed here as at the locked corners (signoff/pending).
+The project's goals on the tuning curve are set for the locked corners and are not judged here. At the crossings the slope where 2.5 GHz falls, read on the sweep's chord around it as tune read it when these runs were made, is 194 to 218 MHz/V, over 200 at five of the eight (the locked ss_cold read 216 the same way and reads 233 from two runs 50 mV either side), and ff_cold_rc_high keeps 2.47 % at 1.2 V against the 2.5 % asked at the locked corners. The plan's reverse-current budget is missed here as at the locked corners (signoff/pending).
 
 ## Earlier results on the schematic
 

@@ -164,7 +164,7 @@ hvt_native (cap_var_hvt 5 of 5/0.5 um, nfet_03v3_nvt 23 of 10/0.5 um) read a ste
 
 hvt_mix (cap_var_hvt 4 of 5/0.5 um, nfet_01v8 14 of 3.0/0.5 um, nfet_03v3_nvt 20 of 10/0.5 um) met every goal with a fixed capacitance per fF of range of 1.02 to 1.09, but its lowest model Q was 55 and its CPU time 10 to 14 times today's. Cause: the behavioural varactor's charge and resistance, which cost about twelve MOSFETs an instance and hold the only loss that the model shows.
 
-## Tuning slope at the trim above 200 MHz/V at ss
+## Tuning slope at the trim above 200 MHz/V
 
 The goal is a slope of at most 200 MHz/V where 2.5 GHz falls at the trimmed code, with a fine range of 8.5 to 11 % at every corner and code and the frequencies at 0.3 and 1.2 V at least 2.5 % from 2.5 GHz. With two staggered bands the curve is steepest between about 0.5 and 1.0 V, where the trim puts 2.5 GHz, at 1.3 to 1.45 times the mean slope of the whole range, and steepest at ss_cold, where the two bands' thresholds draw closest. The range and the slope goal then leave a few % between them. Three attempts on the extracted ring, each read by `signoff sim` of tune at the four corners:
 
@@ -172,8 +172,8 @@ The goal is a slope of at most 200 MHz/V where 2.5 GHz falls at the trimmed code
 |---|---|---|---|---|
 | 1 | native_a, 14 thin and 24 native fingers | 2.4 um | 11.1 at tt | 237 at tt (only tt run) |
 | 2 | 12 thin and 20 native fingers, wiring estimated | 2.8 um | 9.0 to 9.3 | 197 / 198 / 229 / 179 |
-| 3 | 12 thin and 20 native fingers, drawn and extracted, segment 216 um | 2.8 um | 9.2 to 10.0 | 195 / 178 / 216 / 199 |
+| 3 | 12 thin and 20 native fingers, drawn and extracted, segment 216 um | 2.8 um | 9.2 to 10.0 | 195 / 178 / 216 / 199 (chords), 205 / 183 / 233 / 205 (50 mV either side) |
 
-Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. With the first form of that choice (most headroom) ss_hot trimmed at code 3 and read 227 MHz/V at 0.88 V; with the second (least slope among the codes that keep the headroom) it trims at code 4 and reads 178 MHz/V at 0.70 V. At ss_cold every code puts 2.5 GHz on a chord of 216 MHz/V or more (216 between 0.5 and 0.8 V, 233 between 0.8 and 1.0 V), so no code choice helps there. A smaller bank lowers the slope in proportion but takes the range at code 0 further under 8.5 % (the datasheet's sweep already reads 8.29 % at tt and 7.96 % at ff_cold there, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code). The slope at ss_cold stays in signoff/pending with attempt 3's figure, and the fine range at the end codes with the sweep's.
+Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. With the first form of that choice (most headroom) ss_hot trimmed at code 3 and read 227 MHz/V at 0.88 V; with the second (least slope among the codes that keep the headroom) it trims at code 4 and reads 178 MHz/V at 0.70 V. At ss_cold every code puts 2.5 GHz on a chord of 216 MHz/V or more (216 between 0.5 and 0.8 V, 233 between 0.8 and 1.0 V), so no code choice helps there. A smaller bank lowers the slope in proportion but takes the range at code 0 further under 8.5 % (the datasheet's sweep already reads 8.29 % at tt and 7.96 % at ff_cold there, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code). Until then tune read the slope at the target from the sweep's chord around it (0.2 or 0.3 V wide), which averaged the steep middle with its flanks; it now reads two runs 50 mV either side, as the noise bench does, and the datasheet's 0.1 V grid agrees (203.1, 197.6, 231.9 and 203.7 MHz/V). The slope at tt, ss_cold and ff_cold stays in signoff/pending with attempt 3's figures, and the fine range at the end codes with the sweep's.
 
 Cause of the code choice in attempt 2: the trim search chose the code whose fine range covered the specification's band most evenly, which puts 2.5 GHz near 0.95 V because the curve flattens above 1.2 V. Fix: among the codes whose predicted range covers the specification's band with 6.25 MHz to spare, tune takes those that keep 2.5 % at 0.3 and 1.2 V, and of these the one with the least predicted slope at 2.5 GHz, because the loop gain at lock sets the fine-control noise. At ss_hot this leaves the specification's band covered by 7.2 MHz at 0.2 V (2.4178 GHz against 2.425), against 32 MHz at code 3.

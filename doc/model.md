@@ -1,6 +1,6 @@
 # Frequency model and phase-noise estimate
 
-Both are command benches of `signoff/rtwo.toml` (`model` in rtwo/model.py, `noise` in rtwo/noise.py). Each runs at every locked corner on rtwo_core as signoff simulates it, which is the project's extracted netlist, at the nominal settings (code 4, vtune 0.45 V).
+Both are command benches of `signoff/rtwo.toml` (`model` in rtwo/model.py, `noise` in rtwo/noise.py). Each runs at every locked corner on rtwo_core as signoff simulates it, which is the project's extracted netlist, at the nominal settings (code 4, vtune 0.8 V).
 
 ## Frequency model
 
@@ -41,7 +41,7 @@ Terms added outside .noise:
 | term | source |
 |---|---|
 | line resistance | each segment's thermal voltage drives 4kTR / (R^2 + (wL)^2) between two neighbouring nodes, weighted by the difference of their h |
-| fine control | the bench's 1 kohm source and one eighth of a slice resistor, through the transistors' tuning slope K at the code and vtune where the model puts 2.5 GHz: L = K^2 S_v / (2 df^2) |
+| fine control | the bench's 1 kohm source and one eighth of a slice resistor, through the transistors' tuning slope K at the code and vtune where tune trims the ring: L = K^2 S_v / (2 df^2) |
 
 The code and vtune of the fine-control term are those of the tune bench: the same code search on whole-ring runs (10 ns from a forward wave, settled frequency of the last 1 ns), and vtune interpolated on the nominal code's points shifted by the measured step. K is then read from two more runs at that code, 50 mV below and above that vtune and clipped to 0.2 to 1.6 V. A run that does not settle, or a K that is not positive, fails the bench. The model's own chord is no longer used, because it read the first drawn core's slope 0.3 to 1.2 dB low where the curve was concave.
 
@@ -51,17 +51,17 @@ The wires' resistors are the kit's metal resistors and make their own noise in .
 
 ## Results
 
-The estimate and the model's frequency at every corner are in the datasheet (doc/datasheet.rst, sections Phase noise and Model agreement) and in the README's table. They come from `signoff run signoff/rtwo.toml` in `.ci/run` on a clean clone of 9f7b04c. The same run printed these figures of the method itself:
+The estimate and the model's frequency at every corner are in the datasheet (doc/datasheet.rst, sections Phase noise and Model agreement) and in the README's table. The noise bench's figures of the method itself below were printed by its run at the four corners in `make datasheet-runs` (part noise, `signoff sim signoff/rtwo.toml noise`) on the tree with the two-band fine varactor, the same bench and netlist as CI's:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| amplitude relaxation time (ns) | 0.52 | 1.36 | 0.71 | 0.39 |
-| pulse spacing (ns) | 5.59 | 9.51 | 6.18 | 4.86 |
-| rms residual of the phase fit (fs) | 5.4 | 4.2 | 3.9 | 7.4 |
-| largest change of a step with half the quiet time (% of the largest step) | 7.9 | 24.6 | 9.6 | 8.4 |
-| rms sensitivity of line node 0 (1e10 rad/C) | 5.42 | 9.11 | 7.81 | 4.10 |
+| amplitude relaxation time (ns) | 0.50 | 1.19 | 0.68 | 0.37 |
+| pulse spacing (ns) | 5.19 | 8.74 | 6.22 | 4.84 |
+| rms residual of the phase fit (fs) | 4.0 | 3.1 | 6.6 | 3.6 |
+| largest change of a step with half the quiet time (% of the largest step) | 3.7 | 9.1 | 5.9 | 1.5 |
+| rms sensitivity of line node 0 (1e10 rad/C) | 4.97 | 7.97 | 6.75 | 3.98 |
 
-At ss_hot a step still changes by a quarter of the largest step between 2.5 and 5 relaxation times after its pulse, so the relaxation there is slower than the model's lap gives, or the quiet time is too short for the stack nodes' small steps. The estimate was not repeated with a longer spacing.
+On the first drawn core (clean-clone run of 9f7b04c) a step at ss_hot still changed by a quarter of the largest step between 2.5 and 5 relaxation times after its pulse; with the present slice that figure is 9.1 %.
 
 What the estimate leaves out:
 
