@@ -32,30 +32,30 @@ vvt14 tune_vt14 0 dc 1.4
 vvt15 tune_vt15 0 dc 1.5
 vvt16 tune_vt16 0 dc 1.6
 
-* bank today
-.include varactor_bank/today.sp
-.subckt point_today source_a source_b tune line_a
+* bank single
+.include varactor_bank/single.sp
+.subckt point_single source_a source_b tune line_a
 rline_a source_a line_a 1
 rline_b source_b line_b 1
 rsource tune control 1k
 xr fine control 0 sky130_fd_pr__res_high_po_0p69 L=4.2 mult=1 m=1
-xbank 0 line_a line_b fine bank_today
+xbank 0 line_a line_b fine bank_single
 .ends
-xtoday_vt02 source_a source_b tune_vt02 la_today_vt02 point_today
-xtoday_vt03 source_a source_b tune_vt03 la_today_vt03 point_today
-xtoday_vt04 source_a source_b tune_vt04 la_today_vt04 point_today
-xtoday_vt05 source_a source_b tune_vt05 la_today_vt05 point_today
-xtoday_vt06 source_a source_b tune_vt06 la_today_vt06 point_today
-xtoday_vt07 source_a source_b tune_vt07 la_today_vt07 point_today
-xtoday_vt08 source_a source_b tune_vt08 la_today_vt08 point_today
-xtoday_vt09 source_a source_b tune_vt09 la_today_vt09 point_today
-xtoday_vt10 source_a source_b tune_vt10 la_today_vt10 point_today
-xtoday_vt11 source_a source_b tune_vt11 la_today_vt11 point_today
-xtoday_vt12 source_a source_b tune_vt12 la_today_vt12 point_today
-xtoday_vt13 source_a source_b tune_vt13 la_today_vt13 point_today
-xtoday_vt14 source_a source_b tune_vt14 la_today_vt14 point_today
-xtoday_vt15 source_a source_b tune_vt15 la_today_vt15 point_today
-xtoday_vt16 source_a source_b tune_vt16 la_today_vt16 point_today
+xsingle_vt02 source_a source_b tune_vt02 la_single_vt02 point_single
+xsingle_vt03 source_a source_b tune_vt03 la_single_vt03 point_single
+xsingle_vt04 source_a source_b tune_vt04 la_single_vt04 point_single
+xsingle_vt05 source_a source_b tune_vt05 la_single_vt05 point_single
+xsingle_vt06 source_a source_b tune_vt06 la_single_vt06 point_single
+xsingle_vt07 source_a source_b tune_vt07 la_single_vt07 point_single
+xsingle_vt08 source_a source_b tune_vt08 la_single_vt08 point_single
+xsingle_vt09 source_a source_b tune_vt09 la_single_vt09 point_single
+xsingle_vt10 source_a source_b tune_vt10 la_single_vt10 point_single
+xsingle_vt11 source_a source_b tune_vt11 la_single_vt11 point_single
+xsingle_vt12 source_a source_b tune_vt12 la_single_vt12 point_single
+xsingle_vt13 source_a source_b tune_vt13 la_single_vt13 point_single
+xsingle_vt14 source_a source_b tune_vt14 la_single_vt14 point_single
+xsingle_vt15 source_a source_b tune_vt15 la_single_vt15 point_single
+xsingle_vt16 source_a source_b tune_vt16 la_single_vt16 point_single
 
 * bank native_a
 .include varactor_bank/native_a.sp
@@ -310,7 +310,7 @@ xhvt_mix_vt16 source_a source_b tune_vt16 la_hvt_mix_vt16 point_hvt_mix
 .control
 set num_threads=1
 set noaskquit
-set banks = ( today native_a native_b native_c short_native two_native lvt hvt lvt_native hvt_native hvt_mix )
+set banks = ( single native_a native_b native_c short_native two_native lvt hvt lvt_native hvt_native hvt_mix )
 set points = ( vt02 vt03 vt04 vt05 vt06 vt07 vt08 vt09 vt10 vt11 vt12 vt13 vt14 vt15 vt16 )
 save none
 save source_a

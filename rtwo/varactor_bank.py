@@ -9,10 +9,10 @@ VTUNE = [round(0.1 * point, 1) for point in range(2, 17)]
 CHORD = 0.1
 EVEN_FROM, EVEN_TO = 0.3, 1.2
 
-# Wiring that the drawn slice's straps add to a line node for today's fine bank: the 43 fF to the
-# fine node and the fine bank's share by gate area (97.5 of 147.9 um2) of the 75 fF to vss, both
-# summed from the extracted core (doc/layout.md). A candidate's wiring scales with its gate area.
-REFERENCE = "today"
+# Wiring that the first drawn core's straps added to a line node for its single-device fine bank:
+# the 43 fF to the fine node and the fine bank's share by gate area (97.5 of 147.9 um2) of the 75 fF
+# to vss, both summed from that extracted core. A candidate's wiring scales with its gate area.
+REFERENCE = "single"
 REFERENCE_AREA_UM2 = 97.5
 REFERENCE_WIRING_FF = 43 + 75 * 97.5 / 147.9
 

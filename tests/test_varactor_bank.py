@@ -86,9 +86,9 @@ def test_rising_chord_has_no_ratio():
 def test_fixed_per_range_scales_wiring_by_gate_area():
     capacitance = [500 - 200 * (vtune - 0.2) for vtune in VTUNE]
     top, span = capacitance[-1], capacitance[0] - capacitance[-1]
-    today = bank.fixed_per_range(capacitance, bank.REFERENCE_AREA_UM2)
+    single = bank.fixed_per_range(capacitance, bank.REFERENCE_AREA_UM2)
     double = bank.fixed_per_range(capacitance, 2 * bank.REFERENCE_AREA_UM2)
-    assert today == pytest.approx((top + bank.REFERENCE_WIRING_FF) / span)
+    assert single == pytest.approx((top + bank.REFERENCE_WIRING_FF) / span)
     assert double == pytest.approx((top + 2 * bank.REFERENCE_WIRING_FF) / span)
     assert bank.REFERENCE_WIRING_FF == pytest.approx(43 + 75 * 97.5 / 147.9)
 
@@ -152,7 +152,7 @@ def test_ideal_banks_read_back(ideal_run):
     assert len(answers) == 60
     for key, value in answers.items():
         assert figures[key] == pytest.approx(value, rel=1e-3), key
-    assert figures["gate_area_um2_today"] == 195
+    assert figures["gate_area_um2_single"] == 195
     assert figures["gate_area_um2_steep"] == 50
 
 
@@ -170,17 +170,17 @@ def test_post_times_each_bank_alone(ideal_run):
     figures = bank.figures(result.stdout)
     answers = expected(text)
     steep = [answers[f"c_steep_vt{round(10 * vtune):02d}"] for vtune in VTUNE]
-    today = [answers[f"c_today_vt{round(10 * vtune):02d}"] for vtune in VTUNE]
+    single = [answers[f"c_single_vt{round(10 * vtune):02d}"] for vtune in VTUNE]
     # the series resistors lower each reading by 1 / (1 + 1 / q^2), so the ratios are near 3 and 1
     assert bank.slope_ratio(steep) == pytest.approx(3, rel=0.02)
     assert figures["slope_ratio_steep"] == pytest.approx(bank.slope_ratio(steep), rel=2e-3)
-    assert figures["slope_ratio_today"] == pytest.approx(bank.slope_ratio(today), rel=2e-3)
-    assert figures["range_ff_today"] == pytest.approx(today[0] - today[-1], rel=2e-3)
+    assert figures["slope_ratio_single"] == pytest.approx(bank.slope_ratio(single), rel=2e-3)
+    assert figures["range_ff_single"] == pytest.approx(single[0] - single[-1], rel=2e-3)
     assert figures["fixed_per_range_steep"] == pytest.approx(bank.fixed_per_range(steep, 50), rel=2e-3)
     assert figures["q_min_steep"] == pytest.approx(8, rel=1e-3)
-    assert figures["cpu_ratio_today"] == 1
+    assert figures["cpu_ratio_single"] == 1
     assert figures["cpu_tran_s_steep"] > 0
-    for name in ("today", "steep"):
+    for name in ("single", "steep"):
         log = (folder / f"time_{name}.log").read_text()
         assert bank.candidates(bank.figures(log)) == [name]
 
@@ -188,7 +188,7 @@ def test_post_times_each_bank_alone(ideal_run):
 def test_alone_keeps_one_block():
     text = (CASES / "ideal_banks.sp").read_text()
     single = bank.alone(text, "steep")
-    assert "xtoday_vt02" not in single and "bank_today" not in single
+    assert "xsingle_vt02" not in single and "bank_single" not in single
     assert "xsteep_vt16" in single
     assert "set banks = ( steep )" in single
     with pytest.raises(bank.BankError):

@@ -24,35 +24,35 @@ vvt14 tune_vt14 0 dc 1.4
 vvt15 tune_vt15 0 dc 1.5
 vvt16 tune_vt16 0 dc 1.6
 
-.csparam gate_area_today = 195
-.subckt bank_today vss line_a line_b fine c=100 q=10
+.csparam gate_area_single = 195
+.subckt bank_single vss line_a line_b fine c=100 q=10
 rseries_a line_a node_a {1 / (q * w0 * c * 1e-15)}
 cseries_a node_a fine {c * 1e-15}
 rseries_b line_b node_b {1 / (q * w0 * c * 1e-15)}
 cseries_b node_b fine {c * 1e-15}
 .ends
-.subckt point_today source_a source_b tune line_a c=100 q=10
+.subckt point_single source_a source_b tune line_a c=100 q=10
 rline_a source_a line_a 1
 rline_b source_b line_b 1
 rsource tune control 1k
 rslice fine control 2.5k
-xbank 0 line_a line_b fine bank_today c={c} q={q}
+xbank 0 line_a line_b fine bank_single c={c} q={q}
 .ends
-xtoday_vt02 source_a source_b tune_vt02 la_today_vt02 point_today c=500 q=40
-xtoday_vt03 source_a source_b tune_vt03 la_today_vt03 point_today c=480 q=42
-xtoday_vt04 source_a source_b tune_vt04 la_today_vt04 point_today c=460 q=44
-xtoday_vt05 source_a source_b tune_vt05 la_today_vt05 point_today c=440 q=46
-xtoday_vt06 source_a source_b tune_vt06 la_today_vt06 point_today c=420 q=48
-xtoday_vt07 source_a source_b tune_vt07 la_today_vt07 point_today c=400 q=50
-xtoday_vt08 source_a source_b tune_vt08 la_today_vt08 point_today c=380 q=52
-xtoday_vt09 source_a source_b tune_vt09 la_today_vt09 point_today c=360 q=54
-xtoday_vt10 source_a source_b tune_vt10 la_today_vt10 point_today c=340 q=56
-xtoday_vt11 source_a source_b tune_vt11 la_today_vt11 point_today c=320 q=58
-xtoday_vt12 source_a source_b tune_vt12 la_today_vt12 point_today c=300 q=60
-xtoday_vt13 source_a source_b tune_vt13 la_today_vt13 point_today c=280 q=62
-xtoday_vt14 source_a source_b tune_vt14 la_today_vt14 point_today c=260 q=64
-xtoday_vt15 source_a source_b tune_vt15 la_today_vt15 point_today c=240 q=66
-xtoday_vt16 source_a source_b tune_vt16 la_today_vt16 point_today c=220 q=68
+xsingle_vt02 source_a source_b tune_vt02 la_single_vt02 point_single c=500 q=40
+xsingle_vt03 source_a source_b tune_vt03 la_single_vt03 point_single c=480 q=42
+xsingle_vt04 source_a source_b tune_vt04 la_single_vt04 point_single c=460 q=44
+xsingle_vt05 source_a source_b tune_vt05 la_single_vt05 point_single c=440 q=46
+xsingle_vt06 source_a source_b tune_vt06 la_single_vt06 point_single c=420 q=48
+xsingle_vt07 source_a source_b tune_vt07 la_single_vt07 point_single c=400 q=50
+xsingle_vt08 source_a source_b tune_vt08 la_single_vt08 point_single c=380 q=52
+xsingle_vt09 source_a source_b tune_vt09 la_single_vt09 point_single c=360 q=54
+xsingle_vt10 source_a source_b tune_vt10 la_single_vt10 point_single c=340 q=56
+xsingle_vt11 source_a source_b tune_vt11 la_single_vt11 point_single c=320 q=58
+xsingle_vt12 source_a source_b tune_vt12 la_single_vt12 point_single c=300 q=60
+xsingle_vt13 source_a source_b tune_vt13 la_single_vt13 point_single c=280 q=62
+xsingle_vt14 source_a source_b tune_vt14 la_single_vt14 point_single c=260 q=64
+xsingle_vt15 source_a source_b tune_vt15 la_single_vt15 point_single c=240 q=66
+xsingle_vt16 source_a source_b tune_vt16 la_single_vt16 point_single c=220 q=68
 
 .csparam gate_area_steep = 50
 .subckt bank_steep vss line_a line_b fine c=100 q=10
@@ -87,7 +87,7 @@ xsteep_vt16 source_a source_b tune_vt16 la_steep_vt16 point_steep c=180 q=22
 .control
 set num_threads=1
 set noaskquit
-set banks = ( today steep )
+set banks = ( single steep )
 set points = ( vt02 vt03 vt04 vt05 vt06 vt07 vt08 vt09 vt10 vt11 vt12 vt13 vt14 vt15 vt16 )
 save none
 save source_a

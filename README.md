@@ -69,7 +69,11 @@ those marked "goal" are the project's own rows in signoff/rtwo.toml.
 | largest over smallest chord, 0.3 to 1.2 V | 1.33 | 1.51 | 1.37 | 1.28 | goal at most 3 | tune |
 | below and above 2.5 GHz at 0.3 and 1.2 V (%) | 3.36, 3.62 | 2.68, 4.58 | 3.64, 3.74 | 3.03, 3.70 | goal at least 2.5 each | tune |
 | rises over every interval from 0.2 to 1.6 V | 1 | 1 | 1 | 1 | goal 1 | tune |
-@STARTUP@
+| start-ups forward, nominal (of 8 seeds) | 8 | 8 | 8 | 8 | 8 | startup |
+| start-up time, nominal (ns) | 5.6 to 7.1 | 13.2 to 16.6 | 9.4 to 12.1 | 3.8 to 4.8 | | startup |
+| start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 | 4 | 4 | 4 | 4 | startup |
+| start-up time at code 0 and code 7 (ns) | 7.9 to 9.1, 4.0 to 4.6 | 22.7 to 27.0, 8.6 to 9.9 | 16.0 to 18.5, 6.4 to 7.4 | 5.3 to 6.1, 3.0 to 3.2 | | startup |
+| largest common mode not locked to the ring, start-up and reversal runs (mV) | 10.0 | 1.2 | 6.8 | 21.7 | at most 50 | startup and reversal |
 | reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | reversal |
 | time to turn forward, nominal (ns) | 6.7 | 7.5 | 7.4 | 12.0 | at most 50 | reversal |
 | time to turn forward, code 0 and code 7 (ns) | 8.2, 5.3 | 13.1, 5.6 | 9.9, 6.2 | 11.7, 6.9 | at most 50 | reversal |
