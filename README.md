@@ -42,7 +42,10 @@ Every figure below is extracted: the drawn core simulated from its extracted net
 schematics, which is what `signoff run signoff/rtwo.toml` judges. signoff's spec/values.csv labels
 every row "schematic", because the line, buffer and divider are schematic; the cells.spice of each
 run holds the core's 795 capacitors. The phase noise and the model's frequency are model figures
-on the extracted core. The figures were printed by `@RUN@`. The nominal settings are code 4 and
+on the extracted core. The figures were printed by `.ci/run` on a clean clone of 0d9d850 pinned to two
+cores (its `signoff run signoff/rtwo.toml`), whose benches are those of this tree, except the nominal
+start-up times, which are samples 1 to 8 of `make startup-record` (the same seeds as CI's startup
+row), and the figure of merit, from `make datasheet-runs`. The nominal settings are code 4 and
 vtune 0.8 V. Limits in plain type are the specification's (locked in signoff/rtwo.limits.toml);
 those marked "goal" are the project's own rows in signoff/rtwo.toml.
 
@@ -80,7 +83,7 @@ those marked "goal" are the project's own rows in signoff/rtwo.toml.
 | phase noise at 1 MHz, vtune through 1 kohm, model estimate (dBc/Hz) | -122.7 | -121.8 | -121.9 | -123.0 | at most -108, and -112 at tt (stretch); goal -120 | noise |
 | the same with a noiseless vtune source (dBc/Hz) | -127.1 | -124.7 | -126.2 | -127.3 | | noise |
 | its terms: fine control, amplifiers, line resistance (dBc/Hz) | -123.5, -133.2, -135.7 | -123.5, -128.6, -132.4 | -122.6, -132.5, -135.3 | -124.0, -132.2, -136.8 | goal -122 for fine control | noise |
-| tuning slope at the trim, from the transistors (MHz/V) | 203.8 | 182.1 | 233.7 | 204.7 | | noise |
+| tuning slope at the trim, from the transistors (MHz/V) | 203.8 | 182.1 | 233.8 | 204.7 | | noise |
 | figure of merit, vtune through 1 kohm (dB) | -177.0 | -177.8 | -177.9 | -176.2 | | datasheet |
 | model frequency, and the transistors' in the same bench (GHz) | 2.5164, 2.5061 | 2.5277, 2.5198 | 2.5815, 2.5747 | 2.4972, 2.4782 | | model |
 | model frequency error (%) | 0.41 | 0.31 | 0.26 | 0.77 | at most 1 | model |
@@ -108,7 +111,15 @@ between 1.25 and 1.57 % with at most 1.20 between the largest and smallest at a 
 fine range between 7.96 and 11.44 % over every code, which misses the plan's 8.5 to 11 % at the
 end codes and stands in `signoff/pending`.
 
-@VERDICT@
+`signoff run signoff/rtwo.toml` ends in SIGNOFF OPEN. Every row of the specification holds at
+every corner on the extracted core, and so do 33 of the configuration's 34 rows. The project's own
+row tuning_slope_target is missed at tt, ss_cold and ff_cold and stands in `signoff/pending`, so
+the verdict is OPEN and the IP is not signed off on that goal. The three planted faults each failed
+their row in the same run (`tap_downstream` main.forward, `divider_from_q` main.div_ratio, and
+`coarse_bus_order`, which exchanges coarse bits 0 and 2 where rtwo connects its pins to the ring,
+model_agreement). The plan's budgets that are missed stand in `signoff/pending` too, which signoff
+does not judge. The slowest start-up, at ss_hot with code 0 and 0.2 V, took 27.0 ns of the bench's
+40 ns (37.4 ns on the first drawn core).
 
 The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
 PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
@@ -180,7 +191,7 @@ prints.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | coarse0, coarse1, coarse2 | input, CMOS | coarse code, a higher code gives a higher frequency |
-| vtune | input, analog | fine control, 0.2 to 1.6 V, a higher voltage gives a higher frequency; it tunes from 0.2 to about 1.2 V at 140 to 235 MHz/V and flattens above (slope against vtune at every corner in doc/datasheet.rst); no DC current |
+| vtune | input, analog | fine control, 0.2 to 1.6 V, a higher voltage gives a higher frequency at every code and corner; the slope stays within half its steepest from 0.2 to 1.4 V at tt and ss_hot, 1.3 V at ss_cold and 1.6 V at ff_cold, at 87 to 284 MHz/V over the four corners, and flattens above (doc/datasheet.rst); the pin draws no DC current |
 | clk_p, clk_n | output | 2.5 GHz CMOS clock, each pin loaded with 50 fF |
 | clk_div4 | output | 625 MHz CMOS clock, loaded with 50 fF |
 

@@ -46,24 +46,27 @@ The extracted core runs within 5 % of the schematic, well inside the 1.5 times a
 
 ## Budget
 
-Each CI run simulates the following on the extracted core. The core-seconds of the first five rows come from a clean-clone run on eight cores before the model and noise benches existed, where eight runs shared the eight cores, as the time from the first to the last file of each run's folder; those of model and noise come the same way from the clean-clone run of this tree on eight cores below. The faults' share is their wall time times the runs they make at once.
+The two-band fine varactor and tune's new figures were budgeted before they went into CI. tune's code search grew from four runs to six, two runs read the slope where 2.5 GHz falls and two the coarse steps, so a corner takes 10 to 17 runs of 10 ns against 9 or 10, about 200 to 400 core-s more in all at about 15 core-s a run. The noise bench's trim moved from the model's four to six block runs of 7.2 ns to tune's search and the two slope runs, eight to twelve whole-ring runs of 10 ns, about 100 core-s more a corner. The native devices raised the cost of a run of the slice alone by 1.8 to 2.1 times in the varactor_bank bench; in the whole ring they are 16 of 228 devices. Together the estimate was about 1,000 core-s more than the 7,915 of the last eight-core run, which the two-core run had room for (66.5 minutes of 100).
+
+Each CI run simulates the following on the extracted core. The core-seconds are the time from the first to the last file of each run's folder in the clean-clone run of 0d9d850 pinned to two cores below, where two runs shared the two cores; the faults' share is their wall time times the two runs they make at once.
 
 | bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
 |---|---|---|---|---|---|---|
-| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 2913 | 61 | 35 % |
-| noise, one bench run a corner | 4 | about 370 | about 1480 | 2461 | 564 to 726 | 29 % |
-| reversal, three settings at four corners | 12 | 52 | 624 | 742 | 62 | 9 % |
-| tune, 9 or 10 runs a corner | 38 | 10 | 380 | 771 | 193 a corner | 9 % |
-| model, one bench run a corner | 4 | about 60 | about 240 | 581 | 118 to 169 | 7 % |
-| faults, main at four corners for each of two faults and model at four corners for the third | 12 | 25 or 60 | 440 | 731 | 28 to 142 | 9 % |
-| main, four corners | 4 | 25 | 100 | 166 | 42 | 2 % |
+| startup, 8 seeds a corner and 2 seeds at each extreme setting | 48 | 40 | 1920 | 1768 | 37 | 31 % |
+| noise, one bench run a corner | 4 | about 400 | about 1600 | 1470 | 321 to 439 | 26 % |
+| faults, main at four corners for each of two faults and model at four corners for the third | 12 | 25 or 60 | 440 | 810 | 28 to 142 | 14 % |
+| tune, 10 to 17 runs a corner | about 50 | 10 | about 500 | 607 | 121 to 184 a corner | 11 % |
+| reversal, three settings at four corners | 12 | 52 | 624 | 556 | 46 | 10 % |
+| model, one bench run a corner | 4 | about 60 | about 240 | 325 | 65 to 107 | 6 % |
+| main, four corners | 4 | 25 | 100 | 162 | 41 | 3 % |
 
-A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.9 to 9.5 ns, so 263 to 487 ns), two .noise decks at each of two instants and four to six block runs for the tuning slope. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. Both were budgeted before they were added at about 1,350 simulated ns together, about 2,000 core-s; they came to about 1,700 ns and 3,040 core-s, because the injection run at ss_hot spaces its pulses 9.5 ns apart (its relaxation time is 1.36 ns). The faults took 287 s of wall time together. The rows add up to about 8,400 core-s against 7,915 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core.
+A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.8 to 8.7 ns), two .noise decks at each of two instants, and tune's search with the two slope runs at the trim. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. The rows add up to about 5,700 core-s against 5,580 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core. The whole run took less CPU than the estimate, and less than the 7,320 core-s of the two-core run of 13cb0f7 on the first drawn core; the machine's own speed has varied by up to 1.5 times from hour to hour, so the difference is not the design's.
 
 ## Whole runs
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of 0d9d850, empty HOME, two-band fine varactor, `taskset -c 0,1` | 2 cores, other work on the six others for its first 10 minutes | 50 min 58 s | 5580 core-s |
 | `.ci/run` on a clean clone of 9f7b04c, empty HOME, with the model and noise benches | 8 cores, the start-up record (three runs at a time) beside it for its first 17 minutes | 26 min 0 s | 7915 core-s |
 | `.ci/run` on a clean clone of 13cb0f7, empty HOME, with the model and noise benches, `taskset -c 0,1` | 2 cores, other work on the six others | 66 min 34 s | 7320 core-s |
 | `.ci/run` on a clean clone, empty HOME, extracted core | 8 cores, nothing else running | 13 min 5 s | 4936 core-s |
