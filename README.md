@@ -43,7 +43,8 @@ schematics, which is what `signoff run signoff/rtwo.toml` judges. signoff's spec
 every row "schematic", because the line, buffer and divider are schematic; the cells.spice of each
 run holds the core's 795 capacitors. The phase noise and the model's frequency are model figures
 on the extracted core. The figures were printed by `.ci/run` on a clean clone of 0d9d850 pinned to two
-cores (its `signoff run signoff/rtwo.toml`), whose benches are those of this tree, except the nominal
+cores (its `signoff run signoff/rtwo.toml`), and again to the digits shown by `.ci/run` on a clean
+clone of dd644e5 on eight cores, whose benches are those of this tree, except the nominal
 start-up times, which are samples 1 to 8 of `make startup-record` (the same seeds as CI's startup
 row), and the figure of merit, from `make datasheet-runs`. The nominal settings are code 4 and
 vtune 0.8 V. Limits in plain type are the specification's (locked in signoff/rtwo.limits.toml);

@@ -60,12 +60,13 @@ Each CI run simulates the following on the extracted core. The core-seconds are 
 | model, one bench run a corner | 4 | about 60 | about 240 | 325 | 65 to 107 | 6 % |
 | main, four corners | 4 | 25 | 100 | 162 | 41 | 3 % |
 
-A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.8 to 8.7 ns), two .noise decks at each of two instants, and tune's search with the two slope runs at the trim. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. The rows add up to about 5,700 core-s against 5,580 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core. The whole run took less CPU than the estimate, and less than the 7,320 core-s of the two-core run of 13cb0f7 on the first drawn core; the machine's own speed has varied by up to 1.5 times from hour to hour, so the difference is not the design's.
+A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.8 to 8.7 ns), two .noise decks at each of two instants, and tune's search with the two slope runs at the trim. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. The rows add up to about 5,700 core-s against 5,580 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core. The whole two-core run took less CPU than the estimate, and less than the 7,320 core-s of the two-core run of 13cb0f7 on the first drawn core; the machine's own speed has varied by up to 1.5 times from hour to hour, so the difference is not the design's. On eight cores the same benches took 7,093 core-s in 23 minutes, because eight runs at once run slower than two. The two runs printed the same figures but for the ss_cold estimate, 0.01 dB apart; between them only the varactor_bank bench's reference name and documents changed.
 
 ## Whole runs
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of dd644e5, empty HOME, two-band fine varactor | 8 cores, nothing else running | 23 min 9 s | 7093 core-s |
 | `.ci/run` on a clean clone of 0d9d850, empty HOME, two-band fine varactor, `taskset -c 0,1` | 2 cores, other work on the six others for its first 10 minutes | 50 min 58 s | 5580 core-s |
 | `.ci/run` on a clean clone of 9f7b04c, empty HOME, with the model and noise benches | 8 cores, the start-up record (three runs at a time) beside it for its first 17 minutes | 26 min 0 s | 7915 core-s |
 | `.ci/run` on a clean clone of 13cb0f7, empty HOME, with the model and noise benches, `taskset -c 0,1` | 2 cores, other work on the six others | 66 min 34 s | 7320 core-s |
