@@ -753,6 +753,18 @@ def _figure_note(figure, table, run):
     figure.text(0.01, 0.005, text, fontsize=6.5, color="0.35", ha="left", va="bottom")
 
 
+def _label_corners(axes, xlabel, ylabel):
+    """Titles, grids and axis labels of a 2 x 2 grid with one corner of CORNERS a panel."""
+    for axis, corner in zip(axes.flat, CORNERS):
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    for axis in axes[1]:
+        axis.set_xlabel(xlabel, fontsize=8)
+    for axis in axes[:, 0]:
+        axis.set_ylabel(ylabel, fontsize=8)
+
+
 def plot_tuning(points, path):
     import matplotlib.pyplot as plt
 
@@ -767,13 +779,7 @@ def plot_tuning(points, path):
         unsettled = [p for p in points if p.corner == corner and not p.settled and p.f_ghz is not None]
         axis.plot([p.vtune_v for p in unsettled], [p.f_ghz for p in unsettled], "x", color="red",
                   markersize=5, label="not settled")
-        axis.set_title(corner, fontsize=9)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=8)
-    for axis in axes[1]:
-        axis.set_xlabel("vtune (V)", fontsize=8)
-    for axis in axes[:, 0]:
-        axis.set_ylabel("frequency (GHz)", fontsize=8)
+    _label_corners(axes, "vtune (V)", "frequency (GHz)")
     entries = dict(zip(*reversed(axes[0, 0].get_legend_handles_labels())))
     if all(p.settled for p in points):
         entries.pop("not settled")
@@ -800,13 +806,7 @@ def plot_slope(points, path):
         span = common_range(points, corner)
         if span is not None:
             axis.axvspan(*span, color="0.9", zorder=0, label="tunes at every code")
-        axis.set_title(corner, fontsize=9)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=8)
-    for axis in axes[1]:
-        axis.set_xlabel("vtune, middle of the interval (V)", fontsize=8)
-    for axis in axes[:, 0]:
-        axis.set_ylabel("tuning slope (MHz/V)", fontsize=8)
+    _label_corners(axes, "vtune, middle of the interval (V)", "tuning slope (MHz/V)")
     entries = {}
     for axis in axes.flat:
         entries.update(zip(*reversed(axis.get_legend_handles_labels())))

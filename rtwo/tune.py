@@ -64,19 +64,25 @@ def _finite(value, what):
     return value
 
 
+def _pairs(pairs, what, first, second):
+    """(first, second) pairs with a finite second; None, a string or a malformed pair fails."""
+    if pairs is None or isinstance(pairs, str):
+        raise ValueError(f"no {what}: {pairs!r}")
+    checked = []
+    for pair in pairs:
+        try:
+            key, value = pair
+        except (TypeError, ValueError):
+            raise ValueError(f"{what} point {pair!r} is not a ({first}, {second}) pair") from None
+        checked.append((key, _finite(value, f"{second} at {first} {key}")))
+    if len(checked) < 2:
+        raise ValueError(f"a {what} needs two points or more, not {len(checked)}")
+    return checked
+
+
 def _sweep(points):
     """(vtune V, frequency GHz) pairs, at least two, with vtune rising strictly."""
-    if points is None or isinstance(points, str):
-        raise ValueError(f"no sweep: {points!r}")
-    checked = []
-    for point in points:
-        try:
-            volts, ghz = point
-        except (TypeError, ValueError):
-            raise ValueError(f"sweep point {point!r} is not a (vtune, frequency) pair") from None
-        checked.append((_finite(volts, "sweep vtune"), _finite(ghz, f"frequency at {volts} V")))
-    if len(checked) < 2:
-        raise ValueError(f"a sweep needs two points or more, not {len(checked)}")
+    checked = [(_finite(volts, "sweep vtune"), ghz) for volts, ghz in _pairs(points, "sweep", "vtune", "frequency")]
     for (v0, _), (v1, _) in zip(checked, checked[1:]):
         if v1 <= v0:
             raise ValueError(f"sweep vtune does not rise from {v0} V to {v1} V")
@@ -215,17 +221,7 @@ def step_codes(code):
 
 def coarse_steps(frequencies):
     """Steps between adjacent codes (% of the lower code's frequency), from (code, GHz) pairs."""
-    if frequencies is None or isinstance(frequencies, str):
-        raise ValueError(f"no coarse frequencies: {frequencies!r}")
-    checked = []
-    for pair in frequencies:
-        try:
-            code, ghz = pair
-        except (TypeError, ValueError):
-            raise ValueError(f"coarse point {pair!r} is not a (code, frequency) pair") from None
-        checked.append((code, _finite(ghz, f"frequency at code {code}")))
-    if len(checked) < 2:
-        raise ValueError(f"coarse steps need two codes or more, not {len(checked)}")
+    checked = _pairs(frequencies, "coarse step", "code", "frequency")
     for (c0, f0), (c1, _) in zip(checked, checked[1:]):
         if c1 != c0 + 1:
             raise ValueError(f"codes {c0} and {c1} are not adjacent")
