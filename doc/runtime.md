@@ -66,6 +66,7 @@ A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for t
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of 4aa2064, empty HOME, two-band fine varactor | 8 cores, nothing else running | 22 min 42 s | 7476 core-s |
 | `.ci/run` on a clean clone of dd644e5, empty HOME, two-band fine varactor | 8 cores, nothing else running | 23 min 9 s | 7093 core-s |
 | `.ci/run` on a clean clone of 0d9d850, empty HOME, two-band fine varactor, `taskset -c 0,1` | 2 cores, other work on the six others for its first 10 minutes | 50 min 58 s | 5580 core-s |
 | `.ci/run` on a clean clone of 9f7b04c, empty HOME, with the model and noise benches | 8 cores, the start-up record (three runs at a time) beside it for its first 17 minutes | 26 min 0 s | 7915 core-s |
