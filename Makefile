@@ -74,12 +74,12 @@ schematic-run: deps all
 crossings: deps all
 	$(PYTHON) -m rtwo.crossings run --jobs 8 signoff/crossed/rtwo_crossed.toml build/crossings
 
-# 40 mismatch start-ups at every locked corner, outside CI
-# --at setting=0 also brings the startup rows of the extreme settings to the nominal one, so that each
-# corner runs its 40 samples once and not three times
+# 40 mismatch start-ups at every locked corner and at the nominal and both extreme settings, outside CI
+# --at setting=-1,0,1 gives the nominal and the extreme startup rows alike all three settings, and signoff
+# runs each corner, setting and sample once, 480 runs in all
 RECORD := build/record_startup
 RECORD_JOBS ?= 3
-RECORD_SIM := signoff sim signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=0 \
+RECORD_SIM := signoff sim signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=-1,0,1 \
 	-j $(RECORD_JOBS) --out $(RECORD)/signoff
 
 # signoff exits non-zero when a sample starts reverse, and such a sample belongs in the record, so the

@@ -37,10 +37,10 @@ Ports
    * - vtune
      - input, analog
      - fine control, 0.2 to 1.6 V. A higher voltage gives a higher frequency at every code and
-       corner. The range that tunes at every code is 0.2 to 1.4 V at tt and ss_hot, 0.2 to 1.3 V
-       at ss_cold and 0.2 to 1.6 V at ff_cold, with slopes of 118 to 245, 130 to 284, 124 to 270
-       and 87 to 222 MHz/V there (Frequency tuning, extracted). The least slope is 21 MHz/V, at
-       ss_cold between 1.5 and 1.6 V.
+       corner. The range that tunes at every code is 0.2 to 1.5 V at tt, 0.2 to 1.4 V at ss_hot,
+       0.2 to 1.3 V at ss_cold and 0.2 to 1.6 V at ff_cold, with slopes of 96 to 225, 126 to 250,
+       124 to 253 and 86 to 215 MHz/V there (Frequency tuning, extracted). The least slope is
+       28 MHz/V, at ss_cold and code 0 between 1.5 and 1.6 V.
    * - clk_p, clk_n
      - output
      - 2.5 GHz CMOS clock, each pin loaded with 50 fF
@@ -59,8 +59,8 @@ driven through 1 kohm, the coarse pins driven through 1 kohm with 20 ps edges, a
 loaded as in the port table. The nominal settings are code 4 and vtune 0.8 V, near the middle of
 the control range. The vdd of a corner is the supply ahead of the 1 ohm, so the IP's pins see it
 less the drop of the supply current. Main's mean of v(vdd) at the pins over 15 to 25 ns at the
-nominal settings (``vdd_pin_v`` in ``current.csv``, extracted) reads 1.787, 1.701, 1.700 and
-1.874 V at the four corners.
+nominal settings (``vdd_pin_v`` in ``current.csv``, extracted) reads 1.786, 1.700, 1.700 and
+1.873 V at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,10 @@ Each figure is marked with the netlist that it comes from.
      - The Python model of frequency and phase noise, run on the extracted core.
 
 Unless a section says otherwise, every figure comes from one ``make datasheet-runs`` on this tree,
-the two-band fine varactor's core (segment 216 um, coarse unit fingers of 2.8 um). It runs
+whose core was redrawn for the start at ss_hot. Its tap wires are 4 um wide, the precharge tap
+lies one segment further upstream (p = 7), the phased cell is 1.12 times wider with 27 ohm source
+resistors, the fine bank holds 12 thin fingers of 3.3 um and 22 native fingers of 10 um, the
+coarse unit has fingers of 3.0 um and the segment is 198 um. The target runs
 ``python3 -m rtwo.datasheet runs``, which runs ``signoff sim`` in five parts. Tuning, main and
 reversal run on ``signoff/datasheet/rtwo_datasheet.toml`` (main and reversal as in
 ``signoff/rtwo.toml`` but without rows, and a tuning bench). Startup and noise run on
@@ -192,23 +195,23 @@ extracted and was printed by ``python3 -m rtwo.datasheet figures`` from ``tuning
      - Codes that cover the band
      - Trimmed code
    * - tt
-     - 2.289
-     - 2.776
-     - 3 and 4
+     - 2.285
+     - 2.750
+     - 3 to 5
      - 4
    * - ss_hot
-     - 2.294
-     - 2.807
-     - 2 to 4
+     - 2.289
+     - 2.766
+     - 3 and 4
      - 4
    * - ss_cold
-     - 2.339
-     - 2.827
+     - 2.333
+     - 2.798
      - 1 to 3
      - 2
    * - ff_cold
-     - 2.268
-     - 2.743
+     - 2.269
+     - 2.726
      - 4 and 5
      - 5
 
@@ -232,44 +235,44 @@ the code adds capacitance, so code 0 has the smallest and code 7 the largest at 
      - code 6
      - code 7
    * - tt
-     - 8.29
-     - 8.58
-     - 8.90
-     - 9.25
-     - 9.65
-     - 10.08
+     - 8.07
+     - 8.33
+     - 8.62
+     - 8.94
+     - 9.29
+     - 9.67
+     - 10.10
      - 10.55
-     - 11.08
    * - ss_hot
-     - 8.56
-     - 8.86
-     - 9.18
-     - 9.54
-     - 9.95
-     - 10.40
-     - 10.89
-     - 11.44
-   * - ss_cold
-     - 8.69
-     - 8.92
-     - 9.19
-     - 9.51
+     - 8.27
+     - 8.53
+     - 8.83
+     - 9.15
+     - 9.50
      - 9.88
-     - 10.29
+     - 10.30
      - 10.76
-     - 11.28
+   * - ss_cold
+     - 8.49
+     - 8.71
+     - 8.96
+     - 9.25
+     - 9.58
+     - 9.94
+     - 10.35
+     - 10.80
    * - ff_cold
-     - 7.96
-     - 8.24
-     - 8.55
-     - 8.88
-     - 9.26
-     - 9.66
-     - 10.12
-     - 10.62
+     - 7.82
+     - 8.05
+     - 8.33
+     - 8.63
+     - 8.98
+     - 9.36
+     - 9.78
+     - 10.24
 
 The coarse step between two adjacent codes is read at the nominal vtune of 0.8 V, in % of the lower
-code's frequency. The steps grow evenly with the code at every corner.
+code's frequency. The steps grow with the code at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -285,40 +288,40 @@ code's frequency. The steps grow evenly with the code at every corner.
      - 6 to 7
      - Largest over smallest
    * - tt
-     - 1.26
-     - 1.30
-     - 1.34
-     - 1.39
-     - 1.41
-     - 1.46
-     - 1.50
-     - 1.19
-   * - ss_hot
-     - 1.38
-     - 1.41
-     - 1.43
-     - 1.47
-     - 1.49
-     - 1.54
-     - 1.57
-     - 1.13
-   * - ss_cold
+     - 1.22
      - 1.25
      - 1.28
-     - 1.29
      - 1.33
      - 1.35
      - 1.39
      - 1.43
-     - 1.14
-   * - ff_cold
-     - 1.26
-     - 1.30
+     - 1.17
+   * - ss_hot
+     - 1.29
+     - 1.31
      - 1.33
+     - 1.38
      - 1.39
      - 1.42
-     - 1.46
-     - 1.50
+     - 1.45
+     - 1.13
+   * - ss_cold
+     - 1.19
+     - 1.21
+     - 1.23
+     - 1.28
+     - 1.28
+     - 1.32
+     - 1.34
+     - 1.13
+   * - ff_cold
+     - 1.21
+     - 1.24
+     - 1.28
+     - 1.33
+     - 1.36
+     - 1.40
+     - 1.44
      - 1.20
 
 .. figure:: datasheet/slope.png
@@ -332,7 +335,7 @@ The slope of an interval is the change of the settled frequency over the change 
 two adjacent points of the sweep, 0.1 V apart. At a corner and code, the range that tunes is the
 run of intervals around the steepest one in which each slope is at least half the steepest, so a
 PLL's loop gain changes by at most a factor of two over it. The slope rises from 0.2 V to a broad
-peak between 0.7 and 1.1 V and falls towards 1.6 V, most steeply at ss_cold and least at ff_cold.
+peak between 0.6 and 1.0 V and falls towards 1.6 V, most steeply at ss_cold and least at ff_cold.
 The vtune of 2.5 GHz is interpolated between the points at the trimmed code, and the
 slope there is that of the interval that holds it. The ratio is the largest over the smallest slope
 of the intervals between 0.3 and 1.2 V.
@@ -348,29 +351,29 @@ of the intervals between 0.3 and 1.2 V.
      - Range that tunes at every code (V)
      - Slope there (MHz/V)
    * - tt
-     - 245
-     - 0.770, 203.1
-     - 1.43, 1.47
-     - 0.2 to 1.4
-     - 118 to 245
+     - 225
+     - 0.818, 198.6
+     - 1.38, 1.41
+     - 0.2 to 1.5
+     - 96 to 225
    * - ss_hot
-     - 284
-     - 0.705, 197.6
-     - 1.56, 1.64
+     - 250
+     - 0.788, 197.3
+     - 1.49, 1.52
      - 0.2 to 1.4
-     - 130 to 284
+     - 126 to 250
    * - ss_cold
-     - 270
-     - 0.766, 231.9
-     - 1.46, 1.54
+     - 253
+     - 0.813, 219.3
+     - 1.38, 1.46
      - 0.2 to 1.3
-     - 124 to 270
+     - 124 to 253
    * - ff_cold
-     - 222
-     - 0.727, 203.7
-     - 1.42, 1.44
+     - 215
+     - 0.752, 198.7
+     - 1.38, 1.44
      - 0.2 to 1.6
-     - 87 to 222
+     - 86 to 215
 
 The project holds the tuning curve at the trimmed code to goals of its own for a charge-pump PLL,
 rows of ``signoff/rtwo.toml`` that the tune bench judges on its own sweep (0.2, 0.3, 0.5, 0.8,
@@ -394,52 +397,52 @@ rows of ``signoff/rtwo.toml`` that the tune bench judges on its own sweep (0.2, 
      - yes
    * - steepest slope (``tuning_slope_max``, MHz/V)
      - at most 300
-     - 214
-     - 251
-     - 237
-     - 204
+     - 201
+     - 225
+     - 221
+     - 199
    * - slope where 2.5 GHz falls (``tuning_slope_target``, MHz/V)
      - at most 200
-     - 203.1, missed
-     - 197.6
-     - 231.9, missed
-     - 203.7, missed
+     - 198.6
+     - 197.3
+     - 219.3, missed
+     - 198.7
    * - slope ratio, 0.3 to 1.2 V (``tuning_slope_ratio``)
      - at most 3
-     - 1.43
-     - 1.56
-     - 1.46
-     - 1.42
+     - 1.38
+     - 1.49
+     - 1.38
+     - 1.38
    * - vtune where 2.5 GHz falls (``tuning_vtune_target``, V)
      - 0.6 to 1.0
-     - 0.770
-     - 0.705
-     - 0.766
-     - 0.727
+     - 0.818
+     - 0.788
+     - 0.813
+     - 0.752
    * - below 2.5 GHz at 0.3 V (``tuning_margin_low``, %)
      - at least 2.5
-     - 3.35
-     - 2.68
-     - 3.64
-     - 3.03
+     - 3.73
+     - 3.33
+     - 4.02
+     - 3.20
    * - above 2.5 GHz at 1.2 V (``tuning_margin_high``, %)
      - at least 2.5
-     - 3.62
-     - 4.58
-     - 3.73
-     - 3.70
+     - 2.95
+     - 3.59
+     - 3.05
+     - 3.33
    * - fine range (``fine_range``, %)
      - 8.5 to 11
-     - 9.65
-     - 9.95
-     - 9.19
-     - 9.66
+     - 9.29
+     - 9.50
+     - 8.96
+     - 9.36
    * - coarse steps to the neighbours (``coarse_step``, %)
      - 1.2 to 1.8
-     - 1.39, 1.41
-     - 1.47, 1.49
-     - 1.28, 1.29
-     - 1.42, 1.46
+     - 1.33, 1.35
+     - 1.38, 1.39
+     - 1.21, 1.23
+     - 1.36, 1.40
    * - their ratio (``coarse_step_ratio``)
      - at most 1.5
      - 1.02
@@ -447,13 +450,16 @@ rows of ``signoff/rtwo.toml`` that the tune bench judges on its own sweep (0.2, 
      - 1.01
      - 1.03
 
-The slope where 2.5 GHz falls misses its goal of 200 MHz/V at tt, ss_cold and ff_cold on this
-grid. The tune bench reads it from two runs 50 mV either side of the target and agrees: 204.5,
-183.1, 233.4 and 204.7 MHz/V at tt, ss_hot, ss_cold and ff_cold (``tuning_slope_target`` in
-``signoff/pending``). Every other goal holds at every corner. The plan's budget of an 8.5 to 11 %
-fine range at every code (``budget_fine_range`` in ``signoff/pending``) is missed at every corner.
-The range runs from 8.29 to 11.08 % at tt, 8.56 to 11.44 % at ss_hot, 8.69 to 11.28 % at ss_cold
-and 7.96 to 10.62 % at ff_cold, because code 7 holds 1.30 to 1.34 times the range of code 0.
+The slope where 2.5 GHz falls misses its goal of 200 MHz/V at ss_cold on this grid, with
+219.3 MHz/V, and holds at tt, ss_hot and ff_cold by 1.3 to 2.7 MHz/V. The noise bench of the same
+runs reads it from two runs 50 mV either side of the target (Phase noise), and the row
+``tuning_slope_target`` stands in ``signoff/pending``. Every other goal holds at every corner. The
+closest are the headroom above 2.5 GHz at 1.2 V at tt, 2.95 % against 2.5 %, and the coarse step
+below the trim at ss_cold, 1.21 % against 1.2 %. The plan's budget of an 8.5 to 11 % fine range
+at every code (``budget_fine_range`` in ``signoff/pending``) is missed at every corner, at the
+low end only. The range runs from 8.07 to 10.55 % at tt, 8.27 to 10.76 % at ss_hot, 8.49 to
+10.80 % at ss_cold and 7.82 to 10.24 % at ff_cold, because code 7 holds 1.27 to 1.31 times the
+range of code 0. Code 0 misses at every corner, code 1 at tt and ff_cold and code 2 at ff_cold.
 
 Start-up
 --------
@@ -470,9 +476,21 @@ Start-up
    (not kept in the repository).
 
 The ring started forward and no period read reverse. Every period from the first one read, at
-4.0 ns, was forward. It started in 6.79 ns, the time after which every period reads forward with
+4.0 ns, was forward. It started in 6.37 ns, the time after which every period reads forward with
 each position's swing within 90 % of its final value. The second sample of the same run started
-forward in 5.67 ns.
+forward in 5.65 ns.
+
+The kit's varactor models are quasi-static and leave the channel's loss out (``doc/varactor.md``,
+Channel loss), so every start-up time of this datasheet is a lower bound. The allowance at the
+slowest setting is the small-signal channel conductance of varactor_channel at ss_hot with code 0
+and 0.2 V, read at the start's quiescent line level of 0.842 V, 0.684 mS a conductor.
+``benches/startup_channel.sp`` adds it to the startup bench as a conductor between each slice's
+two line nodes. With it, the ring at ss_hot with code 0 and 0.2 V started forward in 36.5 ns in
+sample 2, and in sample 1 it had not started by the end of the 40 ns run, its swing still
+growing. The same seeds without it started in 19.6 and 17.1 ns (samples 1 and 2). Run:
+``signoff sim signoff/rtwo.toml startup_channel --corner ss_hot --samples 2 -j 2``, extracted,
+against the startup bench's runs at setting -1 of ``make startup-record``. The allowance stands
+in ``signoff/pending``.
 
 Reversal
 --------
@@ -488,8 +506,8 @@ Reversal
    ``build/ds_runs/reversal.json`` (not kept in the repository).
 
 The smallest position amplitude in the first period was 1.00 V differential, so the reverse wave
-was set up. It ran reverse for about 4 ns, and every period read forward from 4.8 ns. The ring
-turned forward at 6.71 ns, from when every period reads forward with the eight positions' swings
+was set up. It ran reverse for about 4 ns, and every period read forward from 4.4 ns. The ring
+turned forward at 6.31 ns, from when every period reads forward with the eight positions' swings
 above 0.5 V and within 20 % of each other, against the specification's 50 ns.
 
 Supply current
@@ -514,34 +532,34 @@ Supply current
      - Differential swing, position 0 (V)
      - Forward wave
    * - tt
-     - 12.86
-     - 1.787
-     - 2.508
-     - 1.212
+     - 13.66
+     - 1.786
+     - 2.500
+     - 1.292
      - yes
    * - ss_hot
-     - 9.18
-     - 1.701
-     - 2.522
-     - 0.850
+     - 10.17
+     - 1.700
+     - 2.508
+     - 0.969
      - yes
    * - ss_cold
-     - 9.71
+     - 10.46
      - 1.700
-     - 2.578
-     - 1.079
+     - 2.566
+     - 1.151
      - yes
    * - ff_cold
-     - 15.77
-     - 1.874
-     - 2.479
-     - 1.424
+     - 16.76
+     - 1.873
+     - 2.478
+     - 1.501
      - yes
 
 The specification sets at most 14 mA at typical, which tt meets. It sets no limit at the other
-corners, and ff_cold draws 15.77 mA. The pin voltage is the mean of v(vdd) at the IP's pins over
-the same window, 9 to 16 mV below the corner's supply. The frequency is that of code 4 at 0.8 V,
-not of the trimmed code, so ss_cold runs above the band here and trims at code 2.
+corners, and ff_cold draws 16.76 mA. The pin voltage is the mean of v(vdd) at the IP's pins over
+the same window, 10 to 17 mV below the corner's supply. The frequency is that of code 4 at 0.8 V,
+not of the trimmed code, so ss_cold runs 2.6 % above 2.5 GHz here and trims at code 2.
 
 Start-up record
 ---------------
@@ -591,7 +609,8 @@ Crossed corners
 
 Extracted. The benches cell_gain, varactor_q, clock_chain, main and tune also ran once at eight
 crossed corners of process, supply, temperature and the passives (``make crossings``,
-``doc/crossed_corners.md``, on the two-band fine varactor's core). Every crossing started forward
+``doc/crossed_corners.md``). Those runs were made on the core before its redesign for the start at
+ss_hot (segment 216 um, tap wires 2 um wide) and were not repeated on this core. Every crossing started forward
 from the bench's kick, divided by four with its duty within 45 to 55 %, and covered 2.5 GHz ±3 % at
 its trimmed code with at least one code to spare on each side, as the crossings are held to.
 ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below. The supply
@@ -787,5 +806,5 @@ Model agreement
 The model bench (``python3 -m rtwo.model``), which predicts the frequency from block runs of the
 extracted core and the lap of the loaded line and runs the whole circuit in the same bench for the
 transistor frequency, is not one of the parts of ``make datasheet-runs``. It was not run for this
-datasheet on the two-band fine varactor's core, so no model agreement figure is given here. The
+datasheet on this core, so no model agreement figure is given here. The
 row ``model_agreement`` of ``signoff/rtwo.toml`` allows an error of at most 1 % at every corner.

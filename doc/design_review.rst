@@ -6,9 +6,8 @@ files, and changed for every finding. A second reading of the plan against the s
 added cases R1 to R3. The first whole circuit was then reviewed from its netlists, benches and a
 clean-clone run, and the changed plan once more, which added cases 16 to 30. The signed-off design
 and the plan changed for it were reviewed in turn, which added cases 31 to 50. The table keeps
-each case that held, its fix, and the test or run that now covers it. Cases 33, 34, 38, 39, 41,
-46 and 48 to 50 (start-up margin, channel loss, the drawn clock path and the supply frames) are
-not answered yet and are not in the table.
+each case that held, its fix, and the test or run that now covers it. Cases 38, 39 and 48 to 50 (the
+drawn clock path and the supply frames) are not answered yet and are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +149,7 @@ not answered yet and are not in the table.
        several mS through its gate load, so the ring would run near 1.8 GHz with too little gain.
      - serious
      - Ring geometry stated in ``rtwo/line.py``; every tap wire is an RLC ladder in
-       ``rtwo_line``; short taps (t = 1, p = 6) chosen with the wires in place; segment length,
+       ``rtwo_line``; short taps (t = 1, p = 6, now p = 7) chosen with the wires in place; segment length,
        cell widths and varactors chosen again (``doc/ring.md``, ``doc/design_failures.md``).
      - ``tests/test_line.py`` (lengths against the geometry, wires of a kind equal, one ladder
        section a segment); ``cell_gain`` and every ring bench run with the wires.
@@ -258,6 +257,26 @@ not answered yet and are not in the table.
        drift. Cause in ``doc/design_failures.md``.
      - ``tune`` rows ``coarse_step`` and ``coarse_step_ratio``; ``tests/test_ringrun.py`` (coarse
        pins held at their code); the datasheet's sweep at every code.
+   * - 33
+     - A start-up row passed on two seeds with 2.6 ns to spare; at ss_hot with code 0 and 0.2 V
+       the slowest of 40 seeds would have needed about 42 ns.
+     - serious
+     - The start is budgeted as a time: the slowest of 40 seeds at either extreme setting under
+       25 ns within the 14 mA row. Tap wires 4 um wide, precharge tap p = 7, cells 1.12 times
+       wider with 27 ohm source resistors, the varactor bank grown to keep the tuning goals.
+       Attempts in ``doc/design_failures.md``.
+     - ``make startup-record`` (480 runs, ``doc/startup_record.md``); CI's
+       ``no_reverse_start_extremes`` keeps its two seeds.
+   * - 34
+     - The varactors' channel loss was not simulated.
+     - serious
+     - ``varactor_channel`` switches on BSIM4's ``acnqsmod`` (and ``trnqsmod`` for the swing) by
+       ngspice's alter on the slice's MOSFETs and prints the channel conductance a position at
+       every corner; cell_gain counts it beside the simulated loss; ``startup_channel`` carries
+       it as a bench-only conductance. With it the start at ss_hot with code 0 and 0.2 V takes
+       about twice as long and misses 25 ns, which stands in ``signoff/pending``.
+     - ``tests/test_varactor_channel.py``, ``tests/test_cell_gain.py``; ``doc/varactor.md``
+       (Channel loss).
    * - 35
      - The noise bench took the slope from the model's chord, which read it low.
      - minor
@@ -280,6 +299,12 @@ not answered yet and are not in the table.
      - minor
      - Removed; ``build/`` is ignored.
      - ``git ls-files build`` is empty.
+   * - 41
+     - The start-up ratio could not be bought within the 14 mA row.
+     - serious
+     - Gain that costs no current first (wider tap wires), then 2.6 % more cell current for the
+       rest; the supply current at tt is 13.67 mA.
+     - ``main`` row ``supply_current``; ``make startup-record``; ``cell_gain`` at ss_hot.
    * - 42
      - The noise goals did not follow from the slope goals.
      - serious
@@ -305,6 +330,14 @@ not answered yet and are not in the table.
      - minor
      - No divider is used; the fine node draws no DC current from vtune.
      - ``doc/varactor.md``.
+   * - 46
+     - The varactor Q budget was failed by the plan's own channel estimate.
+     - minor
+     - The Q is read with the channel counted at every vtune and at code 0 and 7; shorter
+       channels for the thin and coarse devices were weighed (less than half the channel loss for
+       about 80 fF more fixed capacitance a conductor) and not taken. The Q of 14.6 at ss_cold
+       at code 0 stands in ``signoff/pending``.
+     - ``varactor_channel``; ``doc/varactor.md`` (Shorter channels, weighed).
    * - 47
      - The 3:1 ratio needs a vtune grid near 0.1 V, too long for CI.
      - minor

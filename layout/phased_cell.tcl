@@ -10,19 +10,25 @@ proc draw_phased_half {} {
     set p_column 2.5
     set n_column 13.2
     set resistor_row 5.0
-    set low_row 14.0
-    set high_row 25.5
+    set low_row 13.7
+    set high_row 24.58
     # nfet stripes start 0.045 um lower in their cell than pfet ones, and the nfets are raised by
     # that much to put both drain bands under one straight out strap
     set lift 0.045
 
     # devices
-    set r1 [lay::res r1 $poly $p_column $resistor_row 5 3.1]
-    set r2 [lay::res r2 $poly 11.8 $resistor_row 5 3.1]
-    set mp1 [lay::mos mp1 $pfet $p_column $low_row 7.7 0.35 4]
-    set mp2 [lay::mos mp2 $pfet $p_column $high_row 7.7 0.35 8]
-    set mn1 [lay::mos mn1 $nfet $n_column [expr {$low_row + $lift}] 7.7 0.15 2]
-    set mn2 [lay::mos mn2 $nfet $n_column [expr {$high_row + $lift}] 7.7 0.15 4]
+    set r1 [lay::res r1 $poly $p_column $resistor_row 5 2.8]
+    set r2 [lay::res r2 $poly 11.8 $resistor_row 5 2.8]
+    set mp1 [lay::mos mp1 $pfet $p_column $low_row 8.62 0.35 4]
+    set mp2 [lay::mos mp2 $pfet $p_column $high_row 8.62 0.35 8]
+    set mn1 [lay::mos mn1 $nfet $n_column [expr {$low_row + $lift}] 8.62 0.15 2]
+    set mn2 [lay::mos mn2 $nfet $n_column [expr {$high_row + $lift}] 8.62 0.15 4]
+
+    # the wider pfets leave their wells closer than the spacing rule, so one well spans both
+    lassign [dict get $mp1 bbox] x1 y1 x2 y2
+    set well_y1 [expr {$y2 - 1.0}]
+    lassign [dict get $mp2 bbox] x1 y1 x2 y2
+    lay::rect nwell $x1 $well_y1 $x2 [expr {$y1 + 1.0}]
 
     # vdd strap, riser and ties
     # the strap must span the whole half, because the mirrored instance flips about the

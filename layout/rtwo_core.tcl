@@ -3,10 +3,10 @@ foreach part {lib phased_cell varactor_slice line_load coarse_driver ring_slice}
     source [file join $layout $part.tcl]
 }
 
-# ring geometry, as rtwo/line.py states it: 32 segments of 216 um, cells every 4 segments,
+# ring geometry, as rtwo/line.py states it: 32 segments of 198 um, cells every 4 segments,
 # corners at segments 2, 10, 18 and 26, counterclockwise from the lower right
 namespace eval ring {
-    variable segment 216.0
+    variable segment 198.0
     variable segments 32
     variable side_segments 8
     variable first_corner 2

@@ -1,5 +1,5 @@
 # One half of the varactor slice, for line_a. The bottom row holds the two bit 2 pieces and the
-# bit 0 unit. Above it the 20 native fine fingers stand at the left, with the bit 1 unit and the
+# bit 0 unit. Above it the 22 native fine fingers stand at the left, with the bit 1 unit and the
 # 12 thin fine fingers stacked at the right. Metal3 straps between the rows reach every gate from
 # both ends, and the control nets drop on metal2 to metal1 tracks along the bottom.
 proc draw_varactor_half {} {
@@ -9,9 +9,9 @@ proc draw_varactor_half {} {
     set nfet sky130_fd_pr__nfet_01v8
     set native sky130_fd_pr__nfet_03v3_nvt
     set length 0.5
-    set fine_width 3.0
+    set fine_width 3.3
     set native_width 10.0
-    set unit_width 2.8
+    set unit_width 3.0
     set width 42.6
     set height 29.0
     set columns {2.6 16.38 30.76}
@@ -23,7 +23,7 @@ proc draw_varactor_half {} {
 
     # devices, the fine control's high band native and its low band thin
     lassign $columns column1 column2 column3
-    set high [lay::mos high $native $column1 $row2 $native_width $length 20]
+    set high [lay::mos high $native $column1 $row2 $native_width $length 22]
     set low [lay::mos low $nfet $column3 $row1 $fine_width $length 12]
     set bit1 [lay::mos bit1 $nfet $column3 $row2 $unit_width $length 12]
     set bit2a [lay::mos bit2a $nfet $column1 $row3 $unit_width $length 12]

@@ -15,12 +15,12 @@ SEGMENTS = NODES // 2
 
 # phasing of the amplifiers, in line segments (from the cell_gain sweep with the wires)
 TRIGGER_OFFSET = 1
-PRECHARGE_OFFSET = 6
+PRECHARGE_OFFSET = 7
 
 # line per um of length: 250 pH and 40 fF in 470 um, 3.16 ps a segment unloaded
 LINE_L_PER_UM = 250e-12 / 470
 LINE_C_PER_UM = 40e-15 / 470
-SEGMENT_UM = 216.0
+SEGMENT_UM = 198.0
 
 FREQUENCY_HZ = 2.5e9
 Q_LINE = 10.0
@@ -33,14 +33,14 @@ R_SEGMENT_OHM = 2 * math.pi * FREQUENCY_HZ * L_SEGMENT_H / Q_LINE
 SIDE_SEGMENTS = SEGMENTS // 4
 FIRST_CORNER_SEGMENT = 2
 
-# tap wires: metal4, 2 um wide, along the inside of the ring
+# tap wires: metal4, 4 um wide, along the inside of the ring
 WIRE_LAYER_MODEL = "sky130_fd_pr__res_generic_m4"
-WIRE_WIDTH_UM = 2.0
+WIRE_WIDTH_UM = 4.0
 WIRE_C_AREA_AF_PER_UM2 = 8.42
 WIRE_C_EDGE_AF_PER_UM = 36.7
 WIRE_C_PER_UM = (WIRE_C_AREA_AF_PER_UM2 * WIRE_WIDTH_UM + 2 * WIRE_C_EDGE_AF_PER_UM) * 1e-18
 # a 2 um strip 4 um over the substrate, taken as its return
-WIRE_L_PER_UM = 0.485e-12
+WIRE_L_PER_UM = 0.368e-12
 WIRE_SHEET_OHM = {"low": 0.039, "typical": 0.046, "high": 0.053}
 WIRE_TC1 = 3.424e-3
 WIRE_TNOM_C = 30.0
@@ -258,7 +258,7 @@ CORNER_WIRES = {
 }
 
 # gate load at the end of each wire, from the phased cell's gate areas and overlaps
-GATE_LOAD_F = {"trigger": 250e-15, "precharge": 125e-15}
+GATE_LOAD_F = {"trigger": 280e-15, "precharge": 140e-15}
 
 
 def wire_report():

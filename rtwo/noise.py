@@ -21,7 +21,6 @@ OFFSET_HZ = 1e6
 # injection run: settling, then pulses of charge at sixteen phases a node, five amplitude
 # relaxation times apart and a quiet span after that in which the phase is read
 PULSES = 16
-PRERUN_NS = 10.0
 SETTLE_NS = 30.0
 QUIET_NS = 2.0
 RELAXATION_TIMES = 5
@@ -37,6 +36,11 @@ INSTANTS = 2
 # read back from the run.
 ADVANCE = (3 - math.sqrt(5)) / 2
 LARGEST_GAP = 3 / PULSES
+
+# The fine-control nodes settle through the vtune source for about 20 ns and move the period by
+# about 0.1 % meanwhile, which scattered the phases at ss_cold when the period was read at 10 ns,
+# so the free-running run lasts as long as the injection run settles.
+PRERUN_NS = SETTLE_NS
 
 # Pulses carry 5 % of the node's charge swing (a position's loaded capacitance, or about 100 fF
 # of gates and drains at a stack node, times a swing of 1.1 V), because 1 % left steps of 1e-4

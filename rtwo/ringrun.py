@@ -22,9 +22,9 @@ C_POSITION_F = (1 / (2 * line.CELLS * line.FREQUENCY_HZ)) ** 2 / L_POSITION_H
 Z_LINE_OHM = math.sqrt(L_POSITION_H / C_POSITION_F)
 
 # varactor_q at tt: coarse step per code, and the fine varactor against vtune
-C_CODE_STEP_F = 37.2e-15
-C_FINE_F = [(0.2, 440.8e-15), (0.4, 408.0e-15), (0.6, 366.0e-15), (0.8, 321.0e-15), (1.0, 280.3e-15),
-            (1.2, 244.6e-15), (1.4, 213.1e-15), (1.6, 188.8e-15)]
+C_CODE_STEP_F = 39.8e-15
+C_FINE_F = [(0.2, 484.3e-15), (0.4, 448.1e-15), (0.6, 401.8e-15), (0.8, 352.1e-15), (1.0, 307.4e-15),
+            (1.2, 268.1e-15), (1.4, 233.5e-15), (1.6, 206.8e-15)]
 
 
 # nominal settings: code 4 and the middle of the fine range

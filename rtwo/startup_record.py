@@ -2,21 +2,27 @@ import inspect
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from rtwo import post, ringrun, waves
 
+ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+SETTINGS = (0, -1, 1)
 SAMPLES = 40
 FIGURES = ("forward", "t_start_ns", "rev_amp_max", "common_mv")
 GENERATOR = "rtwo/startup_record.py"
 TARGET = "make startup-record"
+CONFIG = ROOT / "signoff" / "rtwo.toml"
+DECK = ROOT / "benches" / "startup.sp"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"([a-z_]\w*) = ({NUMBER})")
 RUN_FOLDER = re.compile(r"(?P<corner>\w+?)_setting_(?P<setting>[^_]+)_sample_(?P<sample>\d+)")
 SEED = re.compile(r"(?im)^\.options?\b[^\n]*?\bseed\s*=\s*(\d+)")
+SETTING_LINE = re.compile(rf"(?im)^\.param\s+setting\s*=\s*({NUMBER})\s*$")
 BROKEN = re.compile(r"(?m)runs? failed: (?P<reason>.*); see (?P<log>\S+)/run\.log$")
 NOTE = re.compile(r"(?m)^Not a sign-off\. (?:Schematic of (?P<schematic>[^;\n]*)|Configured netlists|Extracted netlists); runs in ")
 
@@ -39,6 +45,7 @@ class Sample:
 @dataclass
 class Summary:
     corner: str
+    setting: int
     samples: list
     forward: list
     failed: list
@@ -53,7 +60,15 @@ class Summary:
 class Record:
     command: str
     schematic_cells: list
-    corners: dict
+    runs: dict
+
+
+@dataclass
+class Repeat:
+    row: str
+    samples: int
+    settings: list
+    corners: list
 
 
 # reading
@@ -62,6 +77,10 @@ def _text(path):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     return path.read_text()
+
+
+def _where(corner, setting):
+    return f"{corner} setting {setting}"
 
 
 def read_figures(path):
@@ -96,6 +115,14 @@ def read_seed(path):
     return int(seeds[0])
 
 
+def read_setting(path):
+    # signoff writes the setting before the cells and again after the deck, where it overrides the deck's own
+    settings = SETTING_LINE.findall(_text(path))
+    if not settings:
+        raise RecordError(f"{path}: no '.param setting=N'")
+    return float(settings[-1])
+
+
 def read_schematic_cells(text, path):
     notes = list(NOTE.finditer(text))
     if len(notes) != 1:
@@ -111,20 +138,20 @@ def run_folders(folder):
     runs = folder / "signoff" / "spec" / "startup"
     if not runs.is_dir():
         raise RecordError(f"{runs} is missing")
-    found = {corner: {} for corner in CORNERS}
+    found = {(corner, setting): {} for setting in SETTINGS for corner in CORNERS}
     for path in sorted(runs.iterdir()):
         match = RUN_FOLDER.fullmatch(path.name)
         if not match or not path.is_dir():
             raise RecordError(f"{path}: not a run of the record")
-        if match["corner"] not in found:
+        if match["corner"] not in CORNERS:
             raise RecordError(f"{path}: {match['corner']} is not a locked corner")
         try:
             setting = float(match["setting"])
         except ValueError:
             raise RecordError(f"{path}: cannot read the setting {match['setting']!r}") from None
-        if setting != 0:
-            raise RecordError(f"{path}: run at setting {setting:g}, not at the nominal settings")
-        found[match["corner"]][int(match["sample"])] = path
+        if setting not in SETTINGS:
+            raise RecordError(f"{path}: run at setting {setting:g}, not at {_listing([str(one) for one in SETTINGS])}")
+        found[match["corner"], int(setting)][int(match["sample"])] = path
     return found
 
 
@@ -140,15 +167,23 @@ def read_broken(path, reasons):
     return f"{reason}. {last}"
 
 
-def read_corner(corner, paths, samples, reasons):
+def read_group(corner, setting, paths, samples, reasons):
+    where = _where(corner, setting)
     if not paths:
-        raise RecordError(f"no runs at {corner}")
+        raise RecordError(f"no runs at {where}")
     if sorted(paths) != list(range(1, samples + 1)):
-        raise RecordError(f"{corner} has {len(paths)} samples numbered {min(paths)} to {max(paths)}, not 1 to {samples}")
+        raise RecordError(f"{where} has {len(paths)} samples numbered {min(paths)} to {max(paths)}, not 1 to {samples}")
     result = []
     for number in sorted(paths):
         path = paths[number]
+
+        # the document states seed n for sample n at every setting, as CI draws it
         seed = read_seed(path / "run.sp")
+        if seed != number:
+            raise RecordError(f"{path}: sample {number} ran with seed {seed}")
+        ran = read_setting(path / "run.sp")
+        if ran != setting:
+            raise RecordError(f"{path}: the deck ran at setting {ran:g}, not {setting}")
 
         # signoff runs post only after a good simulation, so a missing post.log is a failed run
         if not (path / "post.log").exists():
@@ -164,8 +199,6 @@ def read_corner(corner, paths, samples, reasons):
             reverse_v=figures["rev_amp_max"],
             common_mv=figures["common_mv"],
         ))
-    if len({sample.seed for sample in result}) != len(result):
-        raise RecordError(f"{corner}: two samples ran with the same seed")
     return result
 
 
@@ -178,17 +211,43 @@ def read_record(folder, samples=SAMPLES):
     cells = read_schematic_cells(log, folder / "sim.log")
     reasons = failure_reasons(log)
     found = run_folders(folder)
-    corners = {corner: read_corner(corner, found[corner], samples, reasons) for corner in CORNERS}
-    return Record(command, cells, corners)
+    runs = {key: read_group(*key, paths, samples, reasons) for key, paths in found.items()}
+    return Record(command, cells, runs)
+
+
+def ci_repeats(config=CONFIG, deck=DECK):
+    """The rows of CI that start the ring with mismatch, with the settings and corners that they run."""
+    defaults = SETTING_LINE.findall(_text(deck))
+    if not defaults:
+        raise RecordError(f"{deck}: no '.param setting=N'")
+    rows, files = [], [config]
+    while files:
+        path = files.pop(0)
+        try:
+            loaded = tomllib.loads(_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise RecordError(f"{path}: {error}") from None
+        files += [ROOT / loaded["include"]] if "include" in loaded else []
+        rows += loaded.get("spec", [])
+    repeats = []
+    for row in rows:
+        if row.get("figure") != "startup.forward" or not row.get("samples"):
+            continue
+        settings = row.get("at", {}).get("setting", float(defaults[0]))
+        settings = [round(float(value)) for value in (settings if isinstance(settings, list) else [settings])]
+        repeats.append(Repeat(row["name"], row["samples"], settings, row.get("corners", list(CORNERS))))
+    if not repeats:
+        raise RecordError(f"{config}: no row judges startup.forward with samples")
+    return sorted(repeats, key=lambda repeat: 0 not in repeat.settings)
 
 
 # summary
 
-def summarize(corner, samples):
+def summarize(corner, setting, samples):
     read = [sample for sample in samples if not sample.error]
     forward = [sample for sample in read if sample.forward]
     failed = [sample for sample in read if not sample.forward]
-    summary = Summary(corner, samples, forward, failed, [sample for sample in samples if sample.error])
+    summary = Summary(corner, setting, samples, forward, failed, [sample for sample in samples if sample.error])
     if forward:
         summary.slowest = max(forward, key=lambda sample: sample.t_start_ns)
         summary.fastest = min(forward, key=lambda sample: sample.t_start_ns)
@@ -216,10 +275,24 @@ def _names(samples):
     return ", ".join(str(sample.sample) for sample in samples) or "none"
 
 
+def _numbers(count):
+    return "sample 1" if count == 1 else "samples 1 and 2" if count == 2 else f"samples 1 to {count}"
+
+
+def repeat_text(repeat, count):
+    settings = _listing([str(setting) for setting in repeat.settings])
+    text = (f"{_numbers(min(repeat.samples, count)).capitalize()} at setting{'s' * (len(repeat.settings) > 1)} "
+            f"{settings} repeat the runs of CI's row {repeat.row}")
+    if set(CORNERS) - set(repeat.corners):
+        text += f" at {_listing(repeat.corners)}"
+    return text + "."
+
+
 def summary_row(summary):
     read = summary.largest_reverse is not None
     return [
         summary.corner,
+        str(summary.setting),
         f"{len(summary.forward)} of {len(summary.samples)}",
         _time(summary.slowest),
         _time(summary.fastest),
@@ -237,7 +310,7 @@ def sample_row(sample):
             f"{sample.reverse_v:.3f}", _common(sample.common_mv)]
 
 
-def corner_text(summary):
+def group_text(summary):
     lines = []
     if summary.failed:
         lines.append(f"Samples not forward: {_names(summary.failed)}.")
@@ -255,9 +328,10 @@ def _table(header, rows):
     return lines
 
 
-def document(record):
-    summaries = [summarize(corner, samples) for corner, samples in record.corners.items()]
-    count = len(next(iter(record.corners.values())))
+def document(record, repeats=None):
+    repeats = ci_repeats() if repeats is None else repeats
+    summaries = [summarize(corner, setting, samples) for (corner, setting), samples in record.runs.items()]
+    count = len(next(iter(record.runs.values())))
     reverse_limit = inspect.signature(waves.startup_reading).parameters["reverse_limit"].default
     if record.schematic_cells:
         plain = f"names {_listing(record.schematic_cells)} as the cells simulated from their schematics"
@@ -270,11 +344,23 @@ def document(record):
         f"Generated by {GENERATOR} from the runs of `{TARGET}`. Edit the generator, not this file.",
         "",
         "The ring has no enable, so it must start forward from whatever disturbance it meets once vdd is present. "
-        f"This record holds {count} start-ups with mismatch at each locked corner, failures included. "
-        "Each is a run of the startup bench (benches/startup.sp) on the whole circuit at the nominal settings "
-        f"(code {ringrun.NOMINAL_CODE}, vtune {ringrun.NOMINAL_VOLTS:g} V): a 50 ps current kick of seeded gaussian height into all sixteen drive nodes, then 40 ns "
-        "of transient. Sample n draws its mismatch and its kick from seed n, so samples 1 to 8 repeat the runs of the "
-        "no_reverse_start row in CI.",
+        f"This record holds {count} start-ups with mismatch at each locked corner and at each of three settings, "
+        "failures included. Each is a run of the startup bench (benches/startup.sp) on the whole circuit: a 50 ps "
+        "current kick of seeded gaussian height into all sixteen drive nodes, then 40 ns of transient. The bench's "
+        "parameter setting chooses the coarse code and vtune, the nominal pair or the one that gives the ring its "
+        "lowest or highest frequency.",
+        "",
+    ]
+    lines += _table(
+        ["setting", "coarse code", "vtune (V)", "frequency"],
+        [[str(setting), str(ringrun.EXTREMES[setting][0]), f"{ringrun.EXTREMES[setting][1]:g}",
+          "nominal" if setting == 0 else "lowest" if setting < 0 else "highest"]
+         for setting in SETTINGS],
+    )
+    repeated = " ".join(repeat_text(repeat, count) for repeat in repeats)
+    lines += [
+        "",
+        f"Sample n draws its mismatch and its kick from seed n at every setting. {repeated}",
         "",
         "The drawn core rtwo_core is simulated from its extracted netlist, and signoff's closing note for the run "
         f"{plain}.",
@@ -298,13 +384,13 @@ def document(record):
         "",
     ]
     lines += _table(
-        ["corner", "forward", "slowest start (ns)", "fastest start (ns)", "largest reverse reading (V)",
+        ["corner", "setting", "forward", "slowest start (ns)", "fastest start (ns)", "largest reverse reading (V)",
          "largest common mode (mV)", "samples not forward", "runs without figures"],
         [summary_row(summary) for summary in summaries],
     )
 
     for summary in summaries:
-        lines += ["", f"## {summary.corner}", "", " ".join(corner_text(summary)), ""]
+        lines += ["", f"## {summary.corner} at setting {summary.setting}", "", " ".join(group_text(summary)), ""]
         lines += _table(
             ["sample", "seed", "forward", "start-up (ns)", "reverse reading (V)", "common mode (mV)"],
             [sample_row(sample) for sample in summary.samples],
@@ -325,11 +411,12 @@ def main(argv=None):
     Path(argv[1]).write_text(text)
     for summary in summaries:
         row = summary_row(summary)
-        print(f"{row[0]}: forward {row[1]}, slowest {row[2]}, fastest {row[3]}, not forward: {row[6]}, "
-              f"without figures: {row[7]}")
+        print(f"{_where(summary.corner, summary.setting)}: forward {row[2]}, slowest {row[3]}, fastest {row[4]}, "
+              f"not forward: {row[7]}, without figures: {row[8]}")
 
     # the record is written with its failed runs, and still fails, because it is not complete
-    broken = [f"{summary.corner} sample {sample.sample}" for summary in summaries for sample in summary.broken]
+    broken = [f"{_where(summary.corner, summary.setting)} sample {sample.sample}"
+              for summary in summaries for sample in summary.broken]
     if broken:
         total = sum(len(summary.samples) for summary in summaries)
         print(f"rtwo.startup_record: {len(broken)} of {total} runs gave no figures ({', '.join(broken)})", file=sys.stderr)

@@ -89,9 +89,9 @@ def test_a_tap_not_upstream_fails(monkeypatch):
 def test_wire_values_per_length():
     wire = line.wire("trigger")
     assert wire.length_um == pytest.approx(line.TRIGGER_OFFSET * line.SEGMENT_UM)
-    # 8.42 aF/um2 over 2 um and 36.7 aF/um on each edge, 46 mohm a square
-    assert wire.capacitance_f == pytest.approx(90.24e-18 * wire.length_um, rel=1e-6)
-    assert wire.resistance_ohm == pytest.approx(0.046 * wire.length_um / 2, rel=1e-6)
+    # 8.42 aF/um2 over 4 um and 36.7 aF/um on each edge, 46 mohm a square
+    assert wire.capacitance_f == pytest.approx(107.08e-18 * wire.length_um, rel=1e-6)
+    assert wire.resistance_ohm == pytest.approx(0.046 * wire.length_um / 4, rel=1e-6)
     hot = line.wire("trigger", 1.18, "high", 85)
     assert hot.capacitance_f == pytest.approx(1.18 * wire.capacitance_f)
     assert hot.resistance_ohm == pytest.approx(wire.resistance_ohm * 0.053 / 0.046 * (1 + 3.424e-3 * 55))
@@ -112,7 +112,7 @@ def test_ladder_holds_one_section_a_segment():
     for kind in ("trigger", "precharge"):
         body = re.search(rf"^\.subckt tap_wire_{kind} tap pin vss\n(.*?)^\.ends", text, re.S | re.M).group(1)
         reach = line.reach_segments(kind)
-        assert len(re.findall(r"^rs\d+ .* sky130_fd_pr__res_generic_m4 W=2 ", body, re.M)) == reach
+        assert len(re.findall(r"^rs\d+ .* sky130_fd_pr__res_generic_m4 W=4 ", body, re.M)) == reach
         assert len(re.findall(r"^ls\d+ ", body, re.M)) == reach
         assert len(re.findall(r"^cs\d+ .*\*wire_cap_scale\}$", body, re.M)) == reach
         assert re.search(rf"^ls{reach} m{reach} pin ", body, re.M)

@@ -77,15 +77,16 @@ def test_balance_amplitude_and_level():
 
 
 def test_balanced_loads_give_the_hand_lap():
-    # loads only at the driven nodes: three of every four
+    # loads only at the driven nodes
     prediction = model.predict(synthetic_runs(), resistance=0.0)
     loads = {node: complex(0, 2 * math.pi * model.DRIVE_HZ * 60e-15) for node in model.driven_nodes()}
     loads["frequency_hz"] = model.DRIVE_HZ
     by_hand = model.lap_frequency(loads, 2.5e9, resistance=0.0)
     assert prediction.frequency_hz == pytest.approx(by_hand, rel=1e-6)
 
-    # mean capacitance of a node, three loads of 60 fF in four nodes
-    uniform = bare_line_frequency(line.L_SEGMENT_H, line.C_NODE_F + 45e-15)
+    # mean capacitance of a node, a load of 60 fF on every driven node
+    loaded = len(model.driven_nodes()) / line.NODES
+    uniform = bare_line_frequency(line.L_SEGMENT_H, line.C_NODE_F + 60e-15 * loaded)
     assert prediction.frequency_hz == pytest.approx(uniform, rel=0.01)
 
 
@@ -95,9 +96,9 @@ def test_a_50_mV_shift_of_the_level_moves_the_prediction_by_its_slope():
     shifted = model.predict(synthetic_runs(level=0.85, slope_c_per_v=slope), resistance=0.0)
 
     # f goes as the inverse root of the node capacitance, to first order
-    mean_load = 45e-15
-    capacitance = line.C_NODE_F + mean_load
-    expected = -0.5 * base.frequency_hz * (0.75 * slope * 0.05) / capacitance
+    loaded = len(model.driven_nodes()) / line.NODES
+    capacitance = line.C_NODE_F + 60e-15 * loaded
+    expected = -0.5 * base.frequency_hz * (loaded * slope * 0.05) / capacitance
     assert shifted.dc_v - base.dc_v == pytest.approx(0.05, abs=1e-9)
     assert shifted.frequency_hz - base.frequency_hz == pytest.approx(expected, rel=0.05)
 
@@ -116,7 +117,7 @@ def test_too_few_amplitudes_or_levels_fail():
 
 def test_a_missing_node_fails():
     runs = synthetic_runs()
-    del runs[3].admittance[25]
+    del runs[3].admittance[24]
     with pytest.raises(model.ModelError):
         model.predict(runs, resistance=0.0)
 
@@ -246,9 +247,10 @@ def test_fine_nodes_count_and_core_must_be_right():
 
 def test_driven_nodes_are_the_drive_and_tap_nodes():
     nodes = model.driven_nodes()
-    assert len(nodes) == 48
-    assert set(nodes) == {n for n in range(64) if n % 4 != 2}
-    assert "drv_a0" in nodes[0] and "trg_b0" in nodes[63] and "pre_a0" in nodes[25]
+    # the precharge taps, eight segments upstream, land on other cells' drive nodes
+    assert len(nodes) == 32
+    assert set(nodes) == {n for n in range(64) if n % 4 in (0, 3)}
+    assert "drv_a0" in nodes[0] and "trg_b0" in nodes[63] and sorted(nodes[24]) == ["drv_a6", "pre_a0"]
 
 
 def test_core_rows_hang_every_pin_on_its_node():
@@ -256,7 +258,7 @@ def test_core_rows_hang_every_pin_on_its_node():
     wires = [row for row in rows if row.startswith("xw")]
     assert len(wires) == 32
     assert "xwtrg_a0 l31 wtrg_a0 0 tap_wire_trigger" in wires
-    assert "xwpre_b0 l57 wpre_b0 0 tap_wire_precharge" in wires
+    assert "xwpre_b0 l56 wpre_b0 0 tap_wire_precharge" in wires
     core = next(row for row in rows if row.startswith("xcore ")).split()
     assert core[-1] == "rtwo_core" and len(core) == 2 + len(line.core_ports())
     assert core[1:3] == ["vdd", "0"]

@@ -5,11 +5,12 @@ from pathlib import Path
 import pytest
 
 from rtwo import startup_record
-from rtwo.startup_record import RecordError, Sample
+from rtwo.startup_record import RecordError, Repeat, Sample
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "startup_record"
 RUNS = Path("signoff") / "spec" / "startup"
+GROUPS = [(corner, setting) for setting in (0, -1, 1) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")]
 
 
 @pytest.fixture
@@ -19,8 +20,8 @@ def record(tmp_path):
     return folder
 
 
-def run(folder, corner, sample):
-    return folder / RUNS / f"{corner}_setting_0.0_sample_{sample}"
+def run(folder, corner, sample, setting=0):
+    return folder / RUNS / f"{corner}_setting_{setting:.1f}_sample_{sample}"
 
 
 def table_rows(text, heading):
@@ -33,8 +34,22 @@ def table_rows(text, heading):
     return rows
 
 
+def summary_rows(text):
+    part = text.split("## Summary\n", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in part.splitlines():
+        if line.startswith("| ") and not line.startswith("|---") and not line.startswith("| corner "):
+            corner, setting, *rest = [cell.strip() for cell in line.strip("|").split(" | ")]
+            rows[corner, int(setting)] = rest
+    return rows
+
+
 def sample(number, t_start_ns, forward=1, reverse_v=0.0, common_mv=1.0):
     return Sample(number, number, forward, t_start_ns, reverse_v, common_mv)
+
+
+def read(record):
+    return startup_record.read_record(record, samples=3)
 
 
 # known record
@@ -46,44 +61,99 @@ def test_corners_are_the_locked_ones():
 
 
 def test_reads_every_sample(record):
-    read = startup_record.read_record(record, samples=3)
-    assert list(read.corners) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
-    assert read.schematic_cells == ["tap_buffer", "tspc_dff"]
-    assert "--samples 3" in read.command
-    second = read.corners["ss_hot"][1]
+    read_back = read(record)
+    assert list(read_back.runs) == GROUPS
+    assert read_back.schematic_cells == ["tap_buffer", "tspc_dff"]
+    assert "--samples 3" in read_back.command
+    second = read_back.runs["ss_hot", 0][1]
     assert (second.sample, second.seed, second.forward) == (2, 2, 0)
     assert second.t_start_ns == pytest.approx(40)
     assert second.reverse_v == pytest.approx(0.611874)
     assert second.common_mv == pytest.approx(0.593902)
+    third = read_back.runs["ss_hot", -1][2]
+    assert (third.sample, third.seed, third.forward) == (3, 3, 0)
+    assert third.reverse_v == pytest.approx(0.455302)
 
 
 def test_summary_table(record):
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
-    rows = table_rows(text, "Summary")
-    assert rows["tt"] == ["3 of 3", "7.24 (sample 2)", "5.30 (sample 3)", "0.000", "4.91", "none", "none"]
-    assert rows["ss_hot"] == ["2 of 3", "18.60 (sample 3)", "13.02 (sample 1)", "0.612", "0.62", "2", "none"]
-    assert rows["ss_cold"] == ["3 of 3", "12.41 (sample 1)", "8.80 (sample 2)", "0.000", "1.06", "none", "none"]
-    assert rows["ff_cold"] == ["0 of 3", "none", "none", "0.903", "not read", "1, 2, 3", "none"]
+    text, _ = startup_record.document(read(record))
+    rows = summary_rows(text)
+    assert list(rows) == GROUPS
+    assert rows["tt", 0] == ["3 of 3", "7.24 (sample 2)", "5.30 (sample 3)", "0.000", "4.91", "none", "none"]
+    assert rows["ss_hot", 0] == ["2 of 3", "18.60 (sample 3)", "13.02 (sample 1)", "0.612", "0.62", "2", "none"]
+    assert rows["ss_cold", 0] == ["3 of 3", "12.41 (sample 1)", "8.80 (sample 2)", "0.000", "1.06", "none", "none"]
+    assert rows["ff_cold", 0] == ["0 of 3", "none", "none", "0.903", "not read", "1, 2, 3", "none"]
+    assert rows["tt", -1] == ["3 of 3", "9.05 (sample 2)", "7.92 (sample 3)", "0.000", "9.99", "none", "none"]
+    assert rows["ss_hot", -1] == ["2 of 3", "27.01 (sample 2)", "22.70 (sample 1)", "0.455", "1.20", "3", "none"]
+    assert rows["ss_cold", -1] == ["3 of 3", "18.47 (sample 2)", "16.02 (sample 1)", "0.000", "6.83", "none", "none"]
+    assert rows["ff_cold", -1] == ["3 of 3", "6.08 (sample 2)", "5.31 (sample 1)", "0.000", "12.52", "none", "none"]
+    assert rows["tt", 1] == ["3 of 3", "4.61 (sample 2)", "4.02 (sample 1)", "0.000", "5.10", "none", "none"]
+    assert rows["ss_hot", 1] == ["3 of 3", "9.90 (sample 2)", "8.62 (sample 1)", "0.000", "0.95", "none", "none"]
+    assert rows["ss_cold", 1] == ["3 of 3", "7.40 (sample 1)", "6.41 (sample 2)", "0.000", "2.13", "none", "none"]
+    assert rows["ff_cold", 1] == ["3 of 3", "3.18 (sample 1)", "3.02 (sample 2)", "0.214", "21.72", "none", "none"]
 
 
-def test_corner_tables_keep_failures(record):
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
-    rows = table_rows(text, "ss_hot")
+def test_group_tables_keep_failures(record):
+    text, _ = startup_record.document(read(record))
+    rows = table_rows(text, "ss_hot at setting 0")
     assert rows["2"] == ["2", "0", "40.00", "0.612", "0.59"]
     assert rows["3"] == ["3", "1", "18.60", "0.180", "0.62"]
-    assert table_rows(text, "ff_cold")["1"] == ["1", "0", "40.00", "0.903", "not read"]
+    assert table_rows(text, "ff_cold at setting 0")["1"] == ["1", "0", "40.00", "0.903", "not read"]
+    assert table_rows(text, "ss_hot at setting -1")["3"] == ["3", "0", "40.00", "0.455", "1.18"]
+    assert table_rows(text, "ff_cold at setting 1")["3"] == ["3", "1", "3.11", "0.214", "21.68"]
     assert "Samples not forward: 2." in text
+    assert "Samples not forward: 3." in text
     assert "Samples not forward: 1, 2, 3." in text
     assert "All 3 samples started forward." in text
 
 
-def test_document_names_its_generator_and_netlists(record):
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
+def test_document_names_its_generator_settings_and_netlists(record):
+    text, _ = startup_record.document(read(record))
     assert "Generated by rtwo/startup_record.py" in text
     assert "make startup-record" in text
-    assert "    signoff sim signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 3" in text
+    assert ("    signoff sim signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 3 "
+            "--at setting=-1,0,1") in text
     assert "extracted netlist" in text
     assert "names tap_buffer and tspc_dff as the cells simulated from their schematics" in text
+    assert "| 0 | 4 | 0.8 | nominal |" in text
+    assert "| -1 | 0 | 0.2 | lowest |" in text
+    assert "| 1 | 7 | 1.6 | highest |" in text
+    assert "Sample n draws its mismatch and its kick from seed n at every setting." in text
+
+
+def test_repeats_of_ci_rows():
+    repeats = startup_record.ci_repeats()
+    assert [(repeat.row, repeat.samples, repeat.settings) for repeat in repeats] == [
+        ("no_reverse_start", 8, [0]), ("no_reverse_start_extremes", 2, [-1, 1])]
+    assert all(repeat.corners == list(startup_record.CORNERS) for repeat in repeats)
+    texts = [startup_record.repeat_text(repeat, 40) for repeat in repeats]
+    assert texts == ["Samples 1 to 8 at setting 0 repeat the runs of CI's row no_reverse_start.",
+                     "Samples 1 and 2 at settings -1 and 1 repeat the runs of CI's row no_reverse_start_extremes."]
+
+
+def test_repeat_text_of_a_short_record_or_fewer_corners():
+    repeat = Repeat("no_reverse_start", 8, [0], ["tt", "ss_hot"])
+    assert startup_record.repeat_text(repeat, 3) == (
+        "Samples 1 to 3 at setting 0 repeat the runs of CI's row no_reverse_start at tt and ss_hot.")
+
+
+def test_no_ci_row_fails(tmp_path):
+    config = tmp_path / "rtwo.toml"
+    config.write_text('[[spec]]\nname = "forward_every_corner"\nfigure = "main.forward"\nmin = 1\n')
+    with pytest.raises(RecordError, match="no row judges startup.forward"):
+        startup_record.ci_repeats(config)
+    with pytest.raises(RecordError, match="is missing"):
+        startup_record.ci_repeats(tmp_path / "none.toml")
+    config.write_text("[[spec]\n")
+    with pytest.raises(RecordError, match="rtwo.toml: "):
+        startup_record.ci_repeats(config)
+
+
+def test_deck_without_a_setting_fails(tmp_path):
+    deck = tmp_path / "startup.sp"
+    deck.write_text("startup\n.param tune_volts=0.8\n")
+    with pytest.raises(RecordError, match="no '.param setting=N'"):
+        startup_record.ci_repeats(deck=deck)
 
 
 def test_main_fails_short_of_forty_samples(record, tmp_path, capsys):
@@ -94,20 +164,24 @@ def test_main_fails_short_of_forty_samples(record, tmp_path, capsys):
 
 
 def fill_to_forty(record):
-    for corner in startup_record.CORNERS:
+    for corner, setting in GROUPS:
         for number in range(4, 41):
-            target = run(record, corner, number)
-            shutil.copytree(run(record, corner, 1 + number % 3), target)
-            (target / "run.sp").write_text(f"title\n.option seed={number} reltol=1e-3\n")
+            target = run(record, corner, number, setting)
+            shutil.copytree(run(record, corner, 1 + number % 3, setting), target)
+            (target / "run.sp").write_text(f"title\n.option seed={number} reltol=1e-3\n.param setting={setting:.1f}\n")
 
 
-def test_forty_samples_by_default(record, tmp_path):
+def test_forty_samples_by_default(record, tmp_path, capsys):
     fill_to_forty(record)
     output = tmp_path / "startup_record.md"
     assert startup_record.main([str(record), str(output)]) == 0
-    rows = table_rows(output.read_text(), "Summary")
-    assert rows["tt"][0] == "40 of 40"
-    assert rows["ss_hot"][0] == "26 of 40"
+    rows = summary_rows(output.read_text())
+    assert len(rows) == 12
+    assert rows["tt", 0][0] == "40 of 40"
+    assert rows["ss_hot", 0][0] == "26 of 40"
+    assert rows["ss_hot", -1][0] == "27 of 40"
+    assert rows["ff_cold", 1][0] == "40 of 40"
+    assert "ss_hot setting -1: forward 27 of 40" in capsys.readouterr().out
 
 
 # worst picks
@@ -115,16 +189,28 @@ def test_forty_samples_by_default(record, tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_and_fastest_in_either_order(order):
     samples = [sample(1, 5.0), sample(2, 9.0), sample(3, 40.0, forward=0)][::order]
-    summary = startup_record.summarize("tt", samples)
+    summary = startup_record.summarize("tt", 0, samples)
     assert summary.slowest.sample == 2
     assert summary.fastest.sample == 1
     assert [failed.sample for failed in summary.failed] == [3]
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_slowest_and_fastest_per_setting_in_either_order(record, order):
+    # the extreme settings hold start-ups slower and faster than any at the nominal one
+    for number, setting, t_start_ns in [(1, -1, 31.5), (2, -1, 30.1), (1, 1, 2.2), (3, 1, 2.9)][::order]:
+        (run(record, "tt", number, setting) / "post.log").write_text(
+            f"forward = 1\nt_start_ns = {t_start_ns}\nrev_amp_max = 0\ncommon_mv = 4.9\n")
+    rows = summary_rows(startup_record.document(read(record))[0])
+    assert rows["tt", 0][1:3] == ["7.24 (sample 2)", "5.30 (sample 3)"]
+    assert rows["tt", -1][1:3] == ["31.50 (sample 1)", "7.92 (sample 3)"]
+    assert rows["tt", 1][1:3] == ["4.61 (sample 2)", "2.20 (sample 1)"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_largest_reverse_and_common_in_either_order(order):
     samples = [sample(1, 6.0, reverse_v=0.1, common_mv=8.0), sample(2, 6.0, reverse_v=0.3, common_mv=2.0)][::order]
-    summary = startup_record.summarize("tt", samples)
+    summary = startup_record.summarize("tt", 1, samples)
     assert summary.largest_reverse.sample == 2
     assert summary.largest_common.sample == 1
 
@@ -132,88 +218,115 @@ def test_largest_reverse_and_common_in_either_order(order):
 # missing or garbled input
 
 def test_missing_corner(record):
+    for setting in (0, -1, 1):
+        for number in (1, 2, 3):
+            shutil.rmtree(run(record, "ss_cold", number, setting))
+    with pytest.raises(RecordError, match="no runs at ss_cold setting 0"):
+        read(record)
+
+
+@pytest.mark.parametrize("setting", [-1, 1, 0])
+def test_missing_setting(record, setting):
     for number in (1, 2, 3):
-        shutil.rmtree(run(record, "ss_cold", number))
-    with pytest.raises(RecordError, match="no runs at ss_cold"):
-        startup_record.read_record(record, samples=3)
+        shutil.rmtree(run(record, "ff_cold", number, setting))
+    with pytest.raises(RecordError, match=f"no runs at ff_cold setting {setting}$"):
+        read(record)
 
 
 def test_sample_count_other_than_asked(record):
-    with pytest.raises(RecordError, match="tt has 3 samples"):
+    with pytest.raises(RecordError, match="tt setting 0 has 3 samples"):
         startup_record.read_record(record)
-    shutil.rmtree(run(record, "ff_cold", 2))
-    with pytest.raises(RecordError, match="ff_cold has 2 samples numbered 1 to 3"):
-        startup_record.read_record(record, samples=3)
+    shutil.rmtree(run(record, "ff_cold", 2, 1))
+    with pytest.raises(RecordError, match="ff_cold setting 1 has 2 samples numbered 1 to 3"):
+        read(record)
 
 
 def test_extra_sample(record):
-    shutil.copytree(run(record, "tt", 1), run(record, "tt", 4))
-    with pytest.raises(RecordError, match="tt has 4 samples"):
-        startup_record.read_record(record, samples=3)
+    shutil.copytree(run(record, "tt", 1, -1), run(record, "tt", 4, -1))
+    with pytest.raises(RecordError, match="tt setting -1 has 4 samples"):
+        read(record)
 
 
 TIMED_OUT = "ngspice had not finished after 30 minutes (patience = 3 triples every time-out)"
 
 
-def break_run(record, corner, sample, reason=None):
-    folder = run(record, corner, sample)
+def break_run(record, corner, sample, reason=None, setting=0):
+    folder = run(record, corner, sample, setting)
     (folder / "post.log").unlink()
     (folder / "run.log").write_text("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
     if reason:
         with open(record / "sim.log", "a") as log:
-            log.write(f"startup {corner} setting=0.0 mismatch: 1 of 3 runs failed: {reason}; "
+            log.write(f"startup {corner} setting={setting:.1f} mismatch: 1 of 3 runs failed: {reason}; "
                       f"see build/record_startup/signoff/spec/startup/{folder.name}/run.log\n")
 
 
 def test_failed_run_is_recorded_and_fails(record, tmp_path, capsys):
     fill_to_forty(record)
     break_run(record, "ss_cold", 1, TIMED_OUT)
+    break_run(record, "tt", 7, setting=1)
     output = tmp_path / "startup_record.md"
     assert startup_record.main([str(record), str(output)]) == 1
-    assert "1 of 160 runs gave no figures (ss_cold sample 1)" in capsys.readouterr().err
+    assert ("2 of 480 runs gave no figures (ss_cold setting 0 sample 1, tt setting 1 sample 7)"
+            in capsys.readouterr().err)
 
     text = output.read_text()
-    assert table_rows(text, "Summary")["ss_cold"][0] == "39 of 40"
-    assert table_rows(text, "Summary")["ss_cold"][-2:] == ["none", "1"]
-    assert table_rows(text, "ss_cold")["1"] == ["1", "no figures", "", "", ""]
+    rows = summary_rows(text)
+    assert rows["ss_cold", 0][0] == "39 of 40"
+    assert rows["ss_cold", 0][-2:] == ["none", "1"]
+    assert rows["tt", 1][0] == "39 of 40"
+    assert rows["tt", 1][-2:] == ["none", "7"]
+    assert rows["ss_cold", 1][-2:] == ["none", "none"]
+    assert table_rows(text, "ss_cold at setting 0")["1"] == ["1", "no figures", "", "", ""]
+    assert table_rows(text, "tt at setting 1")["7"] == ["7", "no figures", "", "", ""]
     assert (f'Sample 1 gave no figures, and signoff reports "{TIMED_OUT}". '
             "The last line of its run.log is `Note: Transient op started`.") in text
+    assert "Sample 7 gave no figures, and signoff names no reason for it." in text
     assert "The 39 samples that gave figures all started forward." in text
 
 
 def test_failed_run_leaves_the_summary_to_the_others(record):
     break_run(record, "ss_cold", 1, TIMED_OUT)
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
-    assert table_rows(text, "Summary")["ss_cold"] == [
-        "2 of 3", "10.09 (sample 3)", "8.80 (sample 2)", "0.000", "1.06", "none", "1"]
+    text, _ = startup_record.document(read(record))
+    rows = summary_rows(text)
+    assert rows["ss_cold", 0] == ["2 of 3", "10.09 (sample 3)", "8.80 (sample 2)", "0.000", "1.06", "none", "1"]
+    assert rows["ss_cold", -1][-1] == "none"
+
+
+def test_failed_run_at_an_extreme_setting(record):
+    break_run(record, "ss_cold", 2, TIMED_OUT, setting=-1)
+    text, _ = startup_record.document(read(record))
+    rows = summary_rows(text)
+    assert rows["ss_cold", -1] == ["2 of 3", "17.30 (sample 3)", "16.02 (sample 1)", "0.000", "6.80", "none", "2"]
+    assert rows["ss_cold", 0][-1] == "none"
+    assert f'Sample 2 gave no figures, and signoff reports "{TIMED_OUT}".' in text
 
 
 def test_failed_run_without_a_reason(record):
     break_run(record, "tt", 2)
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
+    text, _ = startup_record.document(read(record))
     assert "Sample 2 gave no figures, and signoff names no reason for it." in text
-    assert table_rows(text, "Summary")["tt"][:3] == ["2 of 3", "6.18 (sample 1)", "5.30 (sample 3)"]
+    assert summary_rows(text)["tt", 0][:3] == ["2 of 3", "6.18 (sample 1)", "5.30 (sample 3)"]
 
 
-def test_corner_without_any_figures(record):
+def test_group_without_any_figures(record):
     for number in (1, 2, 3):
-        break_run(record, "ss_hot", number, TIMED_OUT)
-    text, _ = startup_record.document(startup_record.read_record(record, samples=3))
-    assert table_rows(text, "Summary")["ss_hot"] == ["0 of 3", "none", "none", "none", "none", "none", "1, 2, 3"]
+        break_run(record, "ss_hot", number, TIMED_OUT, setting=1)
+    text, _ = startup_record.document(read(record))
+    assert summary_rows(text)["ss_hot", 1] == ["0 of 3", "none", "none", "none", "none", "none", "1, 2, 3"]
 
 
 @pytest.mark.parametrize("name, message", [("post.log", "run.log is missing"), ("run.sp", "run.sp is missing")])
 def test_missing_run_file(record, name, message):
-    (run(record, "ss_hot", 3) / name).unlink()
+    (run(record, "ss_hot", 3, -1) / name).unlink()
     with pytest.raises(RecordError, match=message):
-        startup_record.read_record(record, samples=3)
+        read(record)
 
 
 @pytest.mark.parametrize("name", ["command", "sim.log"])
 def test_missing_record_file(record, name):
     (record / name).unlink()
     with pytest.raises(RecordError, match="is missing"):
-        startup_record.read_record(record, samples=3)
+        read(record)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -226,52 +339,74 @@ def test_missing_record_file(record, name):
     ("forward = 1\nt_start_ns = -6.1\nrev_amp_max = 0\ncommon_mv = 4.9\n", "negative"),
     ("", "no forward"),
 ])
-def test_garbled_figures(record, text, message):
-    (run(record, "tt", 2) / "post.log").write_text(text)
+@pytest.mark.parametrize("setting", [0, 1])
+def test_garbled_figures(record, text, message, setting):
+    (run(record, "tt", 2, setting) / "post.log").write_text(text)
     with pytest.raises(RecordError, match=message):
-        startup_record.read_record(record, samples=3)
+        read(record)
 
 
-def test_seed_missing_or_repeated(record):
-    path = run(record, "ss_cold", 2) / "run.sp"
-    path.write_text("title\n.option reltol=1e-3\n")
+def test_seed_missing_or_other_than_the_sample(record):
+    path = run(record, "ss_cold", 2, 1) / "run.sp"
+    path.write_text("title\n.option reltol=1e-3\n.param setting=1.0\n")
     with pytest.raises(RecordError, match="one '.option seed=N', found 0"):
-        startup_record.read_record(record, samples=3)
-    path.write_text("title\n.option seed=1 reltol=1e-3\n")
-    with pytest.raises(RecordError, match="same seed"):
-        startup_record.read_record(record, samples=3)
+        read(record)
+    path.write_text("title\n.option seed=1 reltol=1e-3\n.param setting=1.0\n")
+    with pytest.raises(RecordError, match="sample 2 ran with seed 1"):
+        read(record)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.option seed=2\n", "no '.param setting=N'"),
+    ("title\n.option seed=2\n.param setting=-1.0\n", "the deck ran at setting -1, not 1"),
+    ("title\n.option seed=2\n.param setting=1.0\n.param setting=0\n", "the deck ran at setting 0, not 1"),
+])
+def test_deck_setting_other_than_the_folder(record, text, message):
+    (run(record, "ss_cold", 2, 1) / "run.sp").write_text(text)
+    with pytest.raises(RecordError, match=message):
+        read(record)
 
 
 def test_schematic_core_is_refused(record):
     log = record / "sim.log"
     log.write_text(log.read_text().replace("Schematic of tap_buffer", "Schematic of rtwo_core, tap_buffer"))
     with pytest.raises(RecordError, match="rtwo_core was simulated from its schematic"):
-        startup_record.read_record(record, samples=3)
+        read(record)
 
 
 def test_note_without_schematic_cells(record):
     log = record / "sim.log"
     log.write_text(log.read_text().replace("Schematic of tap_buffer, tspc_dff", "Configured netlists"))
-    read = startup_record.read_record(record, samples=3)
-    assert read.schematic_cells == []
-    assert "names no cell simulated from its schematic" in startup_record.document(read)[0]
+    read_back = read(record)
+    assert read_back.schematic_cells == []
+    assert "names no cell simulated from its schematic" in startup_record.document(read_back)[0]
 
 
 def test_log_without_closing_note(record):
     log = record / "sim.log"
     log.write_text("signoff: there is no bench startup\n")
     with pytest.raises(RecordError, match="closing note"):
-        startup_record.read_record(record, samples=3)
+        read(record)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("ss_cold_setting_1.0_sample_4", "not at the nominal settings"),
-    ("ss_cold_setting_-1.0_sample_4", "not at the nominal settings"),
+    ("ss_cold_setting_2.0_sample_1", "run at setting 2, not at 0, -1 and 1"),
+    ("ss_cold_setting_0.5_sample_1", "run at setting 0.5, not at 0, -1 and 1"),
+    ("ss_cold_setting_-2.0_sample_1", "run at setting -2, not at 0, -1 and 1"),
     ("ss_cold_setting_x_sample_4", "cannot read the setting"),
+    ("ss_cold_setting__sample_4", "not a run of the record"),
+    ("ss_cold_setting_1.0_sample_x", "not a run of the record"),
+    ("ss_cold_setting_1.0_sample_", "not a run of the record"),
     ("ss_cold_rc_low_setting_0.0_sample_1", "not a locked corner"),
     ("tt_sample_1", "not a run of the record"),
 ])
 def test_foreign_run_folder(record, name, message):
     shutil.copytree(run(record, "ss_cold", 1), record / RUNS / name)
     with pytest.raises(RecordError, match=message):
-        startup_record.read_record(record, samples=3)
+        read(record)
+
+
+def test_stray_file_among_the_runs(record):
+    (record / RUNS / "tt_setting_1.0_sample_4").write_text("")
+    with pytest.raises(RecordError, match="not a run of the record"):
+        read(record)

@@ -1,0 +1,6 @@
+startup: whole rtwo from a seeded random kick, with mismatch
+.option seed=2 reltol=1e-3 method=trap
+.param setting=1.0
+.param setting=0
+.param setting=1.0
+.end

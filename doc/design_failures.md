@@ -177,3 +177,50 @@ The goal is a slope of at most 200 MHz/V where 2.5 GHz falls at the trimmed code
 Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. With the first form of that choice (most headroom) ss_hot trimmed at code 3 and read 227 MHz/V at 0.88 V; with the second (least slope among the codes that keep the headroom) it trims at code 4 and reads 178 MHz/V at 0.70 V. At ss_cold every code puts 2.5 GHz on a chord of 216 MHz/V or more (216 between 0.5 and 0.8 V, 233 between 0.8 and 1.0 V), so no code choice helps there. A smaller bank lowers the slope in proportion but takes the range at code 0 further under 8.5 % (the datasheet's sweep already reads 8.29 % at tt and 7.96 % at ff_cold there, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code). Until then tune read the slope at the target from the sweep's chord around it (0.2 or 0.3 V wide), which averaged the steep middle with its flanks; it now reads two runs 50 mV either side, as the noise bench does, and the datasheet's 0.1 V grid agrees (203.1, 197.6, 231.9 and 203.7 MHz/V). The slope at tt, ss_cold and ff_cold stays in signoff/pending with attempt 3's figures, and the fine range at the end codes with the sweep's.
 
 Cause of the code choice in attempt 2: the trim search chose the code whose fine range covered the specification's band most evenly, which puts 2.5 GHz near 0.95 V because the curve flattens above 1.2 V. Fix: among the codes whose predicted range covers the specification's band with 6.25 MHz to spare, tune takes those that keep 2.5 % at 0.3 and 1.2 V, and of these the one with the least predicted slope at 2.5 GHz, because the loop gain at lock sets the fine-control noise. At ss_hot this leaves the specification's band covered by 7.2 MHz at 0.2 V (2.4178 GHz against 2.425), against 32 MHz at code 3.
+
+## Start at ss_hot at code 0 slower than 25 ns
+
+The plan budgets the start as a time: the slowest of 40 mismatch start-ups at either extreme setting, at every locked corner, under 25 ns, with the supply current at tt at most 14 mA. On the core with the two-band fine varactor, 40 seeds of the startup bench at ss_hot with code 0 and 0.2 V took 19.9 to 33.0 ns (sample 29 the slowest). The small-signal forward current there was 1.15 of the loss in the cell_gain form of the time (line at Q of 10, the budgeted 0.2 mS of the varactors and the wires), and a start's growth goes as that ratio less one. Each row below was read by `signoff sim signoff/rtwo.toml startup --corner ss_hot --samples 40 --at setting=-1` on the extracted core, main at tt and reversal at ff_cold by `signoff sim` of those benches.
+
+| attempt | change | slowest start at ss_hot, code 0, 0.2 V (ns) | supply current at tt (mA) | frequency at tt, nominal (GHz) | reverse wave at ff_cold turned in (ns) |
+|---|---|---|---|---|---|
+| 0 | the core before | 33.0 | 12.86 | 2.508 | 12.0 |
+| 1 | tap wires 4 um wide instead of 2 | 28.0 | not run | not run | not run |
+| 2 | and the phased cell's devices 10 % wider | 22.0 | 13.49 | 2.440 | not run |
+| 3 | and the segment 206 um instead of 216 | not run | 13.53 | 2.508 | never, 52 ns run |
+| 4 | and the precharge tap one segment further (p = 7), segment 203 um | 22.7 | 13.37 | 2.512 | 8.3 |
+| 5 | and the varactor bank grown for the tuning goals, segment 199 um | 25.5 | 13.38 | 2.502 | 8.3 |
+| 6 | and the cell 12 % wider with 27 ohm source resistors, coarse unit 3.0 um, segment 198 um | 23.3 (before the coarse unit grew from 2.95 um) | 13.67 | 2.498 | 8.7 |
+
+The wires' loss at ss_hot was about a fifth of a position's loss. It is larger there than at the other corners because the metal's resistance rises with temperature and the high-capacitance extraction raises the wire's capacitance, and a metal4 wire's capacitance is mostly fringe. Doubling the width halved its resistance for 19 % more capacitance, so the two wires' conductance at ss_hot with their gate loads fell from 0.73 to 0.44 mS (`python3 -m rtwo.line --wires` on the 216 um segment), at no current. The cells' current then bought the rest, about one for one in gain.
+
+The wider wires also cut the wire's delay, and with it the lag that turns the precharge lead into direction, so at ff_cold the reverse current at 600 mV rose from 0.83 to 0.92 of the loss and an imposed reverse wave held itself (attempt 3). One more segment of precharge lead (p = 7) brought it to 0.81 for 2 % of the forward gain at ss_hot. The added load (wires, gates and one more segment of precharge wire, about 100 fF a position) took the fine range at the trim under the plan's 8.5 % at ss_cold and ff_cold, the coarse step under 1.2 % at ss_cold and the headroom at 1.2 V under 2.5 % at ff_cold (tune at the four corners after attempt 4). The bank grew to 12 thin fingers of 3.3 um and 22 native fingers of 10 um, and the coarse unit to 3.0 um fingers, which put every tuning goal but the slope back in place and moved the slope where 2.5 GHz falls (Tuning slope at the trim above 200 MHz/V). That load slowed the start at code 0 to 25.5 ns, and 2 % more cell current and 3 ohm less degeneration took it back under 25 ns.
+
+Tried in cell_gain's form on a copy of the cell and not taken (a throwaway deck with the loss of the time, forward current over loss at 50 mV at code 0 at ss_hot, and the current of one cell at tt under a 600 mV drive, on the 216 um line):
+
+| change | ratio at ss_hot, code 0 | ratio at tt, nominal | current of one cell at tt (mA) |
+|---|---|---|---|
+| the cell before, wires 2 um | 1.154 | 1.94 | 1.031 |
+| source resistors 4.5 and 6 um long instead of 3.1 | 1.088, 1.026 | 1.83, 1.72 | 0.994, 0.958 |
+| wires 3, 4 and 6 um wide | 1.205, 1.231, 1.258 | 2.01, 2.04, 2.08 | 1.031 |
+| wires 4 um, taps t = 1 and p = 4 or 5 | 1.248, 1.244 | 2.04, 2.05 | 1.031 |
+| wires 4 um, cells 5 and 10 % wider | 1.279, 1.325 | 2.12, 2.20 | 1.079, 1.126 |
+
+Longer source resistors cut the gain at ss_hot as much as at tt, so they do not spread it less. Shorter precharge taps gain 1 % and raise the reverse gain by 10 to 20 %. Wires 6 um wide gain 2 % more than 4 um for twice the added capacitance.
+
+Fix: tap wires 4 um wide, precharge tap p = 7, cells 1.12 times wider with 27 ohm source resistors, the grown varactor bank, segment 198 um. The record of 480 start-ups is doc/startup_record.md. The kit's models leave the varactors' channel loss out. Counted as a bench-only conductance at each line node (doc/varactor.md, Channel loss), it doubles the start at ss_hot with code 0 and 0.2 V, and that stands in `signoff/pending` with the shorter channels that were weighed against it.
+
+## Model agreement at ff_cold over 1 %
+
+After the redesign for the start, the model bench read 1.0075 % at ff_cold (2.499 GHz against the transistors' 2.4741 GHz at code 4 with 0.8 V), against the specification's 1 %. It had read 0.77 % on the core before, and 0.95 % with the wider wires and cells at p = 6, so the error grew with the cells' current at every corner. Each figure below is one `signoff sim signoff/rtwo.toml model --corner ff_cold` on a scratch copy of the tree.
+
+| change to the model or the line | model (GHz) | transistors (GHz) | error (%) |
+|---|---|---|---|
+| none | 2.4990 | 2.4741 | 1.0075 |
+| block runs driven at 2.474 GHz instead of 2.5 GHz | 2.5001 | 2.4741 | 1.0506 |
+| fine-control nodes of the block runs started at vtune | 2.4990 | 2.4741 | 1.005 |
+| tap wires' inductance 0.368 pH/um | 2.5010 | 2.4765 | 0.989 |
+
+Cause: the block runs drive the core with pure sines and the lap takes their fundamental currents alone, while at ff_cold the cells' second and third harmonic currents at a drive node reach 13 to 32 % of the fundamental (block runs at 0.75 and 0.9 V). The harmonics pull the running ring below the frequency at which the fundamental's reactive currents balance, and larger cells make more of them. The fine-control nodes of the block runs relax to vtune within about 2 ns at every amplitude, so the start offset of 0.18 V per V squared that the model gives them, set on an earlier fine bank, no longer applies. Setting it to zero moved the model by 0.003 % only, and it was left as it is.
+
+Fix: the tap wires' inductance was an estimate for a 2 um strip, and the wide-strip formula L = mu0/(2 pi) ln(8h/w + w/(4h)) at h = 4 um gives 0.76 times as much for 4 um, 0.368 pH/um, which `rtwo/line.py` now uses. That puts the model at 0.989 % at ff_cold, inside the row by 0.011 %. The harmonics are not in the model, and that margin is thin.

@@ -4,7 +4,7 @@ rtwo_core is drawn by `layout/rtwo_core.tcl`, a Magic script that places every d
 
 ![core](layout.png)
 
-The eight slices sit on a square of 1.73 mm a side, at the ring places of `rtwo/line.py` (2 and 6 segments of 216 um from each corner). Each slice's outer edge lies on the line's path and its inner edge on the bus frames, and each side turns the slice without mirroring it, so every slice sees the same surroundings. The line and the tap wires are not drawn: they are the ladders of the line model, attached at the pins on the slices' outer edges.
+The eight slices sit on a square of 1.65 mm a side, at the ring places of `rtwo/line.py` (2 and 6 segments of 206 um from each corner). Each slice's outer edge lies on the line's path and its inner edge on the bus frames, and each side turns the slice without mirroring it, so every slice sees the same surroundings. The line and the tap wires are not drawn: they are the ladders of the line model, attached at the pins on the slices' outer edges.
 
 ## Slice
 
@@ -20,7 +20,7 @@ A slice is 100 um along the ring and 163 um deep. It is drawn once (`ring_slice`
 | amplifier | 111 to 149 | phased_cell, 38 um wide |
 | pins | 159.5 to 163 | metal5 pads of drv, trg and pre for both conductors |
 
-The a conductor's devices are on the left and the b conductor's on the right, mirror images about the slice's centre line. In each half of the varactor slice the bottom row holds the bit 2 and bit 0 units. Above it the fine control's 20 native fingers (nfet_03v3_nvt, 10 um each) stand at the left, and the bit 1 unit with the 12 thin fine fingers (3.0 um each) above it at the right. Every coarse unit finger is 2.8 um wide. The native device's thick-oxide layer keeps 1.6 um from the thin units below it and 10.6 um from those at the right. The blocks keep to metal3 and below. Metal4 runs across the ring (drops from the bus tracks to the block pads, and the line spine of each conductor) and metal5 along it (short straps to the spine and the pins). The control buses are single nets, so their drops lie right of the centre line, which leaves the b conductor 1.8 fF heavier than the a conductor. The two vss columns that feed the amplifier run outside the varactors, because a column across the varactors' line straps added 6 fF to one conductor only.
+The a conductor's devices are on the left and the b conductor's on the right, mirror images about the slice's centre line. In each half of the varactor slice the bottom row holds the bit 2 and bit 0 units. Above it the fine control's 22 native fingers (nfet_03v3_nvt, 10 um each) stand at the left, and the bit 1 unit with the 12 thin fine fingers (3.3 um each) above it at the right. Every coarse unit finger is 3.0 um wide. The native device's thick-oxide layer keeps 2.3 um from the diffusion of the thin units below it and 9.5 um from those at the right. In the amplifier the two pfets of each stack stand closer than the n-well spacing rule, so one n-well spans both. The blocks keep to metal3 and below. Metal4 runs across the ring (drops from the bus tracks to the block pads, and the line spine of each conductor) and metal5 along it (short straps to the spine and the pins). The control buses are single nets, so their drops lie right of the centre line, which leaves the b conductor 1.8 fF heavier than the a conductor. The two vss columns that feed the amplifier run outside the varactors, because a column across the varactors' line straps added 6 fF to one conductor only.
 
 Block sizes come from their schematics, and each block passes DRC and LVS alone as well as in the core.
 
@@ -51,9 +51,9 @@ The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on ea
 
 | figure (extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line-node capacitance, mean of 16 (fF) | 639.0 | 644.4 | 637.0 |
-| largest spread over the eight slices, one conductor (fF) | 0.09 | 0.19 | 0.28 |
-| a conductor less b conductor (fF) | -1.77 | -1.83 | -1.70 |
+| line-node capacitance, mean of 16 (fF) | 644.9 | 650.9 | 642.5 |
+| largest spread over the eight slices, one conductor (fF) | 0.09 | 0.22 | 0.31 |
+| a conductor less b conductor (fF) | -1.78 | -1.81 | -1.75 |
 
 These come from `signoff run signoff/rtwo_core.toml` on this tree, after `make layout extracted`. The bench prints the a-to-b difference as a magnitude, and its sign is read from the pins' own figures in the same runs. The difference comes from the coarse buses, whose drops lie on the b side: the extracted netlist couples each b line node 2.9 fF more to them, and each a line node 1.0 fF more to the supplies.
 

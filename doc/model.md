@@ -32,7 +32,7 @@ Pulses are five amplitude relaxation times apart plus 2 ns in which the phase is
 
 ### Device noise
 
-The core is held at two instants of the settled wave, 1 ns before the first pulse and 1/32 of a period later. At an instant every one of the 48 driven line nodes is held at its voltage in the run, every tap pin is fed through its wire ladder, and the two stack nodes of each of the sixteen amplifiers are held at theirs, so each amplifier device sees its bias at that point of the cycle. The sixteen amplifiers stand at sixteen phases, so two instants give 32 samples of the cycle. A noiseless behavioural source sums the currents of all held nodes, each weighted by its own h at that instant. Its .noise output is then the sum over every noise generator of (h_a - h_b)^2 S, for a generator between nodes a and b, and ngspice lists each generator's share.
+The core is held at two instants of the settled wave, 1 ns before the first pulse and 1/32 of a period later. At an instant every one of the 32 driven line nodes is held at its voltage in the run, every tap pin is fed through its wire ladder, and the two stack nodes of each of the sixteen amplifiers are held at theirs, so each amplifier device sees its bias at that point of the cycle. The sixteen amplifiers stand at sixteen phases, so two instants give 32 samples of the cycle. A noiseless behavioural source sums the currents of all held nodes, each weighted by its own h at that instant. Its .noise output is then the sum over every noise generator of (h_a - h_b)^2 S, for a generator between nodes a and b, and ngspice lists each generator's share.
 
 The white terms are taken at 2.5 GHz, because white noise reaches the phase near the carrier and its harmonics. The flicker terms are taken at 1 MHz and added coherently: for each kind of device (nfet or pfet, trigger or precharge gate, and so on) the signed products h sqrt(S) of its sixteen copies are averaged over the cycle, because flicker noise reaches the phase through the mean of h over the cycle, not through its mean square.
 

@@ -8,18 +8,18 @@ With a complementary drive the fundamental currents of the two halves cancel on 
 
 | device | role | type | W/L (um) | fingers |
 |---|---|---|---|---|
-| M1, M5 | fine bank, low band, line_a and line_b | nfet_01v8 | 36/0.5 | 12 |
-| M9, M10 | fine bank, high band, line_a and line_b | nfet_03v3_nvt | 200/0.5 | 20 |
-| M2, M6 | bit 0, one unit | nfet_01v8 | 16.8/0.5 | 6 |
-| M3, M7 | bit 1, two units | nfet_01v8 | 33.6/0.5 | 12 |
-| M4, M8 | bit 2, four units | nfet_01v8 | 67.2/0.5 | 24 |
+| M1, M5 | fine bank, low band, line_a and line_b | nfet_01v8 | 39.6/0.5 | 12 |
+| M9, M10 | fine bank, high band, line_a and line_b | nfet_03v3_nvt | 220/0.5 | 22 |
+| M2, M6 | bit 0, one unit | nfet_01v8 | 18/0.5 | 6 |
+| M3, M7 | bit 1, two units | nfet_01v8 | 36/0.5 | 12 |
+| M4, M8 | bit 2, four units | nfet_01v8 | 72/0.5 | 24 |
 | R1 | fine-control resistor | res_high_po_0p69 | 0.69/4.2 | |
 
 A bit is one instance with its fingers scaled, never m copies. The resistor is 2.5 kohm at tt and 2.9 kohm at ss_hot, so the eight slices in parallel with the 1 kohm vtune source stay under 1.5 kohm.
 
-The fine bank puts two flavours on one fine node so that its large-signal capacitance falls evenly over the whole control range of 0.2 to 1.6 V. With the line at 0.9 V DC and 0.8 V amplitude, the thin-oxide nfet_01v8 inverts over most of the cycle at low vtune, and body effect turns it mostly off as vtune rises, so most of its fall lies below 0.8 V. The native nfet_03v3_nvt has a threshold near 0 V, so its steep part lies about 0.5 V higher and it keeps falling up to 1.6 V. The two bands are staggered and add: at tt the thin devices' gate charge reads 89, 35 and 26 fF at vtune 0.2, 0.8 and 1.6 V, and the native devices' 218, 155 and 37 fF, while the bank's 0.2 V chords stay between 120 and 225 fF/V from 0.2 to 1.6 V. The nominal vtune is 0.8 V, near the middle of that range. The native device takes the kit's 10 um width bin and the shortest length bin of 0.5 um, and the thin devices keep L = 0.5 um as a compromise between the ratio of inverted to depleted capacitance (the overlap stays on at both ends) and channel resistance.
+The fine bank puts two flavours on one fine node so that its large-signal capacitance falls evenly over the whole control range of 0.2 to 1.6 V. With the line at 0.9 V DC and 0.8 V amplitude, the thin-oxide nfet_01v8 inverts over most of the cycle at low vtune, and body effect turns it mostly off as vtune rises, so most of its fall lies below 0.8 V. The native nfet_03v3_nvt has a threshold near 0 V, so its steep part lies about 0.5 V higher and it keeps falling up to 1.6 V. The two bands are staggered and add: at tt the thin devices' gate charge reads 97, 38 and 28 fF at vtune 0.2, 0.8 and 1.6 V, and the native devices' 240, 170 and 40 fF. The nominal vtune is 0.8 V, near the middle of that range. The native device takes the kit's 10 um width bin and the shortest length bin of 0.5 um, and the thin devices keep L = 0.5 um as a compromise between the ratio of inverted to depleted capacitance (the overlap stays on at both ends) and channel resistance.
 
-The bank was chosen from the block sweep of candidate banks below (native_a, 14 + 24 fingers), and then cut to 12 + 20 fingers with the coarse unit widened from 2.4 to 2.8 um fingers after whole-ring tune runs, to lower the tuning slope where the ring runs and to give a coarse step of about 1.3 to 1.4 % at vtune 0.8 V on the extracted node (the slice's notes in xschem/varactor_slice.sch). The fine varactor was a single nfet_01v8 of 65 fingers of 3.0/0.5 um until then, whose range lay almost all below 0.9 V (`doc/design_failures.md`).
+The bank was chosen from the block sweep of candidate banks below (native_a, 14 + 24 fingers), and then cut to 12 + 20 fingers with the coarse unit widened from 2.4 to 2.8 um fingers after whole-ring tune runs, to lower the tuning slope where the ring runs and to give a coarse step of about 1.3 to 1.4 % at vtune 0.8 V on the extracted node (the slice's notes in xschem/varactor_slice.sch). When the tap wires and the amplifiers grew for the start at ss_hot, the added load took the fine range under the plan's 8.5 % at ss_cold and ff_cold and the coarse step under 1.2 % at ss_cold, so the bank grew to 12 thin fingers of 3.3 um and 22 native fingers, and the coarse unit to 3.0 um fingers (doc/design_failures.md, Start at ss_hot at code 0 slower than 25 ns). The fine varactor was a single nfet_01v8 of 65 fingers of 3.0/0.5 um until then, whose range lay almost all below 0.9 V (`doc/design_failures.md`).
 
 coarse_driver is two inverters in series, so its bus follows its pin. A pin high puts the bus at vdd and the coarse units at their low capacitance, which raises the frequency.
 
@@ -43,35 +43,35 @@ coarse_driver is two inverters in series, so its bus follows its pin. A pin high
 
 ## Characterisation (schematic)
 
-benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Thirteen copies of the slice run in one 12 ns transient, and the figures are read over the last four periods. Ten copies step vtune from 0.2 to 1.6 V at code 4, and three read the coarse bank at code 0, 4 and 7 (see Measurement method). The figures below were printed by `signoff sim signoff/rtwo.toml varactor_q --corner CORNER --out build/h6/CORNER` on the present slice, with trap integration and reltol 1e-3. The bench simulates the slice's schematic, without its wiring. Capacitances are per conductor.
+benches/varactor_q.sp drives line_a and line_b of one slice with complementary 2.5 GHz sines (0.9 V DC, 0.8 V amplitude) through 1 ohm, vtune through 1 kohm from a DC source and each bus through 1 kohm from a DC source. Thirteen copies of the slice run in one 12 ns transient, and the figures are read over the last four periods. Ten copies step vtune from 0.2 to 1.6 V at code 4, and three read the coarse bank at code 0, 4 and 7 (see Measurement method). The figures below were printed by `signoff sim signoff/rtwo.toml varactor_q --corner CORNER` on the present slice, with trap integration and reltol 1e-3. The bench simulates the slice's schematic, without its wiring. Capacitances are per conductor.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fine bank at vtune 0.2 V (fF) | 440.8 | 434.5 | 431.7 | 448.4 |
-| fine bank at vtune 0.4 V (fF) | 408.0 | 402.5 | 395.1 | 416.3 |
-| fine bank at vtune 0.6 V (fF) | 366.0 | 362.4 | 349.6 | 374.3 |
-| fine bank at vtune 0.8 V, nominal (fF) | 321.0 | 318.9 | 303.5 | 329.0 |
-| fine bank at vtune 1.0 V (fF) | 280.3 | 278.5 | 263.4 | 288.1 |
-| fine bank at vtune 1.2 V (fF) | 244.6 | 243.1 | 228.4 | 251.9 |
-| fine bank at vtune 1.4 V (fF) | 213.1 | 212.2 | 198.7 | 219.4 |
-| fine bank at vtune 1.6 V (fF) | 188.8 | 187.9 | 177.6 | 194.1 |
-| fine range, C(0.2) - C(1.6) (fF) | 252.0 | 246.6 | 254.1 | 254.3 |
-| fine slope, -dC/dV at 0.8 V (fF/V) | 218.0 | 213.8 | 218.0 | 219.7 |
-| fine Q at vtune 0.2 / 0.8 / 1.6 V | 400 / 346 / 343 | 407 / 361 / 336 | 396 / 324 / 336 | 397 / 343 / 348 |
-| lowest fine Q of the ten settings | 307 | 316 | 296 | 304 |
-| thin devices' gate charge at 0.2 / 0.8 / 1.6 V (fF) | 89.0 / 35.0 / 26.3 | 90.4 / 36.9 / 26.0 | 86.6 / 33.1 / 26.6 | 89.0 / 34.4 / 26.3 |
-| native devices' gate charge at 0.2 / 0.8 / 1.6 V (fF) | 218.1 / 154.9 / 36.7 | 215.9 / 156.2 / 41.2 | 216.9 / 144.6 / 30.2 | 219.9 / 157.7 / 36.4 |
-| fine bank beyond its gate charge at 0.8 V (fF) | 131.1 | 125.8 | 125.8 | 136.9 |
-| coarse unit, bus at vdd (fF) | 20.52 | 20.04 | 20.33 | 20.92 |
-| coarse unit, bus at vss (fF) | 57.68 | 57.87 | 56.41 | 57.99 |
-| lowest coarse Q, every bit at both levels | 86 | 88 | 84 | 86 |
-| coarse bank at code 4 (fF) | 255.2 | 253.8 | 250.6 | 257.7 |
-| line_a total at code 4, vtune 0.8 V (fF) | 576.2 | 572.7 | 554.1 | 586.7 |
-| line_a conductance at code 4, vtune 0.8 V (uS) | 50.5 | 46.6 | 52.1 | 52.8 |
+| fine bank at vtune 0.2 V (fF) | 484.3 | 477.4 | 474.3 | 492.7 |
+| fine bank at vtune 0.4 V (fF) | 448.1 | 442.0 | 433.9 | 457.2 |
+| fine bank at vtune 0.6 V (fF) | 401.8 | 397.8 | 383.7 | 410.9 |
+| fine bank at vtune 0.8 V, nominal (fF) | 352.1 | 349.8 | 332.8 | 360.9 |
+| fine bank at vtune 1.0 V (fF) | 307.4 | 305.4 | 288.7 | 315.9 |
+| fine bank at vtune 1.2 V (fF) | 268.1 | 266.4 | 250.2 | 276.1 |
+| fine bank at vtune 1.4 V (fF) | 233.5 | 232.5 | 217.7 | 240.4 |
+| fine bank at vtune 1.6 V (fF) | 206.8 | 205.8 | 194.5 | 212.6 |
+| fine range, C(0.2) - C(1.6) (fF) | 277.5 | 271.6 | 279.8 | 280.1 |
+| fine slope, -dC/dV at 0.8 V (fF/V) | 240.2 | 235.6 | 240.1 | 242.2 |
+| fine Q at vtune 0.2 / 0.8 / 1.6 V | 398 / 342 / 335 | 405 / 356 / 327 | 393 / 319 / 325 | 395 / 340 / 342 |
+| lowest fine Q of the ten settings | 305 | 311 | 292 | 304 |
+| thin devices' gate charge at 0.2 / 0.8 / 1.6 V (fF) | 97.4 / 37.6 / 28.0 | 98.9 / 39.8 / 27.8 | 94.7 / 35.6 / 28.4 | 97.4 / 37.0 / 28.0 |
+| native devices' gate charge at 0.2 / 0.8 / 1.6 V (fF) | 239.9 / 170.3 / 40.4 | 237.4 / 171.6 / 45.3 | 238.5 / 158.8 / 33.2 | 241.8 / 173.3 / 40.1 |
+| fine bank beyond its gate charge at 0.8 V (fF) | 144.2 | 138.4 | 138.3 | 150.5 |
+| coarse unit, bus at vdd (fF) | 21.99 | 21.54 | 21.86 | 22.35 |
+| coarse unit, bus at vss (fF) | 61.81 | 62.04 | 60.47 | 62.11 |
+| lowest coarse Q, every bit at both levels | 81 | 81 | 78 | 81 |
+| coarse bank at code 4 (fF) | 273.5 | 272.3 | 268.9 | 275.8 |
+| line_a total at code 4, vtune 0.8 V (fF) | 625.6 | 622.1 | 601.7 | 636.7 |
+| line_a conductance at code 4, vtune 0.8 V (uS) | 55.1 | 51.3 | 57.1 | 57.4 |
 | fine-node noise at 100 kHz to 1 MHz (nV/rtHz) | 7.62 | 8.76 | 7.54 | 6.90 |
 | slice resistor seen in noise (kohm) | 2.50 | 2.88 | 2.77 | 2.15 |
 
-The thin and native rows are each device's gate charge (the model's qg), which leaves out the overlap, and the row beyond the gate charge is the fine bank less both, mostly the two devices' overlap. The coarse step of 37.2 fF a unit at tt and the fine bank at tt stand in rtwo/ringrun.py, which estimates the line impedance of an imposed wave from them, and benches/cell_gain.sp takes its varactor loss from the largest line_a conductance (52.8 uS, ff_cold).
+The thin and native rows are each device's gate charge (the model's qg), which leaves out the overlap, and the row beyond the gate charge is the fine bank less both, mostly the two devices' overlap. The coarse step of 39.8 fF a unit at tt and the fine bank at tt stand in rtwo/ringrun.py, which estimates the line impedance of an imposed wave from them, and benches/cell_gain.sp measures the slice's loss itself, with and without the channel (Channel loss below).
 
 ## Measurement method
 
@@ -87,13 +87,64 @@ The noise check compares the noise density at the fine node with that at the vtu
 
 ## Limits of the figures
 
-The kit's nfet_01v8 and nfet_03v3_nvt models are quasi-static (trnqsmod and acnqsmod are 0) and have rdsmod = 0, so the distributed resistance of the channel under the gate is not simulated. Most of the simulated loss appears to come from the model's substrate resistor network (rbodymod = 1), whose resistors do not scale with the device. A hand estimate of the channel term, Q = 12/(omega R_sq Cox L^2) with an effective mobility of 200 cm^2/Vs and 0.5 V of overdrive, gives a Q of about 30 at L = 0.5 um for the thin device and less near threshold. The simulated Q is therefore an upper bound, and so is the line_a conductance that cell_gain takes as the varactors' loss.
+The kit's nfet_01v8 and nfet_03v3_nvt models are quasi-static (trnqsmod and acnqsmod are 0) and have rdsmod = 0, so the distributed resistance of the channel under the gate is not simulated. Most of the simulated loss appears to come from the model's substrate resistor network (rbodymod = 1), whose resistors do not scale with the device. A hand estimate of the channel term, Q = 12/(omega R_sq Cox L^2) with an effective mobility of 200 cm^2/Vs and 0.5 V of overdrive, gives a Q of about 30 at L = 0.5 um for the thin device and less near threshold. The simulated Q is therefore an upper bound. With BSIM4's non-quasi-static option switched on (Channel loss below), the channel takes the slice's Q to 14.6 to 20.1 at code 0 with 0.2 V and to 18 to 39 at code 4, about half the hand estimate near threshold, where most of the thin device's loss lies.
 
 The bench holds each bus through 1 kohm, so the second harmonic of one slice ripples the bus. In the core the coarse_driver holds the bus and the slices' second harmonics cancel. With the bus resistors at 1 ohm the first slice's 4-finger unit at tt read 11.72 fF high and 33.88 fF low and its lowest coarse Q rose to 144 (not rerun on the present unit).
 
 The capacitance depends on the swing. varactor_q drives 0.8 V of amplitude, while the ring's fitted swing at the four corners is about 0.57 V, at which the candidate sweep below read native_a's range as 296 to 311 fF. The present bank was not run at that swing.
 
-The coarse unit has a ratio of 2.8 between its levels rather than 5 (20.5 and 57.7 fF at tt), because the overlap and depletion capacitance stay on with the bus at vdd. The bank at code 4 is therefore 255 fF, and the segment length of the line is chosen with it in place (`doc/ring.md`).
+The coarse unit has a ratio of 2.8 between its levels rather than 5 (22.0 and 61.8 fF at tt), because the overlap and depletion capacitance stay on with the bus at vdd. The bank at code 4 is therefore 269 fF, and the segment length of the line is chosen with it in place (`doc/ring.md`).
+
+## Channel loss
+
+benches/varactor_channel.sp measures the loss that the kit's quasi-static cards leave out. Each setting holds three copies of the slice, driven on both conductors in antiphase through 1 ohm, with vtune and each bus through 1 kohm. The qs_ copy is left as the kit models it, the nqs_ copy has acnqsmod = 1 on all ten MOSFETs and the swing_ copy has trnqsmod = 1, each set by ngspice's alter before the first analysis and read back. An .ac at 2.5 GHz, with the lines at the DC level of varactor_bank's fit (0.754 V at tt, plus 0.30 V per V of vdd above 1.8 V and 0.67 mV/K above 27 C), gives each copy's admittance on line_a and line_b. The channel conductance is the nqs_ copy's conductance less the qs_ copy's, its Q is the nqs_ copy's, and every figure is per conductor, the mean of the two. The arithmetic is in benches/varactor_channel_measure.inc. The run fails if a channel conductance reads more than 1 uS below zero or if the nqs_ copy's capacitance lies more than 3 % from the qs_ copy's.
+
+The figures below were printed by `signoff sim signoff/rtwo.toml varactor_channel --corner CORNER`, from the schematic of varactor_slice. Code 4 is the coarse bank of the nominal settings.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| quasi-static loss, code 4, vtune 0.2 / 0.8 / 1.6 V (mS) | 0.045 / 0.042 / 0.038 | 0.044 / 0.041 / 0.037 | 0.044 / 0.040 / 0.038 | 0.046 / 0.044 / 0.038 |
+| channel conductance, code 4, vtune 0.2 / 0.8 / 1.6 V (mS) | 0.547 / 0.281 / 0.184 | 0.609 / 0.285 / 0.198 | 0.538 / 0.445 / 0.282 | 0.496 / 0.230 / 0.156 |
+| Q with the channel, code 4, vtune 0.2 / 0.8 / 1.6 V | 20.2 / 31.5 / 33.5 | 18.1 / 30.8 / 31.2 | 19.5 / 19.1 / 22.5 | 22.5 / 38.4 / 39.1 |
+| quasi-static loss, code 0 at 0.2 V and code 7 at 1.6 V (mS) | 0.043, 0.032 | 0.043, 0.031 | 0.039, 0.034 | 0.045, 0.032 |
+| channel conductance, code 0 at 0.2 V and code 7 at 1.6 V (mS) | 0.789, 0.0017 | 0.867, 0.0042 | 0.913, 0.0005 | 0.703, 0.0012 |
+| Q with the channel, code 0 at 0.2 V and code 7 at 1.6 V | 17.7, 160 | 16.1, 149 | 14.6, 155 | 20.1, 166 |
+| capacitance, code 4 at 0.8 V, quasi-static and nqs (fF) | 648.9, 647.7 | 639.5, 638.1 | 593.2, 590.2 | 671.3, 670.5 |
+| capacitance, code 0 at 0.2 V, quasi-static and nqs (fF) | 947.5, 937.8 | 942.1, 931.0 | 896.0, 885.3 | 967.0, 959.0 |
+| capacitance, code 7 at 1.6 V, quasi-static and nqs (fF) | 339.1, 339.1 | 331.8, 331.7 | 335.7, 335.7 | 345.9, 345.9 |
+| CPU, one thread (s) | 10.5 | | | |
+
+The small-signal reading passes at every corner. The nqs_ copies hold their capacitance within 1.3 %, and code 7 at 1.6 V, where no device is inverted, reads a channel conductance of 0.5 to 4.2 uS. The channel is largest at code 0 with 0.2 V, where every varactor is inverted, and brings the slice's Q to 14.6 to 20.1. The CPU time is the user time of the whole command at tt, measured on the slice before its last resize. The other corners were run two at a time and their times were not kept.
+
+The same run then holds a 12 ns transient at the line's swing (0.572 V at tt, with its own fit in vdd and temperature) and reads the fundamental of the line currents over four periods after 10.4 ns. The swing_ copy's conductance less the qs_ copy's is printed as channel_swing_ms_SETTING, the swing_ copy's capacitance as c_swing_ff_SETTING and the qs_ copy's as c_qs_swing_ff_SETTING. BSIM4's transient charge-deficit model carries the gate's intrinsic charge only in the relaxing channel charge, so it drops the gate-bulk depletion charge and the loss that the quasi-static model gives it through the body resistors. The swing_ copies therefore read 53 to 146 fF less than the qs_ copies in the same transient (c_qs_swing_ff_SETTING), their channel conductance reads low by up to a few hundredths of a mS, and it goes below zero where no channel forms. These figures are the large-signal indication only and gate nothing.
+
+| figure, transient | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| swing_ channel conductance, code 4, vtune 0.2 / 0.8 / 1.6 V (mS) | 0.388 / 0.288 / 0.217 | 0.518 / 0.362 / 0.265 | 0.399 / 0.301 / 0.226 | 0.307 / 0.228 / 0.175 |
+| swing_ channel conductance, code 0 at 0.2 V and code 7 at 1.6 V (mS) | 0.717, -0.024 | 0.909, -0.021 | 0.748, -0.032 | 0.576, -0.022 |
+| capacitance, code 4 at 0.8 V, qs_ and swing_ (fF) | 596.7, 489.8 | 612.9, 511.0 | 555.2, 440.7 | 601.8, 493.8 |
+| capacitance, code 7 at 1.6 V, qs_ and swing_ (fF) | 345.4, 205.1 | 335.6, 197.4 | 338.6, 192.8 | 357.5, 217.7 |
+
+tests/test_varactor_channel.py runs the include on tests/cases/varactor_channel/ideal_slices.sp, in which every copy is a known conductance and capacitor, with line_b at 1.5 times line_a. The figures read back within 0.2 %, with two settings' copies exchanged and with the nqs_ and swing_ copies exchanged. The tests also make each gate fail (a channel 3 uS below zero at either end of the settings, an nqs_ capacitance 4 % or more away), and a missing copy, an .ac without drive on one line, at another frequency or with more than one point, a transient without swing, a step that is not uniform and a window that is not whole periods each end the run with an error.
+
+A ring starts from its quiescent line level, which is higher than the running ring's (0.842 V from 0.5 to 1.5 ns of the code-0 start-ups at ss_hot, against 0.766 V from the level fit), and the channel conductance falls as the level rises, because the gates see more overdrive. The bench takes a positive start_level in place of the fit for that reading: `signoff sim signoff/rtwo.toml varactor_channel --corner ss_hot --at start_level=0.842` reads 0.684 mS a conductor at code 0 with 0.2 V. The start-up deck with the allowance, benches/startup_channel.sp, adds that figure to the whole circuit as a bench-only conductance between each slice's two line nodes, so that each node sees it against the differential ground. Its runs are in the datasheet's start-up section and in README. The kit's quasi-static models leave this loss out, so the start-up times of benches/startup.sp are lower bounds.
+
+### Shorter channels, weighed
+
+The channel's Q grows as 1/L^2, and so does the fixed capacitance that overlap adds per fF of channel. Single devices at ss_hot, 0.842 V on the gate, .ac with and without acnqsmod (a throwaway deck with the kit's ss_hot models, not in the tree), read:
+
+| device | capacitance (fF) | channel (mS) |
+|---|---|---|
+| thin fine, 12 of 3.0/0.5 um, at 0.2 V | 114.5 | 0.304 |
+| thin fine, 12 of 4.3/0.35 um (same gate area), at 0.2 V | 118.7 | 0.157 |
+| thin fine at 1.6 V, L = 0.5 and 0.35 um | 42.9 and 50.7 | 0 |
+| native fine, 20 of 10/0.5 um, at 0.2 V | 331.8 | 0.016 |
+| bit 2 unit, 24 of 2.8/0.5 um, on and off | 257.7 and 79.8 | 0.180 |
+| bit 2 unit, 48 of 2.8/0.25 um (same gate area), on and off | 277.8 and 121.7 | 0.052 |
+
+At code 0 with 0.2 V the slice's 0.636 mS is the thin fine device's 0.304, the coarse units' 0.316 and the native's 0.016. Coarse units at 0.25 um and the thin device at 0.35 um would take it to about 0.27 mS, but add about 80 fF of fixed capacitance a conductor (the off units' 42 fF more for bit 2 alone, the thin device's 8 fF) and lose 12 % of the coarse step and 5 % of the fine range for the same gate area. That is about 5 % of a position, which would cost about 2.7 % of frequency to be won back by a shorter segment, and would take the fine range at code 0 further under the plan's 8.5 % (it reads 7.96 % at ff_cold already). The change was weighed and not made. It stands in `signoff/pending` with the start-up that it would help.
+
+benches/cell_gain.sp counts the channel the same way at code 4 with 0.8 V, code 0 with 0.2 V and code 7 with 1.6 V, with its copies on the cell's own line drive (0.9 V level). It reads the slice in an .ac with acnqsmod for its 50 mV figures and in its transients with trnqsmod for the larger swings and the common-mode wave. Its channel conductance at the nominal settings reads 0.118 to 0.178 mS over the four corners, 0.434 to 0.546 mS at code 0 and 1.8 to 9.1 uS at code 7 (`signoff sim signoff/rtwo.toml cell_gain --corner CORNER`, schematic of phased_cell and varactor_slice).
 
 ## Candidate fine banks
 
@@ -209,4 +260,4 @@ native_a is recommended: on each conductor nfet_01v8 with 14 fingers of 3.0/0.5 
 
 native_b and native_c meet the goals too, with more low-band fingers for more margin on the steepest chord, but carry more fixed capacitance and a lower Q. Fixed capacitance lowers the range at ss_hot and the loss slows its start, so the bank with the least of both is preferred. hvt_mix has the least fixed capacitance per fF of range of the banks that meet the goals (1.02 to 1.09), but its model Q of 55 to 82 counts the varactor's well resistance while its MOSFETs are still counted without channel loss, and it costs 10 to 14 times the single device's CPU.
 
-The drawn bank, 12 + 20 fingers with the 2.8 um coarse unit, was chosen from native_a by whole-ring tune runs, and is characterised above at varactor_q's swing.
+The drawn bank, first 12 + 20 fingers with the 2.8 um coarse unit and now 12 fingers of 3.3 um and 22 native fingers with the 3.0 um unit, was chosen from native_a by whole-ring tune runs, and is characterised above at varactor_q's swing.
