@@ -11,8 +11,8 @@ forward by itself. A MOS varactor bank with three binary coarse pins and one ana
 sets the frequency. The fine control drives two staggered bands on one fine node in every slice, a
 thin-oxide nfet_01v8 whose capacitance falls mostly below 0.8 V and a native nfet_03v3_nvt whose
 capacitance keeps falling up to 1.6 V, so the frequency rises evenly from 0.2 V to about 1.3 V and
-keeps rising up to 1.6 V (``doc/varactor.md``). A tap buffer turns line node 0 into a CMOS clock, and two TSPC
-flip-flops divide it by four.
+keeps rising up to 1.6 V (``doc/varactor.md``). A tap buffer turns line node 0 into a CMOS clock,
+and two TSPC flip-flops divide it by four.
 
 The line is a lumped model with a Q of 10 and lies outside the drawn core. The core (the amplifier
 cells, the varactor bank, the tap stage, the line loads and the coarse drivers) is drawn in Magic.
@@ -113,7 +113,7 @@ Each figure is marked with the netlist that it comes from.
    * - model
      - The Python model of frequency and phase noise, run on the extracted core.
 
-Unless a section says otherwise, every figure comes from one ``make datasheet-runs`` on this tree,
+Unless a section says otherwise, every figure comes from ``make datasheet-runs`` on this tree,
 whose core was redrawn for the start at ss_hot. Its tap wires are 4 um wide, the precharge tap
 lies one segment further upstream (p = 7), the phased cell is 1.12 times wider with 27 ohm source
 resistors, the fine bank holds 12 thin fingers of 3.3 um and 22 native fingers of 10 um, the
@@ -130,14 +130,23 @@ hold its extracted capacitors), and every run of these parts was. signoff's own 
 core's leaf cells as schematic in the command benches, because they are included beside the
 extracted core, which does not use them.
 
+The tuning part was kept from a first run of the target, made before the tap wires' inductance in
+``rtwo/line.py`` was corrected from 0.485 to 0.368 pH/um, and was not repeated. The other four
+parts were run again on the corrected tree by ``python3 -m rtwo.datasheet runs --parts
+main,startup,reversal,noise``, which ends in the same ``collect``. The correction moved the
+transistors' frequency at ff_cold at the nominal settings by 0.1 %, from 2.4741 to 2.4765 GHz in
+the whole-ring run of the model bench (``signoff sim signoff/rtwo.toml model --corner ff_cold``,
+extracted).
+
 The runs keep no waveform file in the repository. Each waveform is stored as an envelope of at most
 300 points, the wave's direction period by period, and short stretches resampled at 150 points, in
 ``build/ds_runs/``, and only its plot is kept. ``make datasheet-plots`` draws the figures from those
 tables and records, and ``python3 -m rtwo.datasheet figures`` prints the tuning figures of the
 Frequency tuning section from ``tuning.csv`` and ``noise.csv``.
 
-The five parts ran with eight runs at a time, on a machine shared with other work, and took
-32 minutes and 9,054 core-seconds.
+The parts ran with eight runs at a time on a machine shared with other work, and took
+78 minutes and 13,723 core-seconds in all. The tuning part ran in the first run of the
+target, and the other four in the rerun, each with a run of ``make startup-record`` beside it.
 
 .. list-table::
    :header-rows: 1
@@ -147,20 +156,20 @@ The five parts ran with eight runs at a time, on a machine shared with other wor
      - Time (s)
      - Core-seconds
    * - tuning
-     - 874
-     - 6,453
+     - 2,566
+     - 9,906
    * - main
-     - 40
-     - 106
+     - 74
+     - 143
    * - startup
-     - 68
-     - 93
+     - 111
+     - 136
    * - reversal
-     - 79
-     - 70
+     - 139
+     - 97
    * - noise
-     - 883
-     - 2,332
+     - 1,790
+     - 3,441
 
 The target is not part of CI.
 
@@ -181,7 +190,7 @@ last 1 ns counts only when it moved by less than 0.1 % and the swing by less tha
 nanosecond before. The sweep runs from 0.2 to 1.6 V in steps of 0.1 V at every code and corner, and
 all 480 points settled. Every curve rises over every interval.
 
-The trimmed code in the tables below is the one that the noise bench of the same runs chose, as
+The trimmed code in the tables below is the one that the noise bench of the rerun chose, as
 ``rtwo/tune.py`` chooses it (``trim_code`` in ``noise.csv``). Every figure of this section is
 extracted and was printed by ``python3 -m rtwo.datasheet figures`` from ``tuning.csv``.
 
@@ -450,16 +459,17 @@ rows of ``signoff/rtwo.toml`` that the tune bench judges on its own sweep (0.2, 
      - 1.01
      - 1.03
 
-The slope where 2.5 GHz falls misses its goal of 200 MHz/V at ss_cold on this grid, with
-219.3 MHz/V, and holds at tt, ss_hot and ff_cold by 1.3 to 2.7 MHz/V. The noise bench of the same
-runs reads it from two runs 50 mV either side of the target (Phase noise), and the row
+The slope where 2.5 GHz falls misses its goal of 200 MHz/V at ss_cold on this grid, with 219.3
+MHz/V, and holds at tt, ss_hot and ff_cold by 1.3 to 2.7 MHz/V. Read as the tune bench of the row
+reads it, from two runs 50 mV either side of the target, it is over 200 MHz/V at every corner in the
+noise bench of the rerun, with 200.8, 201.4, 222.9 and 203.7 MHz/V (Phase noise). The row
 ``tuning_slope_target`` stands in ``signoff/pending``. Every other goal holds at every corner. The
 closest are the headroom above 2.5 GHz at 1.2 V at tt, 2.95 % against 2.5 %, and the coarse step
-below the trim at ss_cold, 1.21 % against 1.2 %. The plan's budget of an 8.5 to 11 % fine range
-at every code (``budget_fine_range`` in ``signoff/pending``) is missed at every corner, at the
-low end only. The range runs from 8.07 to 10.55 % at tt, 8.27 to 10.76 % at ss_hot, 8.49 to
-10.80 % at ss_cold and 7.82 to 10.24 % at ff_cold, because code 7 holds 1.27 to 1.31 times the
-range of code 0. Code 0 misses at every corner, code 1 at tt and ff_cold and code 2 at ff_cold.
+below the trim at ss_cold, 1.21 % against 1.2 %. The plan's budget of an 8.5 to 11 % fine range at
+every code (``budget_fine_range`` in ``signoff/pending``) is missed at every corner, at the low end
+only. The range runs from 8.07 to 10.55 % at tt, 8.27 to 10.76 % at ss_hot, 8.49 to 10.80 % at
+ss_cold and 7.82 to 10.24 % at ff_cold, because code 7 holds 1.27 to 1.31 times the range of code 0.
+Code 0 misses at every corner, code 1 at tt and ff_cold and code 2 at ff_cold.
 
 Start-up
 --------
@@ -485,12 +495,11 @@ Channel loss), so every start-up time of this datasheet is a lower bound. The al
 slowest setting is the small-signal channel conductance of varactor_channel at ss_hot with code 0
 and 0.2 V, read at the start's quiescent line level of 0.842 V, 0.684 mS a conductor.
 ``benches/startup_channel.sp`` adds it to the startup bench as a conductor between each slice's
-two line nodes. With it, the ring at ss_hot with code 0 and 0.2 V started forward in 36.5 ns in
-sample 2, and in sample 1 it had not started by the end of the 40 ns run, its swing still
-growing. The same seeds without it started in 19.6 and 17.1 ns (samples 1 and 2). Run:
-``signoff sim signoff/rtwo.toml startup_channel --corner ss_hot --samples 2 -j 2``, extracted,
-against the startup bench's runs at setting -1 of ``make startup-record``. The allowance stands
-in ``signoff/pending``.
+two line nodes. With it, at ss_hot with code 0 and 0.2 V, sample 1 had not started by the end
+of the 40 ns run, its swing still growing, and sample 2 started forward in 37.39 ns. The same
+seeds without it started in 20.02 and 17.05 ns in the runs of ``make startup-record`` at setting
+-1. Run: ``signoff sim signoff/rtwo.toml startup_channel --corner ss_hot --samples 2 -j 2``,
+extracted. The allowance stands in ``signoff/pending`` (row ``startup_channel_ss_hot``).
 
 Reversal
 --------
@@ -564,45 +573,18 @@ not of the trimmed code, so ss_cold runs 2.6 % above 2.5 GHz here and trims at c
 Start-up record
 ---------------
 
-Extracted. ``make startup-record`` runs 40 mismatch start-ups at every corner at the nominal
-settings (code 4, vtune 0.8 V), each 40 ns from a seeded kick, and records every one, failures
-included, in ``doc/startup_record.md``. Run: ``make startup-record`` on this tree (``signoff sim
-signoff/rtwo.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=0 -j 6``),
-160 runs in 23 minutes with six at a time.
+Extracted. ``make startup-record`` runs 40 mismatch start-ups at every corner at each of three
+settings, code 0 with vtune 0.2 V (setting -1), the nominal code 4 with 0.8 V (setting 0) and
+code 7 with 1.6 V (setting 1). Each is a 40 ns run of the startup bench from a seeded kick, and
+sample n draws its mismatch and its kick from seed n at every setting. The record holds every run,
+failures included, in ``doc/startup_record.md``. Run: ``make startup-record RECORD_JOBS=8`` on
+this tree, which issues ``signoff sim signoff/rtwo.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=-1,0,1 -j 8 --out
+build/record_startup/signoff``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 22 22 24
-
-   * - Corner
-     - Forward
-     - Slowest start (ns)
-     - Fastest start (ns)
-     - Reverse windows
-   * - tt
-     - 40 of 40
-     - 7.82
-     - 5.10
-     - none
-   * - ss_hot
-     - 40 of 40
-     - 19.74
-     - 11.86
-     - none
-   * - ss_cold
-     - 40 of 40
-     - 13.98
-     - 8.86
-     - none
-   * - ff_cold
-     - 40 of 40
-     - 5.45
-     - 3.51
-     - none
-
-Every start-up ran forward, none read a reverse window, and every run gave its figures. Seed 29
-gives the slowest start at every corner. Samples 1 and 2 at tt repeat the two start-ups of the
-Start-up section, 6.79 and 5.67 ns.
+The record of this core had not finished when this datasheet was written, so its figures are not
+given here, and ``doc/startup_record.md`` still holds the record of the core before the redesign
+for the start at ss_hot, made at the nominal settings only.
 
 Crossed corners
 ---------------
@@ -610,18 +592,19 @@ Crossed corners
 Extracted. The benches cell_gain, varactor_q, clock_chain, main and tune also ran once at eight
 crossed corners of process, supply, temperature and the passives (``make crossings``,
 ``doc/crossed_corners.md``). Those runs were made on the core before its redesign for the start at
-ss_hot (segment 216 um, tap wires 2 um wide) and were not repeated on this core. Every crossing started forward
-from the bench's kick, divided by four with its duty within 45 to 55 %, and covered 2.5 GHz ±3 % at
-its trimmed code with at least one code to spare on each side, as the crossings are held to.
-ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below. The supply
-current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no limit.
+ss_hot (segment 216 um, tap wires 2 um wide) and were not repeated on this core. Every crossing
+started forward from the bench's kick, divided by four with its duty within 45 to 55 %, and covered
+2.5 GHz ±3 % at its trimmed code with at least one code to spare on each side, as the crossings are
+held to. ss_cold_rc_low, the fastest crossing, trims at code 1 with one code to spare below. The
+supply current passes 14 mA at fs_cold_1v89 and ff_cold_rc_high, where the specification sets no
+limit.
 
 The project's goals on the tuning curve are set for the locked corners and are not judged at the
 crossings. There the tune bench, which then read the slope on the sweep's chord around the target,
-read 194 to 218 MHz/V where 2.5 GHz falls, over 200 MHz/V at five of the eight, and ff_cold_rc_high keeps 2.47 % above 2.5 GHz at 1.2 V against the
-2.5 % asked at the locked corners. The eight clock_chain runs are recorded as incomplete, because
-the bench prints more figures than signoff's summary line names (``signoff/pending``), and 32 of
-the 40 runs gave all their figures.
+read 194 to 218 MHz/V where 2.5 GHz falls, over 200 MHz/V at five of the eight, and ff_cold_rc_high
+keeps 2.47 % above 2.5 GHz at 1.2 V against the 2.5 % asked at the locked corners. The eight
+clock_chain runs are recorded as incomplete, because the bench prints more figures than signoff's
+summary line names (``signoff/pending``), and 32 of the 40 runs gave all their figures.
 
 Phase noise
 -----------
@@ -644,70 +627,70 @@ them in ``build/ds_runs/noise.log``. The method, and what it leaves out, are in 
      - ss_cold
      - ff_cold
    * - estimate, all terms, vtune through 1 kohm
-     - -122.68
-     - -121.75
-     - -121.85
-     - -123.01
+     - -122.91
+     - -121.54
+     - -122.32
+     - -123.49
    * - estimate, all terms, vtune from a noiseless source
-     - -127.10
-     - -124.69
-     - -126.19
-     - -127.34
+     - -127.51
+     - -125.23
+     - -126.76
+     - -128.70
    * - fine control, 1 kohm source and slice resistors
-     - -123.45
-     - -123.51
-     - -122.56
-     - -123.97
+     - -123.58
+     - -122.63
+     - -122.97
+     - -124.01
    * - fine control, slice resistors only
-     - -129.68
-     - -129.28
-     - -128.45
-     - -130.70
+     - -129.80
+     - -128.40
+     - -128.87
+     - -130.74
    * - amplifiers, white
-     - -133.17
-     - -128.61
-     - -132.47
-     - -132.24
+     - -133.78
+     - -130.47
+     - -133.75
+     - -135.11
    * - amplifiers, flicker
-     - -142.11
-     - -146.28
-     - -146.63
-     - -138.15
+     - -142.70
+     - -141.97
+     - -143.97
+     - -144.76
    * - line resistance
-     - -135.66
-     - -132.36
-     - -135.28
-     - -136.81
+     - -136.45
+     - -133.19
+     - -135.27
+     - -138.23
    * - tap wires
-     - -142.92
-     - -136.57
-     - -141.11
-     - -144.86
+     - -145.86
+     - -139.89
+     - -143.79
+     - -149.23
    * - varactors
-     - -156.22
-     - -151.51
-     - -153.48
-     - -158.68
+     - -156.56
+     - -152.14
+     - -153.78
+     - -159.02
    * - coarse drivers
-     - -156.39
-     - -153.63
-     - -151.51
-     - -161.08
+     - -158.76
+     - -153.70
+     - -152.82
+     - -165.24
    * - fine-control resistors, direct
-     - -158.95
-     - -157.05
-     - -156.32
-     - -160.64
+     - -160.48
+     - -157.32
+     - -157.15
+     - -161.97
    * - line loads
-     - -168.65
-     - -167.83
-     - -167.13
-     - -177.65
+     - -175.86
+     - -165.68
+     - -169.40
+     - -178.52
    * - tap buffer
-     - -207.39
-     - -207.40
-     - -205.15
-     - -242.01
+     - -224.90
+     - -203.09
+     - -206.67
+     - -236.20
 
 .. list-table::
    :header-rows: 1
@@ -724,41 +707,45 @@ them in ``build/ds_runs/noise.log``. The method, and what it leaves out, are in 
      - 2
      - 5
    * - vtune for 2.5 GHz (V)
-     - 0.766
-     - 0.691
-     - 0.771
-     - 0.714
+     - 0.807
+     - 0.773
+     - 0.813
+     - 0.731
    * - transistors' tuning slope there (MHz/V)
-     - 203.8
-     - 182.1
-     - 233.7
-     - 204.7
+     - 200.8
+     - 201.4
+     - 222.9
+     - 203.7
    * - slice resistor (kohm)
      - 2.504
      - 2.880
      - 2.772
      - 2.154
    * - ring amplitude, a conductor (V)
-     - 0.673
-     - 0.440
-     - 0.563
-     - 0.807
+     - 0.701
+     - 0.502
+     - 0.598
+     - 0.822
 
-The flicker terms of the varactors, coarse drivers, line loads and tap buffer lie below
--230 dBc/Hz. The noise bench finds the vtune for 2.5 GHz on code 4's runs shifted by the measured
-coarse step, as tune predicts the other codes, so it differs by up to 0.014 V from the vtune read
-on the 0.1 V grid of the tuning sweep (Frequency tuning).
+The flicker terms of the varactors, coarse drivers, line loads and tap buffer lie at
+-208 dBc/Hz or below, the highest being the line loads' at ss_cold. The noise bench finds the
+vtune for 2.5 GHz on code 4's runs shifted by the measured coarse step, as tune predicts the other
+codes. It lies below the vtune read on the 0.1 V grid of the tuning sweep (Frequency tuning) by
+0.011, 0.015 and 0.021 V at tt, ss_hot and ff_cold, and matches it at ss_cold. The sweep predates
+the correction of the tap wires' inductance, whose 0.1 % in frequency alone is worth about
+0.012 V at 200 MHz/V.
 
 The specification asks for at most -108 dBc/Hz at the worst corner and sets -112 dBc/Hz at tt as a
-goal. ss_hot is the worst corner at -121.75 dBc/Hz, and tt reads -122.68 dBc/Hz.
+goal. ss_hot is the worst corner at -121.54 dBc/Hz, and tt reads -122.91 dBc/Hz.
 ``signoff/rtwo.toml`` holds two goals of the project beyond the specification, at every corner,
 both with vtune through 1 kohm: the fine-control term at most -122 dBc/Hz (``fine_control_noise``)
 and the estimate at most -120 dBc/Hz (``phase_noise_goal``). Both hold at every corner, the first
-by 0.56 dB at ss_cold (-122.56 dBc/Hz) and the second by 1.75 dB at ss_hot (-121.75 dBc/Hz). The
+by 0.63 dB at ss_hot (-122.63 dBc/Hz) and the second by 1.54 dB at ss_hot (-121.54 dBc/Hz). The
 fine-control path is still the largest term at every corner. A noiseless vtune source leaves only
-the slice resistors in it and lowers the estimate by 2.9 to 4.4 dB. Next come the amplifiers and
-the line resistance. The sensitivity at the stack nodes scatters between neighbouring phases by
-about its own size, so the amplifier terms are upper estimates (``doc/model.md``).
+the slice resistors in it and lowers the estimate by 3.7 to 5.2 dB. Next come the white noise of
+the amplifiers and the line resistance. The sensitivity at the stack nodes scatters between
+neighbouring phases by about its own size, so the amplifier terms are upper estimates
+(``doc/model.md``).
 
 Figure of merit
 ---------------
@@ -785,26 +772,56 @@ from ``noise.csv`` and ``current.csv``.
      - 1.71
      - 1.89
    * - power (mW)
-     - 23.15
-     - 15.70
-     - 16.61
-     - 29.80
+     - 24.59
+     - 17.39
+     - 17.88
+     - 31.67
    * - FoM, vtune through 1 kohm (dB)
      - -177.0
-     - -177.8
-     - -177.9
-     - -176.2
+     - -177.1
+     - -178.0
+     - -176.4
    * - FoM, vtune from a noiseless source (dB)
-     - -181.4
+     - -181.6
      - -180.8
-     - -182.2
-     - -180.5
+     - -182.4
+     - -181.6
 
 Model agreement
 ---------------
 
 The model bench (``python3 -m rtwo.model``), which predicts the frequency from block runs of the
 extracted core and the lap of the loaded line and runs the whole circuit in the same bench for the
-transistor frequency, is not one of the parts of ``make datasheet-runs``. It was not run for this
-datasheet on this core, so no model agreement figure is given here. The
-row ``model_agreement`` of ``signoff/rtwo.toml`` allows an error of at most 1 % at every corner.
+transistor frequency, is not one of the parts of ``make datasheet-runs``. Its figures below were
+printed by ``.ci/run`` on a clean clone of 89ef13b (extracted core, model figures), at the nominal
+settings. The row ``model_agreement`` of ``signoff/rtwo.toml`` allows an error of at most 1 % at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+   * - tt
+     - 2.5136
+     - 2.4980
+     - 0.62
+   * - ss_hot
+     - 2.5145
+     - 2.5054
+     - 0.36
+   * - ss_cold
+     - 2.5723
+     - 2.5624
+     - 0.39
+   * - ff_cold
+     - 2.5010
+     - 2.4765
+     - 0.99
+
+The model reads high at every corner, most at ff_cold, where it holds the row by 0.01 %. Its block
+runs drive the core with pure sines, while the cells' second and third harmonic currents reach 13
+to 32 % of the fundamental there (``doc/design_failures.md``, Model agreement at ff_cold over 1 %).

@@ -42,52 +42,50 @@ Every figure below is extracted: the drawn core simulated from its extracted net
 schematics, which is what `signoff run signoff/rtwo.toml` judges. signoff's spec/values.csv labels
 every row "schematic", because the line, buffer and divider are schematic; the cells.spice of each
 run holds the core's 795 capacitors. The phase noise and the model's frequency are model figures
-on the extracted core. The figures were printed by `.ci/run` on a clean clone of 0d9d850 pinned to two
-cores (its `signoff run signoff/rtwo.toml`), and again to the digits shown by `.ci/run` on a clean
-clone of dd644e5 on eight cores, whose benches are those of this tree, except the nominal
-start-up times, which are samples 1 to 8 of `make startup-record` (the same seeds as CI's startup
-row), and the figure of merit, from `make datasheet-runs`. The nominal settings are code 4 and
-vtune 0.8 V. Limits in plain type are the specification's (locked in signoff/rtwo.limits.toml);
-those marked "goal" are the project's own rows in signoff/rtwo.toml.
+on the extracted core. The figures were printed by `.ci/run` on a clean clone of 89ef13b on eight
+cores (its `signoff run signoff/rtwo.toml`), with the start-up record and the datasheet runs
+sharing the machine, except the figure of merit, from `make datasheet-runs`. The nominal settings
+are code 4 and vtune 0.8 V. Limits in plain type are the specification's (locked in
+signoff/rtwo.limits.toml); those marked "goal" are the project's own rows in signoff/rtwo.toml.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| frequency at the nominal settings (GHz) | 2.508 | 2.522 | 2.578 | 2.479 | 2.425 to 2.575 at tt | main |
+| frequency at the nominal settings (GHz) | 2.500 | 2.508 | 2.566 | 2.478 | 2.425 to 2.575 at tt | main |
 | forward wave at the nominal settings | 1 | 1 | 1 | 1 | 1 | main |
-| differential amplitude, position 0 (V) | 1.212 | 0.850 | 1.079 | 1.424 | over 0.5 | main |
-| amplitude spread over the eight positions (%) | 0.47 | 0.92 | 0.65 | 0.28 | under 20 | main |
-| supply current (mA) | 12.86 | 9.18 | 9.71 | 15.77 | 14 at tt | main |
-| vdd at the IP's pins, behind the bench's 1 ohm (V) | 1.787 | 1.701 | 1.700 | 1.874 | | main |
-| divide ratio | 4.000 | 3.999 | 4.000 | 4.000 | 3.99 to 4.01 | main |
-| clk_div4 duty cycle (%) | 50.26 | 50.84 | 49.71 | 50.10 | 45 to 55 | main |
-| common mode not locked to the ring (mV) | 4.8 | 1.2 | 6.8 | 8.6 | at most 50 | main |
+| differential amplitude, position 0 (V) | 1.292 | 0.969 | 1.151 | 1.500 | over 0.5 | main |
+| amplitude spread over the eight positions (%) | 0.44 | 0.68 | 0.58 | 0.31 | under 20 | main |
+| supply current (mA) | 13.66 | 10.17 | 10.46 | 16.75 | 14 at tt | main |
+| vdd at the IP's pins, behind the bench's 1 ohm (V) | 1.786 | 1.700 | 1.700 | 1.873 | | main |
+| divide ratio | 4.000 | 4.000 | 4.000 | 4.000 | 3.99 to 4.01 | main |
+| clk_div4 duty cycle (%) | 50.26 | 50.82 | 49.70 | 50.09 | 45 to 55 | main |
+| common mode not locked to the ring (mV) | 2.8 | 0.7 | 3.2 | 3.3 | at most 50 | main |
 | trimmed coarse code | 4 | 4 | 2 | 5 | | tune |
 | codes to spare below and above | 4, 3 | 4, 3 | 2, 5 | 5, 2 | at least 2 each | tune |
-| fine range at that code, low edge (GHz) | 2.403 | 2.418 | 2.394 | 2.412 | at most 2.425 | tune |
-| fine range at that code, high edge (GHz) | 2.644 | 2.667 | 2.624 | 2.653 | at least 2.575 | tune |
-| fine range (% of 2.5 GHz) | 9.65 | 9.95 | 9.20 | 9.66 | goal 8.5 to 11 | tune |
-| coarse steps at 0.8 V on either side of the trim (%) | 1.39, 1.41 | 1.47, 1.49 | 1.28, 1.29 | 1.42, 1.46 | goal 1.2 to 1.8, within 1.5 times | tune |
-| vtune where 2.5 GHz falls (V) | 0.77 | 0.70 | 0.76 | 0.73 | goal 0.6 to 1.0 | tune |
-| tuning slope there, from runs 50 mV either side (MHz/V) | **204.5** | 183.1 | **233.4** | **204.7** | goal at most 200 | tune |
-| largest slope, 0.2 to 1.6 V (MHz/V) | 210.7 | 242.5 | 233.0 | 198.5 | goal at most 300 | tune |
-| largest over smallest chord, 0.3 to 1.2 V | 1.33 | 1.51 | 1.37 | 1.28 | goal at most 3 | tune |
-| below and above 2.5 GHz at 0.3 and 1.2 V (%) | 3.36, 3.62 | 2.68, 4.58 | 3.64, 3.74 | 3.03, 3.70 | goal at least 2.5 each | tune |
+| fine range at that code, low edge (GHz) | 2.396 | 2.405 | 2.387 | 2.409 | at most 2.425 | tune |
+| fine range at that code, high edge (GHz) | 2.629 | 2.644 | 2.612 | 2.645 | at least 2.575 | tune |
+| fine range (% of 2.5 GHz) | 9.35 | 9.56 | 9.01 | 9.43 | goal 8.5 to 11 | tune |
+| coarse steps at 0.8 V on either side of the trim (%) | 1.34, 1.35 | 1.38, 1.39 | 1.21, 1.23 | 1.36, 1.40 | goal 1.2 to 1.8, within 1.5 times | tune |
+| vtune where 2.5 GHz falls (V) | 0.81 | 0.77 | 0.81 | 0.74 | goal 0.6 to 1.0 | tune |
+| tuning slope there, from runs 50 mV either side (MHz/V) | **200.8** | **202.0** | **222.6** | **203.3** | goal at most 200 | tune |
+| largest slope, 0.2 to 1.6 V (MHz/V) | 199.6 | 221.3 | 217.8 | 198.6 | goal at most 300 | tune |
+| largest over smallest chord, 0.3 to 1.2 V | 1.27 | 1.42 | 1.27 | 1.27 | goal at most 3 | tune |
+| below and above 2.5 GHz at 0.3 and 1.2 V (%) | 3.66, 3.07 | 3.25, 3.71 | 3.96, 3.16 | 3.15, 3.45 | goal at least 2.5 each | tune |
 | rises over every interval from 0.2 to 1.6 V | 1 | 1 | 1 | 1 | goal 1 | tune |
 | start-ups forward, nominal (of 8 seeds) | 8 | 8 | 8 | 8 | 8 | startup |
-| start-up time, nominal (ns) | 5.6 to 7.1 | 13.2 to 16.6 | 9.4 to 12.1 | 3.8 to 4.8 | | startup |
+| start-up time, nominal (ns) | 5.4 to 6.6 | 10.4 to 13.0 | 8.3 to 10.5 | 3.8 to 4.7 | | startup |
 | start-ups forward at code 0 and code 7 (of 2 + 2 seeds) | 4 | 4 | 4 | 4 | 4 | startup |
-| start-up time at code 0 and code 7 (ns) | 7.9 to 9.1, 4.0 to 4.6 | 22.7 to 27.0, 8.6 to 9.9 | 16.0 to 18.5, 6.4 to 7.4 | 5.3 to 6.1, 3.0 to 3.2 | | startup |
-| largest common mode not locked to the ring, start-up and reversal runs (mV) | 10.0 | 1.2 | 6.8 | 21.7 | at most 50 | startup and reversal |
+| start-up time at code 0 and code 7 (ns) | 7.4 to 8.6, 4.0 to 4.6 | 17.0 to 20.0, 6.9 to 8.2 | 13.8 to 15.9, 5.7 to 6.7 | 5.2 to 5.6, 2.9 to 3.2 | | startup |
+| largest common mode not locked to the ring, start-up and reversal runs (mV) | 4.2 | 0.7 | 3.1 | 7.3 | at most 50 | startup and reversal |
 | reverse wave imposed (nominal, code 0, code 7) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | reversal |
-| time to turn forward, nominal (ns) | 6.7 | 7.5 | 7.4 | 12.0 | at most 50 | reversal |
-| time to turn forward, code 0 and code 7 (ns) | 8.2, 5.3 | 13.1, 5.6 | 9.9, 6.2 | 11.7, 6.9 | at most 50 | reversal |
-| phase noise at 1 MHz, vtune through 1 kohm, model estimate (dBc/Hz) | -122.7 | -121.8 | -121.9 | -123.0 | at most -108, and -112 at tt (stretch); goal -120 | noise |
-| the same with a noiseless vtune source (dBc/Hz) | -127.1 | -124.7 | -126.2 | -127.3 | | noise |
-| its terms: fine control, amplifiers, line resistance (dBc/Hz) | -123.5, -133.2, -135.7 | -123.5, -128.6, -132.4 | -122.6, -132.5, -135.3 | -124.0, -132.2, -136.8 | goal -122 for fine control | noise |
-| tuning slope at the trim, from the transistors (MHz/V) | 203.8 | 182.1 | 233.8 | 204.7 | | noise |
-| figure of merit, vtune through 1 kohm (dB) | -177.0 | -177.8 | -177.9 | -176.2 | | datasheet |
-| model frequency, and the transistors' in the same bench (GHz) | 2.5164, 2.5061 | 2.5277, 2.5198 | 2.5815, 2.5747 | 2.4972, 2.4782 | | model |
-| model frequency error (%) | 0.41 | 0.31 | 0.26 | 0.77 | at most 1 | model |
+| time to turn forward, nominal (ns) | 6.3 | 6.7 | 7.0 | 8.7 | at most 50 | reversal |
+| time to turn forward, code 0 and code 7 (ns) | 7.8, 5.0 | 9.6, 5.3 | 8.6, 5.9 | 9.1, 6.1 | at most 50 | reversal |
+| phase noise at 1 MHz, vtune through 1 kohm, model estimate (dBc/Hz) | -122.9 | -121.5 | -122.3 | -123.5 | at most -108, and -112 at tt (stretch); goal -120 | noise |
+| the same with a noiseless vtune source (dBc/Hz) | -127.5 | -125.2 | -126.7 | -128.7 | | noise |
+| its terms: fine control, amplifiers, line resistance (dBc/Hz) | -123.6, -133.8, -136.4 | -122.6, -130.5, -133.2 | -123.0, -133.3, -135.3 | -124.0, -135.1, -138.2 | goal -122 for fine control | noise |
+| tuning slope at the trim, from the transistors (MHz/V) | 200.8 | 201.4 | 222.9 | 203.7 | | noise |
+| figure of merit, vtune through 1 kohm (dB) | -177.0 | -177.1 | -178.0 | -176.4 | | datasheet |
+| model frequency, and the transistors' in the same bench (GHz) | 2.5136, 2.4980 | 2.5145, 2.5054 | 2.5723, 2.5624 | 2.5010, 2.4765 | | model |
+| model frequency error (%) | 0.62 | 0.36 | 0.39 | 0.99 | at most 1 | model |
 
 The phase noise is the noise bench's estimate from pulse injection and .noise on the extracted
 core (doc/model.md). Its fine-control term takes the tuning slope from two whole-ring runs at the
@@ -102,61 +100,80 @@ The fine varactor is two staggered bands on one fine node (doc/varactor.md), cho
 sweep of eleven candidate banks at the four corners' line level and swing (bench varactor_bank).
 tune chooses the trimmed code among those that cover the specification's band with 6.25 MHz to
 spare and keep 2.5 % at 0.3 and 1.2 V, taking the one whose slope at 2.5 GHz is least, because
-the loop gain at lock sets the fine-control noise. At ss_hot that leaves the band covered by
-7.2 MHz at 0.2 V. The slope where 2.5 GHz falls misses the 200 MHz/V goal at tt, ss_cold and
-ff_cold (204.5, 233.4 and 204.7 MHz/V) after three recorded attempts (doc/design_failures.md),
-because the two bands' sum is steepest in the middle of the control range, where the trim puts
-the ring. The datasheet's sweep of every code on a 0.1 V grid (480 points, all
-settled) holds the frequency monotonic with at most 284 MHz/V anywhere, the coarse steps at 0.8 V
-between 1.25 and 1.57 % with at most 1.20 between the largest and smallest at a corner, and the
-fine range between 7.96 and 11.44 % over every code, which misses the plan's 8.5 to 11 % at the
-end codes and stands in `signoff/pending`.
+the loop gain at lock sets the fine-control noise. The slope where 2.5 GHz falls misses the
+200 MHz/V goal at every corner (200.8, 202.0, 222.6 and 203.3 MHz/V) after four recorded attempts
+(doc/design_failures.md), because the two bands' sum is steepest in the middle of the control
+range, where the trim puts the ring. The datasheet's sweep of every code on a 0.1 V grid (480
+points, all settled, run before the tap wires' inductance was corrected) holds the frequency
+monotonic with at most 253 MHz/V anywhere, the coarse steps at 0.8 V between 1.19 and 1.45 %
+with at most 1.20 between the largest and smallest at a corner, and the fine range between 7.82
+and 10.80 % over every code, which misses the plan's 8.5 to 11 % at code 0 and the plan's 1.2 %
+step from code 0 to 1 at ss_cold; both stand in `signoff/pending`.
+
+The ring starts by itself with no enable, and the plan budgets the start as a time: the slowest of
+40 mismatch start-ups at either extreme setting at every corner under 25 ns, within the 14 mA row.
+For that the tap wires were widened to 4 um, the precharge tap moved one segment further
+upstream, the cells grew by 12 % with 27 ohm source resistors and the varactor bank grew to keep
+its range (doc/design_failures.md, Start at ss_hot at code 0 slower than 25 ns). The start-up
+record (`make startup-record`, doc/startup_record.md, 480 runs) puts the slowest start at
+RECORD_SLOWEST. The kit's MOSFET models leave out the varactors' channel loss. Counted as a
+bench-only conductance of 0.684 mS a conductor (benches/startup_channel.sp), it takes back that
+margin and more: at ss_hot with code 0 and 0.2 V one of two seeds had not started at the end of
+the 40 ns run and the other took 37.4 ns, against 20.0 and 17.0 ns without it. That stands in
+`signoff/pending` with the shorter varactor channels that were weighed against it
+(doc/varactor.md).
 
 `signoff run signoff/rtwo.toml` ends in SIGNOFF OPEN. Every row of the specification holds at
-every corner on the extracted core, and so do 33 of the configuration's 34 rows. The project's own
-row tuning_slope_target is missed at tt, ss_cold and ff_cold and stands in `signoff/pending`, so
-the verdict is OPEN and the IP is not signed off on that goal. The three planted faults each failed
-their row in the same run (`tap_downstream` main.forward, `divider_from_q` main.div_ratio, and
-`coarse_bus_order`, which exchanges coarse bits 0 and 2 where rtwo connects its pins to the ring,
-model_agreement). The plan's budgets that are missed stand in `signoff/pending` too, which signoff
-does not judge. The slowest start-up, at ss_hot with code 0 and 0.2 V, took 27.0 ns of the bench's
-40 ns (37.4 ns on the first drawn core).
+every corner on the extracted core, and so do 33 of the configuration's 34 rows. The project's
+own row tuning_slope_target is missed at every corner and stands in `signoff/pending`, so the
+verdict is OPEN and the IP is not signed off on that goal. The model's agreement at ff_cold, 0.99 %
+against 1 %, holds by 0.01 % (doc/design_failures.md, Model agreement at ff_cold over 1 %). The
+three planted faults each failed their row in the same run (`tap_downstream` main.forward,
+`divider_from_q` main.div_ratio, and `coarse_bus_order`, which exchanges coarse bits 0 and 2 where
+rtwo connects its pins to the ring, model_agreement). The plan's budgets that are missed stand in
+`signoff/pending` too, which signoff does not judge.
 
 The drawn core is judged alone by `signoff run signoff/rtwo_core.toml`, which signs it off (SIGNOFF
 PASS): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the
-extracted netlist accepted as this circuit, the eight slices' line nodes within 0.09, 0.19 and
-0.28 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF) with a
-mean of 637 to 644 fF (a second row asks for at least 300 fF, so the first reads real nodes), and
-the planted layout fault `trigger_pin_wrong_conductor` caught by LVS.
+extracted netlist accepted as this circuit, the eight slices' line nodes within 0.10, 0.23 and
+0.33 fF of each other on each conductor at tt, ss_hot and ff_cold (the row allows 0.5 fF) with a
+mean of 683 to 693 fF (a second row asks for at least 300 fF, so the first reads real nodes), and
+the planted layout fault `trigger_pin_wrong_conductor` caught by LVS (the same clean-clone run).
 
 ![layout](doc/layout.png)
 
 Block figures from the design-aid benches, which simulate the blocks from their schematics. They
 come from `signoff sim signoff/rtwo.toml BENCH --corner CORNER` on this tree. `signoff run` does
 not run these benches, because no row uses them. Every ratio of cell_gain is taken against the
-whole loss of a position: the line at Q of 10, the budgeted 0.2 mS of the varactors (varactor_q
-reads at most 0.053 mS, a lower bound because the kit's MOSFETs hold no channel resistance) and
-the two tap wires with the gates behind them.
+whole loss of a position: the line at Q of 10 of the position's capacitance, the varactor slice's
+simulated loss, the channel allowance and the two tap wires with the gates behind them. The kit's
+MOSFET cards are quasi-static, so cell_gain and varactor_channel switch on BSIM4's non-quasi-static
+selectors by ngspice's alter on copies of the slice and count the difference as the channel
+allowance (doc/varactor.md, Channel loss). The rows without the channel leave it out.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | plan's budget | bench |
 |---|---|---|---|---|---|---|
-| forward current over loss, 50 mV | 1.94 | 1.32 | 1.59 | 2.59 | at least 1.5 | cell_gain |
-| forward current over loss, 850 mV | 0.47 | 0.26 | 0.36 | 0.68 | | cell_gain |
-| largest reverse current over loss | 1.10 | 0.72 | 0.96 | 1.48 | at most 0.8 | cell_gain |
-| reverse current over loss, 600 mV | 0.56 | 0.31 | 0.53 | 0.79 | | cell_gain |
-| largest reverse current over the code-7 loss | 1.25 | 0.82 | 1.10 | 1.68 | at most 0.8 | cell_gain |
-| common-mode current over loss, 50 mV | -0.28 | -0.20 | -0.23 | -0.37 | at most 0.8 | cell_gain |
-| tap wires' conductance, forward wave (mS) | 0.29 | 0.52 | 0.30 | 0.16 | | cell_gain |
-| fine bank at vtune 0.2 / 0.8 / 1.6 V (fF) | 441 / 321 / 189 | 435 / 319 / 188 | 432 / 304 / 178 | 448 / 329 / 194 | | varactor_q |
-| fine bank's lowest Q over vtune | 307 | 316 | 296 | 304 | at least 15 | varactor_q |
-| lowest coarse varactor Q | 86 | 88 | 84 | 86 | at least 15 | varactor_q |
+| forward current over loss, 50 mV | 2.11 | 1.46 | 1.71 | 2.80 | a start under 25 ns (doc/startup_record.md) | cell_gain |
+| the same without the channel | 2.23 | 1.55 | 1.82 | 2.94 | | cell_gain |
+| forward current over the code-0 loss, 50 mV, with and without the channel | 1.62, 1.88 | 1.13, 1.32 | 1.30, 1.54 | 2.13, 2.46 | | cell_gain |
+| forward current over loss, 850 mV | 0.49 | 0.29 | 0.38 | 0.70 | | cell_gain |
+| largest reverse current over loss | 1.11 | 0.75 | 0.97 | 1.47 | at most 0.8 | cell_gain |
+| reverse current over loss, 600 mV | 0.54 | 0.31 | 0.52 | 0.75 | | cell_gain |
+| largest reverse current over the code-7 loss | 1.34 | 0.91 | 1.20 | 1.75 | at most 0.8 | cell_gain |
+| common-mode current over loss, 50 mV | -0.22 | -0.19 | -0.19 | -0.26 | at most 0.8 | cell_gain |
+| tap wires' conductance, forward wave (mS) | 0.13 | 0.32 | 0.15 | 0.01 | | cell_gain |
+| channel allowance at the nominal settings and at code 0 with 0.2 V, 0.9 V line (mS) | 0.14, 0.48 | 0.18, 0.55 | 0.16, 0.54 | 0.12, 0.43 | | cell_gain |
+| channel at code 0 with 0.2 V at the running line's level (mS), and the slice's Q with it | 0.79, 17.7 | 0.87, 16.1 | 0.91, 14.6 | 0.70, 20.1 | Q at least 15 | varactor_channel |
+| fine bank at vtune 0.2 / 0.8 / 1.6 V (fF) | 484 / 352 / 207 | 477 / 350 / 206 | 474 / 333 / 195 | 493 / 361 / 213 | | varactor_q |
+| fine bank's lowest Q over vtune, without the channel | 305 | 311 | 292 | 304 | at least 15 | varactor_q |
+| lowest coarse varactor Q, without the channel | 81 | 81 | 78 | 81 | at least 15 | varactor_q |
 | clk_p duty cycle (%) | 46.9 | 46.6 | 44.6 | 46.0 | | clock_chain |
 | highest divide-by-4 input frequency (GHz) | 4.2 | 3.0 | 3.2 | 5.4 | | clock_chain |
 
 varactor_q drives the slice at 0.9 V with 0.8 V of amplitude, more than the ring's swing, and its
 Q holds no channel loss (doc/varactor.md). The clock_chain bench drives the tap stage with sines
 at the level and swing of line nodes 0 and 32 in main on the first drawn core, fitted over the four
-corners; it simulates no part of the core, so the redrawn slice leaves its figures unchanged. On
+corners; it simulates no part of the core, and it was not rerun on the present core. On
 the first drawn core its clk_p duty cycle lay within 0.6 points of the whole circuit's at tt and
 ff_cold and 1.2 and 4.1 points above it at ss_cold and ss_hot (doc/clock_chain.md). No row limits
 it. The bench leaves out the tap stage's own wiring in the drawn core, so its highest divide-by-4
@@ -165,17 +182,18 @@ corner.
 
 The budgets in the last table are the plan's, not the specification's. Those missed stand in
 `signoff/pending`. The reverse current exceeds the plan's 0.8 at small signal, yet an imposed
-reverse wave turns forward within 13.1 ns at every corner and setting, because at the full swing
-the reverse current falls below the loss (0.79 at ff_cold and 600 mV, where it is highest).
+reverse wave turns forward within 9.6 ns at every corner and setting, because at the full swing
+the reverse current falls below the loss (0.75 at ff_cold and 600 mV, where it is highest).
 
 The ring, its cells, taps and wires are drawn below and described in doc/ring.md, which also
 gives the wires' values at every corner.
 
 ![ring](doc/ring.png)
 
-The benches also ran once at eight crossed corners on the extracted core, outside CI (`make
-crossings`, doc/crossed_corners.md): every crossing started forward, divided by four and covered
-2.5 GHz +-3 % at its trimmed code with at least one code to spare on each side. The eight
+The benches also ran once at eight crossed corners on the extracted core before the start-up
+redesign, outside CI (`make crossings`, doc/crossed_corners.md): every crossing started forward,
+divided by four and covered 2.5 GHz +-3 % at its trimmed code with at least one code to spare on
+each side. They were not repeated on the present core. The eight
 clock_chain runs there are recorded as incomplete, because signoff's summary line holds 30 of
 the bench's 32 figures; that stands in `signoff/pending`.
 

@@ -15,7 +15,7 @@ The locked corners put process, supply, temperature and the passives together in
 
 ## Results on the extracted core
 
-The figures below come from one `make crossings` on this tree (8 minutes on eight cores), with the drawn core simulated from its extracted netlist, the two-band fine varactor and the tap wires in the line model. 32 of the 40 runs gave all their figures. The eight clock_chain runs are recorded as incomplete: the bench prints 32 figures since it follows the line's level and swing, signoff's summary line of a run holds 30 and names the rest only by count, and rtwo/crossings.py reads that line, so it marks such a run incomplete rather than guess. The clock_chain figures below are among the 30 printed. The full table of every printed figure is build/crossings/results.md, which the run writes and which is not committed.
+The figures below come from one `make crossings` on the core before the start-up redesign (segment 216 um, tap wires 2 um wide, p = 6, the smaller fine bank; doc/design_failures.md), 8 minutes on eight cores, with the drawn core simulated from its extracted netlist, the two-band fine varactor and the tap wires in the line model. They were not repeated on the present core. 32 of the 40 runs gave all their figures. The eight clock_chain runs are recorded as incomplete: the bench prints 32 figures since it follows the line's level and swing, signoff's summary line of a run holds 30 and names the rest only by count, and rtwo/crossings.py reads that line, so it marks such a run incomplete rather than guess. The clock_chain figures below are among the 30 printed. The full table of every printed figure is build/crossings/results.md, which the run writes and which is not committed.
 
 | figure | ss_cold_1v89 | ff_hot_1v71 | sf_cold_1v89 | sf_hot_1v71 | fs_cold_1v89 | fs_hot_1v71 | ss_cold_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|

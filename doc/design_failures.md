@@ -173,14 +173,15 @@ The goal is a slope of at most 200 MHz/V where 2.5 GHz falls at the trimmed code
 | 1 | native_a, 14 thin and 24 native fingers | 2.4 um | 11.1 at tt | 237 at tt (only tt run) |
 | 2 | 12 thin and 20 native fingers, wiring estimated | 2.8 um | 9.0 to 9.3 | 197 / 198 / 229 / 179 |
 | 3 | 12 thin and 20 native fingers, drawn and extracted, segment 216 um | 2.8 um | 9.2 to 10.0 | 195 / 178 / 216 / 199 (chords), 205 / 183 / 233 / 205 (50 mV either side) |
+| 4 | 12 thin fingers of 3.3 um and 22 native fingers, drawn and extracted, with the wider wires and cells of the start's redesign, segment 198 um | 3.0 um | 9.0 to 9.6 | 200.8 / 202.0 / 222.6 / 203.3 (50 mV either side) |
 
-Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. With the first form of that choice (most headroom) ss_hot trimmed at code 3 and read 227 MHz/V at 0.88 V; with the second (least slope among the codes that keep the headroom) it trims at code 4 and reads 178 MHz/V at 0.70 V. At ss_cold every code puts 2.5 GHz on a chord of 216 MHz/V or more (216 between 0.5 and 0.8 V, 233 between 0.8 and 1.0 V), so no code choice helps there. A smaller bank lowers the slope in proportion but takes the range at code 0 further under 8.5 % (the datasheet's sweep already reads 8.29 % at tt and 7.96 % at ff_cold there, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code). Until then tune read the slope at the target from the sweep's chord around it (0.2 or 0.3 V wide), which averaged the steep middle with its flanks; it now reads two runs 50 mV either side, as the noise bench does, and the datasheet's 0.1 V grid agrees (203.1, 197.6, 231.9 and 203.7 MHz/V). The slope at tt, ss_cold and ff_cold stays in signoff/pending with attempt 3's figures, and the fine range at the end codes with the sweep's.
+Attempts 1 and 2 simulated the first drawn core's extracted netlist with the fine varactors exchanged and a wiring estimate added, under the old code choice, which in attempt 2 put 2.5 GHz at 0.93 to 0.96 V at tt and ff_cold and left 1.2 V only 1.9 % above it. Attempt 3 is the redrawn slice under the code choice below. With the first form of that choice (most headroom) ss_hot trimmed at code 3 and read 227 MHz/V at 0.88 V; with the second (least slope among the codes that keep the headroom) it trims at code 4 and reads 178 MHz/V at 0.70 V. At ss_cold every code puts 2.5 GHz on a chord of 216 MHz/V or more (216 between 0.5 and 0.8 V, 233 between 0.8 and 1.0 V), so no code choice helps there. A smaller bank lowers the slope in proportion but takes the range at code 0 further under 8.5 % (the datasheet's sweep already reads 8.29 % at tt and 7.96 % at ff_cold there, because a code-0 ring carries about 8 % more capacitance than one at the trimmed code). Until then tune read the slope at the target from the sweep's chord around it (0.2 or 0.3 V wide), which averaged the steep middle with its flanks; it now reads two runs 50 mV either side, as the noise bench does, and the datasheet's 0.1 V grid agrees (203.1, 197.6, 231.9 and 203.7 MHz/V). Attempt 4 came with the redesign for the start at ss_hot (Start at ss_hot at code 0 slower than 25 ns): the wires and the wider cells added about 100 fF to a position, and the bank grew until the fine range at the trim and the headroom at 1.2 V held again, which left every corner within 3.3 MHz/V of the goal but ss_cold, now 222.6. The slope stays in signoff/pending with attempt 4's figures, and the fine range at the end codes with the sweep's.
 
 Cause of the code choice in attempt 2: the trim search chose the code whose fine range covered the specification's band most evenly, which puts 2.5 GHz near 0.95 V because the curve flattens above 1.2 V. Fix: among the codes whose predicted range covers the specification's band with 6.25 MHz to spare, tune takes those that keep 2.5 % at 0.3 and 1.2 V, and of these the one with the least predicted slope at 2.5 GHz, because the loop gain at lock sets the fine-control noise. At ss_hot this leaves the specification's band covered by 7.2 MHz at 0.2 V (2.4178 GHz against 2.425), against 32 MHz at code 3.
 
 ## Start at ss_hot at code 0 slower than 25 ns
 
-The plan budgets the start as a time: the slowest of 40 mismatch start-ups at either extreme setting, at every locked corner, under 25 ns, with the supply current at tt at most 14 mA. On the core with the two-band fine varactor, 40 seeds of the startup bench at ss_hot with code 0 and 0.2 V took 19.9 to 33.0 ns (sample 29 the slowest). The small-signal forward current there was 1.15 of the loss in the cell_gain form of the time (line at Q of 10, the budgeted 0.2 mS of the varactors and the wires), and a start's growth goes as that ratio less one. Each row below was read by `signoff sim signoff/rtwo.toml startup --corner ss_hot --samples 40 --at setting=-1` on the extracted core, main at tt and reversal at ff_cold by `signoff sim` of those benches.
+The plan budgets the start as a time: the slowest of 40 mismatch start-ups at either extreme setting, at every locked corner, under 25 ns, with the supply current at tt at most 14 mA. On the core with the two-band fine varactor, 40 seeds of the startup bench at ss_hot with code 0 and 0.2 V took 19.9 to 33.0 ns (sample 29 the slowest). The small-signal forward current there was 1.15 of the loss in the cell_gain form of the time (line at Q of 10, the budgeted 0.2 mS of the varactors and the wires), and a start's growth goes as that ratio less one. Each row below was read by `signoff sim signoff/rtwo.toml startup --corner ss_hot --samples 40 --at setting=-1` on the extracted core, main at tt and reversal at ff_cold by `signoff sim` of those benches, and the last row by `make startup-record` and the clean-clone CI run named in README.
 
 | attempt | change | slowest start at ss_hot, code 0, 0.2 V (ns) | supply current at tt (mA) | frequency at tt, nominal (GHz) | reverse wave at ff_cold turned in (ns) |
 |---|---|---|---|---|---|
@@ -190,7 +191,8 @@ The plan budgets the start as a time: the slowest of 40 mismatch start-ups at ei
 | 3 | and the segment 206 um instead of 216 | not run | 13.53 | 2.508 | never, 52 ns run |
 | 4 | and the precharge tap one segment further (p = 7), segment 203 um | 22.7 | 13.37 | 2.512 | 8.3 |
 | 5 | and the varactor bank grown for the tuning goals, segment 199 um | 25.5 | 13.38 | 2.502 | 8.3 |
-| 6 | and the cell 12 % wider with 27 ohm source resistors, coarse unit 3.0 um, segment 198 um | 23.3 (before the coarse unit grew from 2.95 um) | 13.67 | 2.498 | 8.7 |
+| 6 | and the cell 12 % wider with 27 ohm source resistors, segment 198 um | 23.3 | 13.67 | 2.502 | 8.7 |
+| 7 | and the coarse unit 3.0 um instead of 2.95, the wires' inductance that of a 4 um strip (Model agreement at ff_cold over 1 %) | 23.8 (doc/startup_record.md) | 13.66 | 2.500 | 8.7 |
 
 The wires' loss at ss_hot was about a fifth of a position's loss. It is larger there than at the other corners because the metal's resistance rises with temperature and the high-capacitance extraction raises the wire's capacitance, and a metal4 wire's capacitance is mostly fringe. Doubling the width halved its resistance for 19 % more capacitance, so the two wires' conductance at ss_hot with their gate loads fell from 0.73 to 0.44 mS (`python3 -m rtwo.line --wires` on the 216 um segment), at no current. The cells' current then bought the rest, about one for one in gain.
 

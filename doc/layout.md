@@ -51,11 +51,11 @@ The row `line_cap_spread` holds the eight slices' line nodes within 0.5 fF on ea
 
 | figure (extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line-node capacitance, mean of 16 (fF) | 644.9 | 650.9 | 642.5 |
-| largest spread over the eight slices, one conductor (fF) | 0.09 | 0.22 | 0.31 |
-| a conductor less b conductor (fF) | -1.78 | -1.81 | -1.75 |
+| line-node capacitance, mean of 16 (fF) | 686.2 | 692.9 | 683.2 |
+| largest spread over the eight slices, one conductor (fF) | 0.10 | 0.23 | 0.33 |
+| a conductor less b conductor (fF) | -1.60 | -1.62 | -1.57 |
 
-These come from `signoff run signoff/rtwo_core.toml` on this tree, after `make layout extracted`. The bench prints the a-to-b difference as a magnitude, and its sign is read from the pins' own figures in the same runs. The difference comes from the coarse buses, whose drops lie on the b side: the extracted netlist couples each b line node 2.9 fF more to them, and each a line node 1.0 fF more to the supplies.
+These come from `signoff run signoff/rtwo_core.toml` in the clean-clone CI run of 89ef13b. The bench prints the a-to-b difference as a magnitude, and its sign is read from the pins' own figures in the same runs. The difference comes from the coarse buses, whose drops lie on the b side: the extracted netlist couples each b line node 2.9 fF more to them, and each a line node 1.0 fF more to the supplies.
 
 ## Extracted netlist
 

@@ -48,6 +48,8 @@ The extracted core runs within 5 % of the schematic, well inside the 1.5 times a
 
 The two-band fine varactor and tune's new figures were budgeted before they went into CI. tune's code search grew from four runs to six, two runs read the slope where 2.5 GHz falls and two the coarse steps, so a corner takes 10 to 17 runs of 10 ns against 9 or 10, about 200 to 400 core-s more in all at about 15 core-s a run. The noise bench's trim moved from the model's four to six block runs of 7.2 ns to tune's search and the two slope runs, eight to twelve whole-ring runs of 10 ns, about 100 core-s more a corner. The native devices raised the cost of a run of the slice alone by 1.8 to 2.1 times in the varactor_bank bench; in the whole ring they are 16 of 228 devices. Together the estimate was about 1,000 core-s more than the 7,915 of the last eight-core run, which the two-core run had room for (66.5 minutes of 100).
 
+The start-up redesign added no bench to CI. Its cost was budgeted from the runs made while designing: the noise bench's free-running run grew from 10 to 30 ns, about 20 whole-ring ns and 40 to 60 core-s a corner, and pytest grew by the varactor_channel tests and cell_gain's slice copies, about 2 minutes of one core. The design-aid benches varactor_channel (about 10 s of CPU a corner) and startup_channel (two 40 ns start-ups) are not run by CI. The eight-core run below shared the machine with the start-up record, so its wall time is an upper bound. Its CPU time, 12,175 core-s against 7,476 on the quiet machine before, is inflated by the sharing by an amount that was not measured, so it does not tell whether the two-core run stays under 100 minutes. The two-core run was not repeated, and that stands open.
+
 Each CI run simulates the following on the extracted core. The core-seconds are the time from the first to the last file of each run's folder in the clean-clone run of 0d9d850 pinned to two cores below, where two runs shared the two cores; the faults' share is their wall time times the two runs they make at once.
 
 | bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
@@ -66,6 +68,7 @@ A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for t
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of 89ef13b, empty HOME, after the start-up redesign | 8 cores, the start-up record (eight runs at a time) beside it for the whole run and the datasheet's noise runs for its first 17 minutes | 64 min 19 s | 12,175 core-s |
 | `.ci/run` on a clean clone of 4aa2064, empty HOME, two-band fine varactor | 8 cores, nothing else running | 22 min 42 s | 7476 core-s |
 | `.ci/run` on a clean clone of dd644e5, empty HOME, two-band fine varactor | 8 cores, nothing else running | 23 min 9 s | 7093 core-s |
 | `.ci/run` on a clean clone of 0d9d850, empty HOME, two-band fine varactor, `taskset -c 0,1` | 2 cores, other work on the six others for its first 10 minutes | 50 min 58 s | 5580 core-s |
