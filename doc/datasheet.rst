@@ -582,9 +582,97 @@ this tree, which issues ``signoff sim signoff/rtwo.toml startup --corner
 tt,ss_hot,ss_cold,ff_cold --samples 40 --at setting=-1,0,1 -j 8 --out
 build/record_startup/signoff``.
 
-The record of this core had not finished when this datasheet was written, so its figures are not
-given here, and ``doc/startup_record.md`` still holds the record of the core before the redesign
-for the start at ss_hot, made at the nominal settings only.
+The 480 runs took 109 minutes with eight at a time, on a copy of this tree, with the clean-clone
+CI run and the datasheet's noise runs sharing the machine for most of that time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 20 20 20
+
+   * - Corner
+     - Setting
+     - Forward
+     - Slowest start (ns)
+     - Fastest start (ns)
+     - Reverse windows
+   * - tt
+     - 0
+     - 40 of 40
+     - 7.40 (sample 29)
+     - 5.00 (sample 39)
+     - none
+   * - ss_hot
+     - 0
+     - 40 of 40
+     - 14.99 (sample 29)
+     - 9.41 (sample 39)
+     - none
+   * - ss_cold
+     - 0
+     - 40 of 40
+     - 12.01 (sample 29)
+     - 7.68 (sample 39)
+     - none
+   * - ff_cold
+     - 0
+     - 40 of 40
+     - 5.42 (sample 29)
+     - 3.49 (sample 12)
+     - none
+   * - tt
+     - -1
+     - 40 of 40
+     - 10.21 (sample 29)
+     - 6.71 (sample 39)
+     - none
+   * - ss_hot
+     - -1
+     - 40 of 40
+     - 23.77 (sample 29)
+     - 14.67 (sample 12)
+     - none
+   * - ss_cold
+     - -1
+     - 40 of 40
+     - 18.74 (sample 29)
+     - 11.90 (sample 12)
+     - none
+   * - ff_cold
+     - -1
+     - 40 of 40
+     - 6.73 (sample 29)
+     - 4.53 (sample 39)
+     - none
+   * - tt
+     - 1
+     - 40 of 40
+     - 5.20 (sample 29)
+     - 3.51 (sample 12)
+     - none
+   * - ss_hot
+     - 1
+     - 40 of 40
+     - 9.84 (sample 29)
+     - 6.03 (sample 12)
+     - none
+   * - ss_cold
+     - 1
+     - 40 of 40
+     - 7.97 (sample 29)
+     - 5.17 (sample 39)
+     - none
+   * - ff_cold
+     - 1
+     - 40 of 40
+     - 3.78 (sample 29)
+     - 2.67 (sample 35)
+     - none
+
+Every start-up ran forward at every corner and setting, none read a reverse window, and every run
+gave its figures. Seed 29 gives the slowest start in every group. The slowest start at either
+extreme setting is 23.77 ns, at ss_hot with code 0 and 0.2 V, under the plan's budget of 25 ns;
+the next are 18.74 ns at ss_cold and 10.21 ns at tt, both at code 0. These times leave out the
+varactors' channel loss (Start-up above).
 
 Crossed corners
 ---------------

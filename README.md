@@ -115,8 +115,8 @@ The ring starts by itself with no enable, and the plan budgets the start as a ti
 For that the tap wires were widened to 4 um, the precharge tap moved one segment further
 upstream, the cells grew by 12 % with 27 ohm source resistors and the varactor bank grew to keep
 its range (doc/design_failures.md, Start at ss_hot at code 0 slower than 25 ns). The start-up
-record (`make startup-record`, doc/startup_record.md, 480 runs) puts the slowest start at
-RECORD_SLOWEST. The kit's MOSFET models leave out the varactors' channel loss. Counted as a
+record (`make startup-record`, doc/startup_record.md, 480 runs) starts every run forward and puts
+the slowest start at either extreme at 23.77 ns, at ss_hot with code 0 and 0.2 V (seed 29). The kit's MOSFET models leave out the varactors' channel loss. Counted as a
 bench-only conductance of 0.684 mS a conductor (benches/startup_channel.sp), it takes back that
 margin and more: at ss_hot with code 0 and 0.2 V one of two seeds had not started at the end of
 the 40 ns run and the other took 37.4 ns, against 20.0 and 17.0 ns without it. That stands in
