@@ -210,7 +210,7 @@ prints.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | coarse0, coarse1, coarse2 | input, CMOS | coarse code, a higher code gives a higher frequency |
-| vtune | input, analog | fine control, 0.2 to 1.6 V, a higher voltage gives a higher frequency at every code and corner; the slope stays within half its steepest from 0.2 to 1.4 V at tt and ss_hot, 1.3 V at ss_cold and 1.6 V at ff_cold, at 87 to 284 MHz/V over the four corners, and flattens above (doc/datasheet.rst); the pin draws no DC current |
+| vtune | input, analog | fine control, 0.2 to 1.6 V, a higher voltage gives a higher frequency at every code and corner; the slope stays within half its steepest from 0.2 to 1.5 V at tt, 1.4 V at ss_hot, 1.3 V at ss_cold and 1.6 V at ff_cold, at 86 to 253 MHz/V over the four corners, and flattens above (doc/datasheet.rst, from `make datasheet-runs`); the pin draws no DC current |
 | clk_p, clk_n | output | 2.5 GHz CMOS clock, each pin loaded with 50 fF |
 | clk_div4 | output | 625 MHz CMOS clock, loaded with 50 fF |
 
@@ -252,8 +252,7 @@ of CI. `make crossings` runs the block benches, main and tune at the eight cross
 writes build/crossings/results.md. It is not part of CI and took 8 minutes on eight cores.
 `make startup-record` runs 40 mismatch start-ups at each locked corner at the nominal and both
 extreme settings (480 runs) on the extracted core and writes doc/startup_record.md. `make datasheet-runs` simulates the datasheet's tuning curves on a
-0.1 V grid at every code and corner, waveforms, currents and phase noise (32 minutes and about
-9,000 core-seconds on eight cores), and `make datasheet-plots` draws doc/datasheet/*.png from them.
+0.1 V grid at every code and corner, waveforms, currents and phase noise (about 13,700 core-seconds, 78 minutes on eight cores shared with the start-up record), and `make datasheet-plots` draws doc/datasheet/*.png from them.
 None of these is part of CI.
 
 Both install the Python packages of `requirements.txt`. The machine must have ngspice, xschem,
