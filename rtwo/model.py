@@ -28,9 +28,14 @@ WINDOWS = 3
 # squared of amplitude) and the rest of its relaxation is extrapolated from three windows.
 PUMP_V_PER_V2 = 0.18
 
-# whole ring; a 60 ns run at tt settled within 0.05 % of its 12 ns frequency
+# whole ring, read once the fine-control nodes have settled through the bench's 1 kohm
+# (a time constant of about 10 ns): the frequency of the last 2 ns may differ from that of the
+# 2 ns that start 10 ns before the end by at most 0.01 %
 RING_AMPLITUDE_V = 0.55
-RING_NS = 15
+RING_NS = 50
+RING_WINDOW_S = 2e-9
+RING_SPAN_S = 10e-9
+RING_TOLERANCE = 1e-4
 
 PERIOD_NODES = line.SPACING
 PERIODS = line.NODES // PERIOD_NODES
@@ -497,9 +502,9 @@ def transistor_frequency(settings, folder):
     table = ringrun.wave_run(settings, folder, "model_ring", RING_AMPLITUDE_V, 1, RING_NS)
     t = waves.column(table, "time")
     d0 = waves.differentials(table)[0]
-    f, drift, settled = waves.settled_frequency(t, d0)
+    f, drift, settled = waves.settled_frequency(t, d0, RING_WINDOW_S, RING_TOLERANCE, span=RING_SPAN_S)
     if not settled:
-        raise ModelError(f"whole ring did not settle in {RING_NS} ns (drift {drift:.2e})")
+        raise ModelError(f"whole ring did not settle in {RING_NS} ns (drift {drift:.2e} over the last {RING_SPAN_S * 1e9:g} ns)")
     return f
 
 

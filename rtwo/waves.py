@@ -570,22 +570,26 @@ def reversal_reading(
 
 # trim search
 
-def settled_frequency(t, x, window=1e-9, tolerance=1e-3, amplitude_tolerance=1e-2):
-    """Frequency of the last window, its relative drift from the one before, and whether it settled.
+def settled_frequency(t, x, window=1e-9, tolerance=1e-3, amplitude_tolerance=1e-2, span=None):
+    """Frequency of the last window, its relative drift from an earlier one, and whether it settled.
 
+    The earlier window starts span before the end (default: the window just before the last).
     Settled needs the frequency to move by less than tolerance and the amplitude by less than
     amplitude_tolerance between the two windows, so that a ring-down at a steady frequency does
     not pass.
     """
     t, x = _signal(t, x)
     window = _number(window, "window")
+    span = 2 * window if span is None else _number(span, "span")
+    if span < 2 * window:
+        raise WaveError(f"span {span:g} s is shorter than two windows of {window:g} s")
     end = t[-1]
-    if end - 2 * window < t[0]:
-        raise WaveError(f"run of {end - t[0]:g} s is shorter than two windows of {window:g} s")
-    before = frequency(t, x, end - 2 * window, end - window)
+    if end - span < t[0]:
+        raise WaveError(f"run of {end - t[0]:g} s is shorter than the span of {span:g} s")
+    before = frequency(t, x, end - span, end - span + window)
     last = frequency(t, x, end - window, end)
     drift = abs(last - before) / last
-    swing_before = amplitude(t, x, end - 2 * window, end - window)
+    swing_before = amplitude(t, x, end - span, end - span + window)
     swing_last = amplitude(t, x, end - window, end)
     swing_drift = abs(swing_last - swing_before) / swing_last
     return last, drift, bool(drift < tolerance and swing_drift < amplitude_tolerance)

@@ -442,6 +442,41 @@ def test_settled_reader_needs_two_windows():
         waves.settled_frequency(t, np.sin(2 * np.pi * F * t))
 
 
+def relaxing_ring(t, offset, tau=10e-9):
+    """A ring whose frequency relaxes by offset (relative) with time constant tau."""
+    phase = F * (t + offset * tau * (1 - np.exp(-t / tau)))
+    return np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3])
+def test_slow_relaxation_passes_adjacent_windows_but_not_a_span(offset):
+    t = time_points(15e-9, step=1e-12)
+    x = relaxing_ring(t, offset)
+    _, adjacent, settled = waves.settled_frequency(t, x)
+    assert settled and adjacent < 1e-3
+    f, drift, settled = waves.settled_frequency(t, x, window=2e-9, tolerance=1e-4, span=10e-9)
+    assert not settled
+    expected = abs(offset) * (np.exp(-6e-9 / 10e-9) - np.exp(-14e-9 / 10e-9))
+    assert drift == pytest.approx(expected, rel=0.1)
+    assert f == pytest.approx(F * (1 + offset * np.exp(-14e-9 / 10e-9)), rel=2e-5)
+
+
+def test_relaxed_ring_settles_over_a_span():
+    t = time_points(50e-9, step=1e-12)
+    f, drift, settled = waves.settled_frequency(t, relaxing_ring(t, 6e-3), window=2e-9, tolerance=1e-4, span=10e-9)
+    assert settled and drift < 1e-4
+    assert f == pytest.approx(F, rel=1e-4)
+
+
+def test_span_must_hold_two_windows_and_fit_the_run():
+    t = time_points(12e-9)
+    x = np.sin(2 * np.pi * F * t)
+    with pytest.raises(waves.WaveError, match="span"):
+        waves.settled_frequency(t, x, window=2e-9, span=3e-9)
+    with pytest.raises(waves.WaveError, match="shorter"):
+        waves.settled_frequency(t, x, window=2e-9, span=13e-9)
+
+
 # start-up and reversal
 
 def reverse_then_forward(t, handover=3e-9, width=0.2e-9, amplitude=1.4):

@@ -14,7 +14,7 @@ Runs are made at amplitudes of 0.45, 0.6 and 0.75 V a conductor and at two DC le
 
 The ring runs where the lap neither grows nor decays and turns the wave by 2 pi. The model finds the amplitude where the attenuation crosses zero, by interpolation between the amplitude runs, and then the frequency where the phase is 2 pi, and repeats both until they agree. When the attenuation does not cross zero inside the runs, an amplitude 0.15 V beyond the end is added, down to 0.15 V or up to 1.2 V.
 
-The transistor frequency comes from one whole-circuit run (benches/fixture.sp through rtwo.spice, vtune through 1 kohm) started from a forward wave of 0.55 V and read over its last 1 ns after 15 ns, once the last two 1 ns windows agree within 0.1 %. A 60 ns run at tt settled 0.05 % below its frequency at 12 ns, so this reading is that close to the settled ring. `model.f_error_pct` is the magnitude of 100 (f_model / f_transistor - 1).
+The transistor frequency comes from one whole-circuit run (benches/fixture.sp through rtwo.spice, vtune through 1 kohm) started from a forward wave of 0.55 V and run for 50 ns. The imposed swing pumps charge onto the slices' fine-control nodes, and that charge leaves through the 1 kohm source with a time constant of about 10 ns, so the frequency keeps moving long after the amplitude has settled (by 0.11 % between 14 and 67 ns at ss_hot, 0.09 % at ff_cold). The frequency is read over the last 2 ns, and the run must show less than 0.01 % between that window and the 2 ns that start 10 ns before the end, and less than 1 % in amplitude. In 70 ns runs at the four corners the 50 ns reading lay within 0.005 % of the frequency at 65 to 70 ns. The vtune pin current is not used as the test, because it does not fall to zero: it settles at 0.16 to 0.24 uA drawn from the source. `model.f_error_pct` is the magnitude of 100 (f_model / f_transistor - 1).
 
 The planted fault `coarse_bus_order` exchanges coarse bits 0 and 2 where rtwo connects its pins to the ring, so the core sees code 1 for code 4. The block runs drive the core's pins directly and do not see it.
 
