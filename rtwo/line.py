@@ -39,7 +39,7 @@ WIRE_WIDTH_UM = 4.0
 WIRE_C_AREA_AF_PER_UM2 = 8.42
 WIRE_C_EDGE_AF_PER_UM = 36.7
 WIRE_C_PER_UM = (WIRE_C_AREA_AF_PER_UM2 * WIRE_WIDTH_UM + 2 * WIRE_C_EDGE_AF_PER_UM) * 1e-18
-# a 2 um strip 4 um over the substrate, taken as its return
+# a 4 um strip 4 um over the substrate, taken as its return
 WIRE_L_PER_UM = 0.368e-12
 WIRE_SHEET_OHM = {"low": 0.039, "typical": 0.046, "high": 0.053}
 WIRE_TC1 = 3.424e-3

@@ -40,6 +40,17 @@ RING_TOLERANCE = 1e-4
 PERIOD_NODES = line.SPACING
 PERIODS = line.NODES // PERIOD_NODES
 
+# harmonics of the ring's wave, found by harmonic balance and driven in the block runs; a forward
+# wave at a low harmonic sees the loaded line close to resonance
+HARMONICS = (2, 3, 4, 5)
+HARMONIC_TOLERANCE_V = 2e-3
+HARMONIC_ITERATIONS = 10
+
+# The first guess of a load at a harmonic (the fundamental's conductance, its susceptance scaled
+# as a capacitance) can put the common-mode second harmonic on a false resonance of the line, so
+# a step may move a harmonic by at most this part of the fundamental amplitude.
+HARMONIC_STEP_LIMIT = 0.1
+
 
 class ModelError(ValueError):
     """Block runs that cannot give a prediction."""
@@ -76,7 +87,8 @@ class BlockRun:
 
     admittance[n] is the current drawn from node n over its voltage, both as phasors of the
     drive frequency; mean_current is the average current that the line sinks into the core
-    (zero where the ring sits at its own level).
+    (zero where the ring sits at its own level); harmonic_current[m][n] is the current drawn
+    from node n at m times the drive frequency.
     """
     dc_v: float
     amplitude_v: float
@@ -84,6 +96,7 @@ class BlockRun:
     admittance: dict = field(default_factory=dict)
     mean_current_a: float = 0.0
     fine_v: float = float("nan")
+    harmonic_current: dict = field(default_factory=dict)
 
 
 def _checked_number(value, what):
@@ -155,6 +168,7 @@ def read_block_run(path, dc_v, amplitude_v, frequency_hz):
     levels = [float(np.mean([phasor(t, table[name], frequency_hz, *window)[1] for name in fine])) for window in windows]
 
     run = BlockRun(dc_v, amplitude_v, frequency_hz)
+    run.harmonic_current = {m: {} for m in HARMONICS}
     means = [0.0] * WINDOWS
     for node, pins in driven_nodes().items():
         name = f"i{node}"
@@ -163,6 +177,9 @@ def read_block_run(path, dc_v, amplitude_v, frequency_hz):
         voltage = amplitude_v * cmath.exp(1j * wave_phase(node))
         measured = [phasor(t, -table[name], frequency_hz, *window) for window in windows]
         run.admittance[node], _ = relaxed([current / voltage for current, _ in measured], levels)
+        for m in HARMONICS:
+            currents = [phasor(t, -table[name], m * frequency_hz, *window)[0] for window in windows]
+            run.harmonic_current[m][node], _ = relaxed(currents, levels)
         if any(pin.startswith("drv") for pin in pins):
             means = [total + mean for total, (_, mean) in zip(means, measured)]
     mean, run.fine_v = relaxed(means, levels)
@@ -330,6 +347,100 @@ def _zero_crossing(amplitudes, attenuation):
                          f"between {amplitudes[0]} and {amplitudes[-1]} V", 1 if attenuation[-1] < 0 else -1)
 
 
+# harmonics
+
+def loop_matrix(frequency, resistance=line.R_SEGMENT_OHM, inductance=line.L_SEGMENT_H, capacitance=line.C_NODE_F):
+    """Nodal admittance matrix of the bare loop of line nodes at one frequency."""
+    omega = 2 * math.pi * frequency
+    series = 1 / complex(resistance, omega * inductance)
+    matrix = np.diag(np.full(line.NODES, 2 * series + 1j * omega * capacitance))
+    for node in range(line.NODES):
+        following = (node + 1) % line.NODES
+        matrix[node, following] -= series
+        matrix[following, node] -= series
+    return matrix
+
+
+def node_groups():
+    """Driven nodes that carry a drive pin, and the tap nodes, whose loads are alike within each group."""
+    nodes = driven_nodes()
+    drive = [node for node, pins in nodes.items() if any(pin.startswith("drv") for pin in pins)]
+    return [drive, [node for node in nodes if node not in drive]]
+
+
+@dataclass
+class Harmonics:
+    """Harmonic voltages at every line node where the loop balances the loads, with the block run
+    of the fundamental wave alone (base) and the last run with the harmonics in place (last).
+    """
+    frequency_hz: float
+    voltages: dict
+    base: BlockRun
+    last: BlockRun
+    steps: int
+
+
+def harmonic_balance(run_with, frequency, amplitude, **line_values):
+    """Voltages of HARMONICS at every line node such that the loop's currents carry the loads'.
+
+    run_with(voltages) makes a block run of the fundamental wave with voltages[m][n] added at each
+    driven node n, or with none, and returns its BlockRun. At harmonic m the loop's nodal matrix
+    Y_m must meet the loads' currents, Y_m V_m + I_m(V) = 0. Each Newton step takes every load's
+    admittance at m from the secant of the step before, averaged over its group of nodes, and
+    at first from the fundamental run.
+    """
+    nodes = list(driven_nodes())
+    matrices = {m: loop_matrix(m * frequency, **line_values) for m in HARMONICS}
+    base = run_with(None)
+    jacobian = {}
+    for m in HARMONICS:
+        jacobian[m] = np.zeros(line.NODES, dtype=complex)
+        for node in nodes:
+            load = base.admittance[node]
+            jacobian[m][node] = load.real + 1j * m * load.imag
+    voltages = {m: np.zeros(line.NODES, dtype=complex) for m in HARMONICS}
+    current = base
+    for step in range(1, HARMONIC_ITERATIONS + 1):
+        updated = {}
+        for m in HARMONICS:
+            drawn = np.zeros(line.NODES, dtype=complex)
+            for node in nodes:
+                drawn[node] = current.harmonic_current[m][node]
+            move = -np.linalg.solve(matrices[m] + np.diag(jacobian[m]), matrices[m] @ voltages[m] + drawn)
+            largest = np.max(np.abs(move))
+            if largest > HARMONIC_STEP_LIMIT * amplitude:
+                move *= HARMONIC_STEP_LIMIT * amplitude / largest
+            updated[m] = voltages[m] + move
+        change = max(np.max(np.abs(updated[m] - voltages[m])) for m in HARMONICS)
+        result = run_with({m: {node: updated[m][node] for node in nodes} for m in HARMONICS})
+
+        # secant of each group's loads over this step
+        for m in HARMONICS:
+            for group in node_groups():
+                moved = np.array([updated[m][node] - voltages[m][node] for node in group])
+                drawn = np.array([result.harmonic_current[m][node] - current.harmonic_current[m][node] for node in group])
+                power = np.sum(np.abs(moved) ** 2)
+                if power > len(group) * 1e-6:
+                    jacobian[m][group] = np.sum(drawn * np.conj(moved)) / power
+        voltages, current = updated, result
+        if change < HARMONIC_TOLERANCE_V:
+            return Harmonics(frequency, voltages, base, current, step)
+    raise ModelError(f"harmonic balance still moved {1000 * change:.1f} mV after {HARMONIC_ITERATIONS} steps")
+
+
+def with_harmonics(run, harmonics):
+    """A block run with the change that the harmonics make at the balance added to its loads and DC
+    current. The change of susceptance is carried as a capacitance from the harmonic runs' frequency.
+    """
+    scale = run.frequency_hz / harmonics.frequency_hz
+    corrected = BlockRun(run.dc_v, run.amplitude_v, run.frequency_hz, fine_v=run.fine_v)
+    for node, load in run.admittance.items():
+        change = harmonics.last.admittance[node] - harmonics.base.admittance[node]
+        corrected.admittance[node] = load + change.real + 1j * change.imag * scale
+    corrected.mean_current_a = run.mean_current_a + harmonics.last.mean_current_a - harmonics.base.mean_current_a
+    return corrected
+
+
 def error_pct(model_hz, transistor_hz):
     """Magnitude of the model's frequency error against the transistors, in percent."""
     model_hz = _checked_number(model_hz, "model frequency")
@@ -410,8 +521,11 @@ def core_rows():
     return rows
 
 
-def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
-    """rtwo_core with every driven node held on a forward wave, each tap pin through its wire."""
+def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s, harmonics=None):
+    """rtwo_core with every driven node held on a forward wave, each tap pin through its wire.
+
+    harmonics[m][n], where given, is the phasor of harmonic m added at node n by a source in series.
+    """
     netlist = ringrun.environment("SIGNOFF_NETLIST")
     rows = [f"{name}: rtwo_core on a forward wave of {amplitude_v} V at {dc_v:.4f} V"] + core_includes()
     rows += [
@@ -428,7 +542,13 @@ def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
     # wave sources
     for node in driven_nodes():
         phase_deg = 90 + math.degrees(wave_phase(node))
-        rows.append(f"vl{node} l{node} 0 sin({dc_v:.6f} {amplitude_v} {frequency_hz:.6g} 0 0 {phase_deg:.4f})")
+        added = [(m, harmonics[m][node]) for m in sorted(harmonics)] if harmonics else []
+        ground = f"h{node}_{added[0][0]}" if added else "0"
+        rows.append(f"vl{node} l{node} {ground} sin({dc_v:.6f} {amplitude_v} {frequency_hz:.6g} 0 0 {phase_deg:.4f})")
+        for k, (m, value) in enumerate(added):
+            after = f"h{node}_{added[k + 1][0]}" if k + 1 < len(added) else "0"
+            phase_deg = 90 + math.degrees(cmath.phase(value))
+            rows.append(f"vl{node}_{m} h{node}_{m} {after} sin(0 {abs(value):.6g} {m * frequency_hz:.8g} 0 0 {phase_deg:.4f})")
     rows += core_rows()
 
     # fine-control nodes start below vtune by what the swing will pump into them
@@ -444,7 +564,7 @@ def block_deck(settings, dc_v, amplitude_v, frequency_hz, name, stop_s):
     rows.append(f"""
 .control
 save {currents}
-tran 1p {stop_s * 1e9:.4f}n 0 2p
+tran 1p {math.ceil(stop_s * 1e13 - 1e-3) / 1e4:.4f}n 0 2p
 {lets}
 set wr_singlescale
 set wr_vecnames
@@ -465,10 +585,10 @@ def line_level(settings, folder):
     return sum(levels) / len(levels)
 
 
-def block_run(settings, folder, name, dc, amplitude, frequency_hz=DRIVE_HZ):
+def block_run(settings, folder, name, dc, amplitude, frequency_hz=DRIVE_HZ, harmonics=None):
     """One block run, simulated and read."""
     stop = (SETTLE_PERIODS + WINDOWS * WINDOW_PERIODS) / frequency_hz
-    ringrun.run_ngspice(block_deck(settings, dc, amplitude, frequency_hz, name, stop), folder, name)
+    ringrun.run_ngspice(block_deck(settings, dc, amplitude, frequency_hz, name, stop, harmonics), folder, name)
     return read_block_run(Path(folder) / f"{name}.txt", dc, amplitude, frequency_hz)
 
 
@@ -481,13 +601,17 @@ def block_pair(settings, folder, level, amplitude, frequency_hz=DRIVE_HZ):
     return runs
 
 
-def balanced_prediction(settings, folder, level):
-    """Prediction from block runs, with amplitudes added a step beyond the ends until the balance lies inside."""
-    amplitudes = list(AMPLITUDES_V)
-    runs = [run for amplitude in amplitudes for run in block_pair(settings, folder, level, amplitude)]
+def balanced_prediction(settings, folder, level, runs=None, harmonics=None):
+    """Prediction from block runs, with amplitudes added a step beyond the ends until the balance lies inside.
+
+    runs already made are used again; with harmonics, every run takes their change (with_harmonics).
+    """
+    if runs is None:
+        runs = [run for amplitude in AMPLITUDES_V for run in block_pair(settings, folder, level, amplitude)]
+    amplitudes = sorted({run.amplitude_v for run in runs})
     while True:
         try:
-            return predict(runs), runs
+            return predict([with_harmonics(run, harmonics) for run in runs] if harmonics else runs), runs
         except BalanceOutside as outside:
             amplitude = round((amplitudes[-1] if outside.direction > 0 else amplitudes[0])
                               + outside.direction * AMPLITUDE_STEP_V, 6)
@@ -496,6 +620,19 @@ def balanced_prediction(settings, folder, level):
             print(f"model: {outside}; adding {amplitude} V", file=sys.stderr)
             amplitudes = sorted(amplitudes + [amplitude])
             runs += block_pair(settings, folder, level, amplitude)
+
+
+def balance_harmonics(settings, folder, fundamental):
+    """Harmonic balance at the amplitude, level and frequency of the fundamental's prediction."""
+    steps = []
+
+    def run_with(voltages):
+        name = f"harmonic_{len(steps)}"
+        steps.append(name)
+        return block_run(settings, folder, name, fundamental.dc_v, fundamental.amplitude_v,
+                         fundamental.frequency_hz, voltages)
+
+    return harmonic_balance(run_with, fundamental.frequency_hz, fundamental.amplitude_v)
 
 
 def transistor_frequency(settings, folder):
@@ -513,7 +650,9 @@ def main():
     settings = ringrun.Settings()
     try:
         level = line_level(settings, folder)
-        prediction, runs = balanced_prediction(settings, folder, level)
+        fundamental, runs = balanced_prediction(settings, folder, level)
+        harmonics = balance_harmonics(settings, folder, fundamental)
+        prediction, runs = balanced_prediction(settings, folder, level, runs, harmonics)
         transistor = transistor_frequency(settings, folder)
         error = error_pct(prediction.frequency_hz, transistor)
     except (ModelError, ringrun.RunError, waves.WaveError) as failure:
@@ -521,11 +660,18 @@ def main():
         return 1
     print(f"model: line level {level:.4f} V at rest, balance at {prediction.dc_v:.4f} V and "
           f"{prediction.amplitude_v:.4f} V a conductor; lap attenuation {prediction.attenuation}", file=sys.stderr)
+    drive = node_groups()[0]
+    largest = {m: max(abs(harmonics.voltages[m][node]) for node in drive) for m in HARMONICS}
+    print(f"model: fundamental alone {fundamental.frequency_hz / 1e9:.5f} GHz at {fundamental.amplitude_v:.4f} V; "
+          f"harmonics at the drive nodes after {harmonics.steps} steps up to "
+          + ", ".join(f"{1000 * value:.1f} mV ({m})" for m, value in largest.items()), file=sys.stderr)
     print(f"f_ghz = {prediction.frequency_hz / 1e9:.5f}")
+    print(f"f_fundamental_ghz = {fundamental.frequency_hz / 1e9:.5f}")
     print(f"f_transistor_ghz = {transistor / 1e9:.5f}")
     print(f"f_error_pct = {error:.4f}")
     print(f"amp_balance_v = {prediction.amplitude_v:.4f}")
     print(f"dc_balance_v = {prediction.dc_v:.4f}")
+    print(f"harmonic_steps = {harmonics.steps}")
     return 0
 
 

@@ -6,13 +6,25 @@ Both are command benches of `signoff/rtwo.toml` (`model` in rtwo/model.py, `nois
 
 The model treats the ring as the lumped line of rtwo/line.py loaded at every node by what the core and the tap wires draw from a forward wave. Block runs measure that load.
 
-A block run holds every line node that a core pin or a tap wire hangs on (48 of the 64) with a voltage source carrying the forward wave V_n(t) = V_dc + A cos(wt - pi n / 32). The drive pins connect to their nodes directly and each trigger and precharge pin through its own wire ladder (`tap_wire_trigger`, `tap_wire_precharge` of spice/rtwo_line.spice), so the wires' delay and loss are part of the load. tap_buffer and the divider load the tap stage as in rtwo. vtune is held at its pin, and the coarse pins at the code's levels. The run reads the fundamental of each source's current, and the load of node n is the admittance Y_n = I_n / V_n. It also reads the net DC current that the drive pins sink.
+A block run holds every line node that a core pin or a tap wire hangs on (32 of the 64) with a voltage source carrying the forward wave V_n(t) = V_dc + A cos(wt - pi n / 32). The drive pins connect to their nodes directly and each trigger and precharge pin through its own wire ladder (`tap_wire_trigger`, `tap_wire_precharge` of spice/rtwo_line.spice), so the wires' delay and loss are part of the load. tap_buffer and the divider load the tap stage as in rtwo. vtune is held at its pin, and the coarse pins at the code's levels. The run reads the fundamental of each source's current, and the load of node n is the admittance Y_n = I_n / V_n. It also reads the net DC current that the drive pins sink.
 
 The swing pumps charge into each slice's fine-control node, which then relaxes through the slice resistor for several ns. A block run therefore starts these nodes 0.18 V/V^2 times A^2 below vtune, reads three windows of five periods after three periods of settling, and carries the admittances linearly to the level where the nodes stop moving (Aitken's extrapolation of their mean). The correction is at most a few mV.
 
 Runs are made at amplitudes of 0.45, 0.6 and 0.75 V a conductor and at two DC levels, 0.1 V below the line's level at rest and at that level. At each amplitude the admittances are interpolated to the level where the core sinks no DC current, because the Moebius line has no DC path of its own and the ring settles there. The lap of the loaded loop is computed with ABCD matrices, a series segment (R and L of the line) and a shunt node (the line's capacitance and the measured load) for each of the 64 nodes. For each of the sixteen periods of four nodes, cosh(gamma) = (A + D) / 2, and the sum of gamma over the sixteen periods gives the lap's attenuation (real part) and phase (imaginary part). The loads' susceptance is scaled as a capacitance away from the drive frequency.
 
 The ring runs where the lap neither grows nor decays and turns the wave by 2 pi. The model finds the amplitude where the attenuation crosses zero, by interpolation between the amplitude runs, and then the frequency where the phase is 2 pi, and repeats both until they agree. When the attenuation does not cross zero inside the runs, an amplitude 0.15 V beyond the end is added, down to 0.15 V or up to 1.2 V.
+
+### Harmonics
+
+The cells switch, so the wave on the ring is not a sine. They draw current at every harmonic of the ring frequency, and a forward wave at a low harmonic sees the loaded line close to resonance, because a lap turns it by a whole number of turns, as it does the fundamental, and only the dispersion of the loaded line detunes it. In the settled ring at ff_cold the second harmonic (common mode) reaches 7 % of the fundamental at a position and the third 16 %. The harmonic voltages change the fundamental current that each load draws, so the lap taken from sine-driven block runs alone read 0.26 to 1.08 % above the settled transistors.
+
+The harmonics are therefore found by harmonic balance, at the amplitude, level and frequency that the fundamental runs predict. At harmonic m (2 to 5) the bare loop's nodal matrix Y_m at m f must carry the currents I_m that the loads draw at every driven node, Y_m V_m + I_m(V) = 0. A block run adds V_m at each driven node with a source in series with its wave source and reads I_m from the same windows. Newton steps take each load's admittance at m from the secant of the step before, fitted over the drive nodes and over the tap nodes, and at first from the fundamental's conductance with its susceptance scaled as a capacitance. That first guess can put the common-mode second harmonic on a false resonance of the line, so a step may move a harmonic by at most a tenth of the fundamental amplitude. The balance ends when no harmonic at any node moves by more than 2 mV; a balance that still moves after ten steps fails the bench.
+
+The change that the harmonics make to each node's admittance at the fundamental (the last run against the run of the wave alone) and to the net DC current is added to every amplitude run, its susceptance as a capacitance, and the balance of amplitude, level and frequency is found again. The harmonics are found once, at the first balance, and the second balance lies up to 0.03 V higher in amplitude. The bench prints both predictions (`f_fundamental_ghz` and `f_ghz`).
+
+The method was checked on the settled ring itself. Block runs driven at each driven node with the waveform of a 70 ns whole-ring run (DC and harmonics 1 to 5 over 60 to 70 ns) gave a lap frequency within 0.05 % of that ring at every corner, while the same runs without the harmonics read 0.22 % (ss_hot and ss_cold), 0.47 % (tt) and 0.90 % (ff_cold) high. With the currents of those runs, the ring's harmonic voltages met the bare loop's equations to within 2 % of the largest current at harmonics 2 to 4 and 5 % at the fifth (tt and ff_cold). Harmonics 6 and 7 were tried at tt and ff_cold and moved the prediction by 0.013 and 0.024 %, for slower convergence, so they are left out.
+
+### Transistor frequency
 
 The transistor frequency comes from one whole-circuit run (benches/fixture.sp through rtwo.spice, vtune through 1 kohm) started from a forward wave of 0.55 V and run for 50 ns. The imposed swing pumps charge onto the slices' fine-control nodes, and that charge leaves through the 1 kohm source with a time constant of about 10 ns, so the frequency keeps moving long after the amplitude has settled (by 0.11 % between 14 and 67 ns at ss_hot, 0.09 % at ff_cold). The frequency is read over the last 2 ns, and the run must show less than 0.01 % between that window and the 2 ns that start 10 ns before the end, and less than 1 % in amplitude. In 70 ns runs at the four corners the 50 ns reading lay within 0.005 % of the frequency at 65 to 70 ns. The vtune pin current is not used as the test, because it does not fall to zero: it settles at 0.16 to 0.24 uA drawn from the source. `model.f_error_pct` is the magnitude of 100 (f_model / f_transistor - 1).
 

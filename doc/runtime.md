@@ -50,6 +50,8 @@ The two-band fine varactor and tune's new figures were budgeted before they went
 
 The start-up redesign added no bench to CI. Its cost was budgeted from the runs made while designing: the noise bench's free-running run grew from 10 to 30 ns, about 20 whole-ring ns and 40 to 60 core-s a corner, and pytest grew by the varactor_channel tests and cell_gain's slice copies, about 2 minutes of one core. The design-aid benches varactor_channel (about 10 s of CPU a corner) and startup_channel (two 40 ns start-ups) are not run by CI. The eight-core run below shared the machine with the start-up record, so its wall time is an upper bound. Its CPU time, 12,175 core-s against 7,476 on the quiet machine before, is inflated by the sharing by an amount that was not measured, so it does not tell whether the two-core run stays under 100 minutes. The two-core run was not repeated, and that stands open.
 
+The model bench grew when it took the ring's harmonics and a settled transistor frequency. Its harmonic balance adds five to eight block runs of 7.2 ns (about 25 core-s each) and its whole-ring run grew from 15 to 50 ns (about 2.4 core-s a simulated ns), so a corner costs about 200 s more in block runs and 85 s more in the ring, about 300 core-s in all, measured on single-corner runs of the bench with four or five runs sharing the machine (7.6 to 9.6 minutes a corner against about 4 before). The bench runs at four corners and again at four for the planted fault `coarse_bus_order`, about 2,400 core-s more in a CI run. Added to the 7,476 core-s of the last quiet eight-core run, that is about 9,900 core-s, or about 83 minutes on two cores kept busy.
+
 Each CI run simulates the following on the extracted core. The core-seconds are the time from the first to the last file of each run's folder in the clean-clone run of 0d9d850 pinned to two cores below, where two runs shared the two cores; the faults' share is their wall time times the two runs they make at once.
 
 | bench | runs | ns a run | simulated ns | core-s | core-s a run | share |
@@ -62,7 +64,7 @@ Each CI run simulates the following on the extracted core. The core-seconds are 
 | model, one bench run a corner | 4 | about 60 | about 240 | 325 | 65 to 107 | 6 % |
 | main, four corners | 4 | 25 | 100 | 162 | 41 | 3 % |
 
-A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.8 to 8.7 ns), two .noise decks at each of two instants, and tune's search with the two slope runs at the trim. A model bench run holds six or eight block runs of 7.2 ns and one whole-ring run of 15 ns. The rows add up to about 5,700 core-s against 5,580 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core. The whole two-core run took less CPU than the estimate, and less than the 7,320 core-s of the two-core run of 13cb0f7 on the first drawn core; the machine's own speed has varied by up to 1.5 times from hour to hour, so the difference is not the design's. On eight cores the same benches took 7,093 core-s in 23 minutes, because eight runs at once run slower than two. The two runs printed the same figures but for the ss_cold estimate, 0.01 dB apart; between them only the varactor_bank bench's reference name and documents changed.
+A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for the relaxation time, one injection run of 30 ns plus 48 pulse spacings (4.8 to 8.7 ns), two .noise decks at each of two instants, and tune's search with the two slope runs at the trim. A model bench run held six or eight block runs of 7.2 ns and one whole-ring run of 15 ns at the time of that run. The rows add up to about 5,700 core-s against 5,580 core-s of CPU for the whole command, because a folder's time also counts the time its run waited for a core. The whole two-core run took less CPU than the estimate, and less than the 7,320 core-s of the two-core run of 13cb0f7 on the first drawn core; the machine's own speed has varied by up to 1.5 times from hour to hour, so the difference is not the design's. On eight cores the same benches took 7,093 core-s in 23 minutes, because eight runs at once run slower than two. The two runs printed the same figures but for the ss_cold estimate, 0.01 dB apart; between them only the varactor_bank bench's reference name and documents changed.
 
 ## Whole runs
 
