@@ -23,6 +23,10 @@ SETTLE_PERIODS = 3
 WINDOW_PERIODS = 5
 WINDOWS = 3
 
+# the harmonic balance's runs read shorter windows; its change of the loads moved by under
+# 0.01 % of the prediction against windows of five periods
+HARMONIC_WINDOW_PERIODS = 2
+
 # The swing pumps charge into each slice's fine-control node, which then relaxes through its
 # resistor for several ns. Each block run starts the node this far below vtune (volts per volt
 # squared of amplitude) and the rest of its relaxation is extrapolated from three windows.
@@ -146,7 +150,7 @@ def relaxed(values, levels, floor=2e-4):
     return values[2] + (values[2] - values[1]) * (level - levels[2]) / second, level
 
 
-def read_block_run(path, dc_v, amplitude_v, frequency_hz):
+def read_block_run(path, dc_v, amplitude_v, frequency_hz, window_periods=WINDOW_PERIODS):
     """BlockRun from a wrdata table of time, the source current i_n of every driven node and the
     slices' fine-control levels fine_k.
 
@@ -159,8 +163,8 @@ def read_block_run(path, dc_v, amplitude_v, frequency_hz):
         raise ModelError(str(error)) from None
     t = table["time"]
     period = 1 / frequency_hz
-    windows = [(SETTLE_PERIODS + WINDOW_PERIODS * k) * period for k in range(WINDOWS)]
-    windows = [(start, start + WINDOW_PERIODS * period) for start in windows]
+    windows = [(SETTLE_PERIODS + window_periods * k) * period for k in range(WINDOWS)]
+    windows = [(start, start + window_periods * period) for start in windows]
 
     fine = [name for name in table if name.startswith("fine")]
     if not fine:
@@ -585,11 +589,12 @@ def line_level(settings, folder):
     return sum(levels) / len(levels)
 
 
-def block_run(settings, folder, name, dc, amplitude, frequency_hz=DRIVE_HZ, harmonics=None):
+def block_run(settings, folder, name, dc, amplitude, frequency_hz=DRIVE_HZ, harmonics=None,
+              window_periods=WINDOW_PERIODS):
     """One block run, simulated and read."""
-    stop = (SETTLE_PERIODS + WINDOWS * WINDOW_PERIODS) / frequency_hz
+    stop = (SETTLE_PERIODS + WINDOWS * window_periods) / frequency_hz
     ringrun.run_ngspice(block_deck(settings, dc, amplitude, frequency_hz, name, stop, harmonics), folder, name)
-    return read_block_run(Path(folder) / f"{name}.txt", dc, amplitude, frequency_hz)
+    return read_block_run(Path(folder) / f"{name}.txt", dc, amplitude, frequency_hz, window_periods)
 
 
 def block_pair(settings, folder, level, amplitude, frequency_hz=DRIVE_HZ):
@@ -630,7 +635,7 @@ def balance_harmonics(settings, folder, fundamental):
         name = f"harmonic_{len(steps)}"
         steps.append(name)
         return block_run(settings, folder, name, fundamental.dc_v, fundamental.amplitude_v,
-                         fundamental.frequency_hz, voltages)
+                         fundamental.frequency_hz, voltages, HARMONIC_WINDOW_PERIODS)
 
     return harmonic_balance(run_with, fundamental.frequency_hz, fundamental.amplitude_v)
 

@@ -174,8 +174,9 @@ def test_relaxed_keeps_the_last_window_when_the_level_does_not_decay():
         model.relaxed([1.0, 2.0], [0.45, 0.45])
 
 
-def write_block_table(path, loads, amplitude, frequency, fine=0.45, columns=None, garble=False, harmonics=None):
-    t = np.linspace(0, (model.SETTLE_PERIODS + model.WINDOWS * model.WINDOW_PERIODS + 1) / frequency, 6001)
+def write_block_table(path, loads, amplitude, frequency, fine=0.45, columns=None, garble=False, harmonics=None,
+                      periods=model.SETTLE_PERIODS + model.WINDOWS * model.WINDOW_PERIODS + 1):
+    t = np.linspace(0, periods / frequency, 6001)
     names = ["time"]
     data = [t]
     for node in model.driven_nodes():
@@ -442,3 +443,13 @@ def test_block_deck_adds_each_harmonic_in_series(monkeypatch):
     # a run at another frequency still covers its last window
     odd = model.block_deck(model.ringrun.Settings(), 0.8, 0.6, 2.501e9, "block", 18 / 2.501e9).splitlines()
     assert "tran 1p 7.1972n 0 2p" in odd
+
+
+def test_short_windows_read_a_short_run(tmp_path):
+    loads = {node: complex(-1e-3, 5e-3) for node in model.driven_nodes()}
+    path = tmp_path / "short.txt"
+    write_block_table(path, loads, 0.6, 2.5e9, periods=model.SETTLE_PERIODS + model.WINDOWS * model.HARMONIC_WINDOW_PERIODS)
+    run = model.read_block_run(path, 0.8, 0.6, 2.5e9, model.HARMONIC_WINDOW_PERIODS)
+    assert run.admittance[0] == pytest.approx(loads[0], rel=1e-3)
+    with pytest.raises(model.ModelError, match="run covers"):
+        model.read_block_run(path, 0.8, 0.6, 2.5e9)

@@ -18,7 +18,7 @@ The ring runs where the lap neither grows nor decays and turns the wave by 2 pi.
 
 The cells switch, so the wave on the ring is not a sine. They draw current at every harmonic of the ring frequency, and a forward wave at a low harmonic sees the loaded line close to resonance, because a lap turns it by a whole number of turns, as it does the fundamental, and only the dispersion of the loaded line detunes it. In the settled ring at ff_cold the second harmonic (common mode) reaches 7 % of the fundamental at a position and the third 16 %. The harmonic voltages change the fundamental current that each load draws, so the lap taken from sine-driven block runs alone read 0.26 to 1.08 % above the settled transistors.
 
-The harmonics are therefore found by harmonic balance, at the amplitude, level and frequency that the fundamental runs predict. At harmonic m (2 to 5) the bare loop's nodal matrix Y_m at m f must carry the currents I_m that the loads draw at every driven node, Y_m V_m + I_m(V) = 0. A block run adds V_m at each driven node with a source in series with its wave source and reads I_m from the same windows. Newton steps take each load's admittance at m from the secant of the step before, fitted over the drive nodes and over the tap nodes, and at first from the fundamental's conductance with its susceptance scaled as a capacitance. That first guess can put the common-mode second harmonic on a false resonance of the line, so a step may move a harmonic by at most a tenth of the fundamental amplitude. The balance ends when no harmonic at any node moves by more than 2 mV; a balance that still moves after ten steps fails the bench.
+The harmonics are therefore found by harmonic balance, at the amplitude, level and frequency that the fundamental runs predict. At harmonic m (2 to 5) the bare loop's nodal matrix Y_m at m f must carry the currents I_m that the loads draw at every driven node, Y_m V_m + I_m(V) = 0. A block run adds V_m at each driven node with a source in series with its wave source and reads I_m. These runs read three windows of two periods after the three periods of settling, half the length of the amplitude runs; read over windows of five periods, the same runs moved the final prediction by under 0.01 %. Newton steps take each load's admittance at m from the secant of the step before, fitted over the drive nodes and over the tap nodes, and at first from the fundamental's conductance with its susceptance scaled as a capacitance. That first guess can put the common-mode second harmonic on a false resonance of the line, so a step may move a harmonic by at most a tenth of the fundamental amplitude. The balance ends when no harmonic at any node moves by more than 2 mV; a balance that still moves after ten steps fails the bench.
 
 The change that the harmonics make to each node's admittance at the fundamental (the last run against the run of the wave alone) and to the net DC current is added to every amplitude run, its susceptance as a capacitance, and the balance of amplitude, level and frequency is found again. The harmonics are found once, at the first balance, and the second balance lies up to 0.03 V higher in amplitude. The bench prints both predictions (`f_fundamental_ghz` and `f_ghz`).
 

@@ -50,7 +50,7 @@ The two-band fine varactor and tune's new figures were budgeted before they went
 
 The start-up redesign added no bench to CI. Its cost was budgeted from the runs made while designing: the noise bench's free-running run grew from 10 to 30 ns, about 20 whole-ring ns and 40 to 60 core-s a corner, and pytest grew by the varactor_channel tests and cell_gain's slice copies, about 2 minutes of one core. The design-aid benches varactor_channel (about 10 s of CPU a corner) and startup_channel (two 40 ns start-ups) are not run by CI. The eight-core run below shared the machine with the start-up record, so its wall time is an upper bound. Its CPU time, 12,175 core-s against 7,476 on the quiet machine before, is inflated by the sharing by an amount that was not measured, so it does not tell whether the two-core run stays under 100 minutes. The two-core run was not repeated, and that stands open.
 
-The model bench grew when it took the ring's harmonics and a settled transistor frequency. Its harmonic balance adds five to eight block runs of 7.2 ns (about 25 core-s each) and its whole-ring run grew from 15 to 50 ns (about 2.4 core-s a simulated ns), so a corner costs about 200 s more in block runs and 85 s more in the ring, about 300 core-s in all, measured on single-corner runs of the bench with four or five runs sharing the machine (7.6 to 9.6 minutes a corner against about 4 before). The bench runs at four corners and again at four for the planted fault `coarse_bus_order`, about 2,400 core-s more in a CI run. Added to the 7,476 core-s of the last quiet eight-core run, that is about 9,900 core-s, or about 83 minutes on two cores kept busy.
+The model bench grew when it took the ring's harmonics and a settled transistor frequency. Its harmonic balance adds six to nine block runs of nine periods (3.6 ns), and its whole-ring run grew from 15 to 50 ns. Single-corner runs of the bench at tt and ff_cold, two sharing the machine, took 19 to 32 s for a harmonic run, 33 to 40 s for an amplitude run and 160 to 175 s for the 50 ns ring, so a corner costs about 290 core-s more than the former bench (six to eight amplitude runs and a 15 ns ring, about 270 to 340 core-s on the same runs). The bench runs at four corners and again at four for the planted fault `coarse_bus_order`, about 2,300 core-s more a CI run at the speed the machine had then. That speed was lower than when the table below was measured: main at tt, run alone with `ngspice -b` on one thread, took 62.4 s of CPU and 63 s of wall time against 46.5 s and 24.7 s in the table above.
 
 Each CI run simulates the following on the extracted core. The core-seconds are the time from the first to the last file of each run's folder in the clean-clone run of 0d9d850 pinned to two cores below, where two runs shared the two cores; the faults' share is their wall time times the two runs they make at once.
 
