@@ -136,7 +136,7 @@ parts were run again on the corrected tree by ``python3 -m rtwo.datasheet runs -
 main,startup,reversal,noise``, which ends in the same ``collect``. The correction moved the
 transistors' frequency at ff_cold at the nominal settings by 0.1 %, from 2.4741 to 2.4765 GHz in
 the whole-ring run of the model bench (``signoff sim signoff/rtwo.toml model --corner ff_cold``,
-extracted).
+extracted), read at 15 ns as that bench then did.
 
 The runs keep no waveform file in the repository. Each waveform is stored as an envelope of at most
 300 points, the wave's direction period by period, and short stretches resampled at 150 points, in
@@ -879,37 +879,44 @@ Model agreement
 ---------------
 
 The model bench (``python3 -m rtwo.model``), which predicts the frequency from block runs of the
-extracted core and the lap of the loaded line and runs the whole circuit in the same bench for the
-transistor frequency, is not one of the parts of ``make datasheet-runs``. Its figures below were
-printed by ``.ci/run`` on a clean clone of 89ef13b (extracted core, model figures), at the nominal
-settings. The row ``model_agreement`` of ``signoff/rtwo.toml`` allows an error of at most 1 % at
-every corner.
+extracted core, a harmonic balance of the ring's second to fifth harmonics and the lap of the
+loaded line, and runs the whole circuit in the same bench for the transistor frequency, is not one
+of the parts of ``make datasheet-runs``. Its figures below were printed by ``.ci/run`` on a clean
+clone of dbcccbc (extracted core, model figures), at the nominal settings. The transistor
+frequency is read after 50 ns, once the fine-control nodes have settled. The row
+``model_agreement`` allows an error of at most 1 % at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 21 21 21 21
 
    * - Corner
      - Model (GHz)
+     - Fundamental alone (GHz)
      - Transistors (GHz)
      - Error (%)
    * - tt
+     - 2.4983
      - 2.5136
-     - 2.4980
-     - 0.62
+     - 2.4983
+     - 0.0006
    * - ss_hot
+     - 2.5084
      - 2.5145
-     - 2.5054
-     - 0.36
+     - 2.5080
+     - 0.018
    * - ss_cold
+     - 2.5644
      - 2.5723
-     - 2.5624
-     - 0.39
+     - 2.5642
+     - 0.009
    * - ff_cold
+     - 2.4737
      - 2.5010
-     - 2.4765
-     - 0.99
+     - 2.4744
+     - 0.025
 
-The model reads high at every corner, most at ff_cold, where it holds the row by 0.01 %. Its block
-runs drive the core with pure sines, while the cells' second and third harmonic currents reach 13
-to 32 % of the fundamental there (``doc/design_failures.md``, Model agreement at ff_cold over 1 %).
+The fundamental alone, from block runs driven with pure sines, reads 0.26 to 1.08 % above the
+settled transistors, most at ff_cold, where the settled ring carries 7 % of second and 16 % of
+third harmonic. With the harmonics balanced the model lies within 0.03 % at every corner
+(``doc/model.md``, Harmonics).

@@ -44,7 +44,8 @@ every row "schematic", because the line, buffer and divider are schematic; the c
 run holds the core's 795 capacitors. The phase noise and the model's frequency are model figures
 on the extracted core. The figures were printed by `.ci/run` on a clean clone of 89ef13b on eight
 cores (its `signoff run signoff/rtwo.toml`), with the start-up record and the datasheet runs
-sharing the machine, except the figure of merit, from `make datasheet-runs`. The nominal settings
+sharing the machine, except the figure of merit, from `make datasheet-runs`, and the model's three
+rows, from `.ci/run` on a clean clone of dbcccbc on eight cores with nothing else running. The nominal settings
 are code 4 and vtune 0.8 V. Limits in plain type are the specification's (locked in
 signoff/rtwo.limits.toml); those marked "goal" are the project's own rows in signoff/rtwo.toml.
 
@@ -84,8 +85,9 @@ signoff/rtwo.limits.toml); those marked "goal" are the project's own rows in sig
 | its terms: fine control, amplifiers, line resistance (dBc/Hz) | -123.6, -133.8, -136.4 | -122.6, -130.5, -133.2 | -123.0, -133.3, -135.3 | -124.0, -135.1, -138.2 | goal -122 for fine control | noise |
 | tuning slope at the trim, from the transistors (MHz/V) | 200.8 | 201.4 | 222.9 | 203.7 | | noise |
 | figure of merit, vtune through 1 kohm (dB) | -177.0 | -177.1 | -178.0 | -176.4 | | datasheet |
-| model frequency, and the transistors' in the same bench (GHz) | 2.5136, 2.4980 | 2.5145, 2.5054 | 2.5723, 2.5624 | 2.5010, 2.4765 | | model |
-| model frequency error (%) | 0.62 | 0.36 | 0.39 | 0.99 | at most 1 | model |
+| model frequency, and the transistors' settled in the same bench (GHz) | 2.4983, 2.4983 | 2.5084, 2.5080 | 2.5644, 2.5642 | 2.4737, 2.4744 | | model |
+| model frequency from the fundamental alone, without the harmonics (GHz) | 2.5136 | 2.5145 | 2.5723 | 2.5010 | | model |
+| model frequency error (%) | 0.0006 | 0.018 | 0.009 | 0.025 | at most 1 | model |
 
 The phase noise is the noise bench's estimate from pulse injection and .noise on the extracted
 core (doc/model.md). Its fine-control term takes the tuning slope from two whole-ring runs at the
@@ -126,8 +128,10 @@ the 40 ns run and the other took 37.4 ns, against 20.0 and 17.0 ns without it. T
 `signoff run signoff/rtwo.toml` ends in SIGNOFF OPEN. Every row of the specification holds at
 every corner on the extracted core, and so do 33 of the configuration's 34 rows. The project's
 own row tuning_slope_target is missed at every corner and stands in `signoff/pending`, so the
-verdict is OPEN and the IP is not signed off on that goal. The model's agreement at ff_cold, 0.99 %
-against 1 %, holds by 0.01 % (doc/design_failures.md, Model agreement at ff_cold over 1 %). The
+verdict is OPEN and the IP is not signed off on that goal. The model finds the ring's second to
+fifth harmonics by harmonic balance before it takes the lap (doc/model.md, Harmonics), and agrees
+with the settled transistors within 0.03 % at every corner, where the fundamental alone read 0.26
+to 1.08 % high (doc/design_failures.md, Model agreement at ff_cold over 1 %). The
 three planted faults each failed their row in the same run (`tap_downstream` main.forward,
 `divider_from_q` main.div_ratio, and `coarse_bus_order`, which exchanges coarse bits 0 and 2 where
 rtwo connects its pins to the ring, model_agreement). The plan's budgets that are missed stand in

@@ -224,9 +224,10 @@ After the redesign for the start, the model bench read 1.0075 % at ff_cold (2.49
 | tap wires' inductance 0.368 pH/um | 2.5010 | 2.4765 | 0.989 |
 | transistors read after 50 ns, settled within 0.01 % over 10 ns | 2.5010 | 2.4744 | 1.0764 |
 | harmonics 2 to 5 by harmonic balance | 2.4736 | 2.4744 | 0.0296 |
+| the same, the balance's runs read over windows of two periods instead of five | 2.4737 | 2.4744 | 0.0252 |
 
 The tap wires' inductance had been an estimate for a 2 um strip. The wide-strip formula L = mu0/(2 pi) ln(8h/w + w/(4h)) at h = 4 um gives 0.76 times as much for 4 um, 0.368 pH/um, which `rtwo/line.py` uses. That put the model at 0.989 %, but the transistor frequency it was held against was read at 14 to 15 ns, while the charge that the imposed swing pumps onto the slices' fine-control nodes was still leaving through the bench's 1 kohm (a time constant of about 10 ns). The old settling test, 0.1 % between two 1 ns windows, could not see a drift of under 0.01 % a nanosecond. Read once settled, the error was 1.076 %, and the row failed.
 
 Cause: the block runs drive the core with pure sines and the lap took their fundamental currents alone. The cells' harmonic currents at a drive node reach 13 to 32 % of the fundamental at ff_cold, and the loaded line is close to resonance for the harmonics of a forward wave, so the settled ring carries 7 % of second and 16 % of third harmonic. Those voltages change the fundamental current that the loads draw. Larger cells make more of them, which is why the error grew with the cell current. Block runs driven with the settled ring's own waveform put the lap within 0.05 % of the ring at every corner, and the same runs without the harmonics 0.22 to 0.90 % high (doc/model.md, Harmonics). The block runs' fine-control nodes relax to vtune within about 2 ns at every amplitude, so the start offset of 0.18 V per V squared that the model gives them no longer matters, and starting them at vtune moved the model by 0.003 %.
 
-Fix: the model finds harmonics 2 to 5 at every line node by harmonic balance at its first balance, drives them in the block runs, and adds the change that they make to each load and to the DC current before it balances again (doc/model.md, Harmonics). The error is now 0.0007 to 0.030 % at the four corners in single-corner runs of the bench. Harmonics 6 and 7 moved the prediction by 0.013 % (tt) and 0.024 % (ff_cold) and are left out.
+Fix: the model finds harmonics 2 to 5 at every line node by harmonic balance at its first balance, drives them in the block runs, and adds the change that they make to each load and to the DC current before it balances again (doc/model.md, Harmonics). The error is now 0.0006 % (tt), 0.018 % (ss_hot), 0.009 % (ss_cold) and 0.025 % (ff_cold) in the clean-clone CI run of dbcccbc. Harmonics 6 and 7 moved the prediction by 0.013 % (tt) and 0.024 % (ff_cold) and are left out.

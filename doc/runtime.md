@@ -70,6 +70,8 @@ A noise bench run holds a 10 ns free-running run, two block runs of 7.2 ns for t
 
 | run | machine | wall time | CPU |
 |---|---|---|---|
+| `.ci/run` on a clean clone of dbcccbc, empty HOME, the model with its harmonic balance and a settled ring | 8 cores, nothing else running, slower than for the rows below (see Budget) | 56 min 48 s | 19,953 core-s |
+| `.ci/run` on a clean clone of 3bd94f7, empty HOME, the same with harmonic runs of eighteen periods | 8 cores, nothing else running, as slow | 66 min 39 s | 22,900 core-s |
 | `.ci/run` on a clean clone of 89ef13b, empty HOME, after the start-up redesign | 8 cores, the start-up record (eight runs at a time) beside it for the whole run and the datasheet's noise runs for its first 17 minutes | 64 min 19 s | 12,175 core-s |
 | `.ci/run` on a clean clone of 4aa2064, empty HOME, two-band fine varactor | 8 cores, nothing else running | 22 min 42 s | 7476 core-s |
 | `.ci/run` on a clean clone of dd644e5, empty HOME, two-band fine varactor | 8 cores, nothing else running | 23 min 9 s | 7093 core-s |
