@@ -4,7 +4,7 @@ rtwo_core is drawn by `layout/rtwo_core.tcl`, a Magic script that places every d
 
 ![core](layout.png)
 
-The eight slices sit on a square of 1.65 mm a side, at the ring places of `rtwo/line.py` (2 and 6 segments of 206 um from each corner). Each slice's outer edge lies on the line's path and its inner edge on the bus frames, and each side turns the slice without mirroring it, so every slice sees the same surroundings. The line and the tap wires are not drawn: they are the ladders of the line model, attached at the pins on the slices' outer edges.
+The eight slices sit on a square of 1.58 mm a side, at the ring places of `rtwo/line.py` (2 and 6 segments of 198 um from each corner). Each slice's outer edge lies on the line's path and its inner edge on the bus frames, and each side turns the slice without mirroring it, so every slice sees the same surroundings. The line and the tap wires are not drawn: they are the ladders of the line model, attached at the pins on the slices' outer edges.
 
 ## Slice
 
